@@ -1,0 +1,30 @@
+* stability: loop gain of both converters, loop closed
+
+
+* supplies and bias
+Vdd vdd 0 {vdd}
+xbias vdd 0 ibias_a ibias_b vcp vcn vth dump bias
+
+* both inputs through 1 kOhm, each with its own small signal
+Vin source_a 0 dc {vin} ac 1
+Rin source_a vin 1k
+Vref source_b 0 dc {vin} ac 1
+Rref source_b vref 1k
+
+* converter A into a held int, converter B through the reversal mirror
+xcore vdd 0 vin vref iin iref iref irev ibias_a ibias_b vcp vcn vi_core
+Ehold hold 0 vth 0 1
+Viin iin hold 0
+Virev hold irev 0
+
+.control
+ac dec 40 100 1g
+let loop_a = v(xcore.xa.src) / (v(vin) - v(xcore.xa.src))
+let loop_b = v(xcore.xb.src) / (v(vref) - v(xcore.xb.src))
+let re_a = real(loop_a)
+let im_a = imag(loop_a)
+let re_b = real(loop_b)
+let im_b = imag(loop_b)
+wrdata stability.txt re_a im_a re_b im_b
+.endc
+.end

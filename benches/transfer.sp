@@ -1,0 +1,23 @@
+* transfer: both converters and the reversal mirror, swept together
+
+* supplies and bias
+Vdd vdd 0 {vdd}
+xbias vdd 0 ibias_a ibias_b vcp vcn vth dump bias
+
+* both inputs through 1 kOhm from one sweep
+Vin source 0 0.15
+Rin source vin 1k
+Rref source vref 1k
+
+* converter outputs held at vth, with ammeters
+xcore vdd 0 vin vref iin iref irev_in irev ibias_a ibias_b vcp vcn vi_core
+Ehold hold 0 vth 0 1
+Viin iin hold 0
+Viref iref irev_in 0
+Virev hold irev 0
+
+.control
+dc Vin 0 0.29 0.01
+wrdata transfer.txt i(Viin) i(Viref) i(Virev) v(xcore.xa.gate) v(xcore.xb.gate)
+.endc
+.end

@@ -1,0 +1,60 @@
+Design notes
+============
+
+Each note is a failure met while designing, with its cause and the fix. Figures
+come from ngspice runs of the block named, at the corners named.
+
+Converter loop phase margin
+---------------------------
+
+With a 0.6 pF Miller capacitor the converter loop crossed over at 3.4 MHz and
+showed 45 to 53 degrees of phase margin at 0.29 V input (ff_hot worst), below
+the 55 degree limit. The crossover was too close to the poles of the follower
+and the resistor top. The Miller capacitor was raised to 2.4 pF (40 um square)
+with a 16 kOhm nulling resistor, which puts the crossover near 1 MHz and gives
+80 to 90 degrees at both input ends and every corner.
+
+Low clamp that could not clamp at ff_hot
+----------------------------------------
+
+The first clamp sat on an OTA whose second stage (W/L = 1 at 4 uA) could pull
+the follower gate no lower than 86 mV at ff_hot with the input at -0.05 V. With
+the input pair near 0 V, the first-stage output can rise only to about 0.35 V,
+which is all the gate drive the second stage gets. The follower then still
+carried 52 nA. A second stage four times stronger (W = 16 um, L = 4 um) fixed
+the clamp, but see the next note.
+
+Systematic offset from the second stage
+---------------------------------------
+
+With the stronger second stage, the current densities of M6 and the first-stage
+load no longer matched, and the input converter's offset rose to 1.9 mV at tt
+and 6.2 mV at ff_hot (transfer bench, no mismatch). A common offset moves the
+code by about 0.43 code per mV, so this blocked the code rows. The mismatch
+offset was also 1.65 mV sigma over 30 samples at tt, above the specification's
+1.5 mV, mostly from the load pair (W = 4 um, L = 4 um in moderate inversion).
+The load pair is now W = 3 um, L = 12 um (lower gm/I, larger area) and M6 is
+W = 12 um, L = 12 um, exactly four load devices wide. The offset is 0.28 mV at
+tt and 0.14 mV at ff_hot, and 1.04 mV sigma over 30 samples. The price is the
+weaker pull-down at ff_hot (next notes), which the offset row outranks.
+
+Longer follower leaked more
+---------------------------
+
+Lengthening the follower to 0.2 um or 0.3 um to cut drain-induced barrier
+lowering raised its leakage at ff_hot, because the long-channel NMOS threshold
+falls to near 0 V at 105 C in this kit. The follower stays at the minimum
+length (0.13 um) and was narrowed to 1 um, which halves its current at a given
+gate voltage and keeps the OTA output at 0.92 V or less at ss_cold and 0.29 V
+input.
+
+Output floor at 0 V input, ff_hot
+---------------------------------
+
+With the density-matched second stage, the follower gate stops near 0.1 V at
+ff_hot with 0 V input, and the input converter delivers about 43 nA there
+(transfer bench), where the half-LSB case asks for 10 nA. Even with the strong
+second stage, which held the gate near 20 mV, about 20 nA remained, of which
+about 6 nA was the follower's subthreshold current and the rest junction
+leakage of the large PMOS mirror and its cascode at 105 C. The row is open and
+listed with its figure (input_zero_current). tt and ss_cold are under 1 nA.

@@ -1,0 +1,80 @@
+// Sigma-delta decimator
+
+module decimator (
+  input  logic       clk,
+  input  logic       rst_n,
+  // bit is a keyword, so the port name is escaped
+  input  logic       \bit ,
+  output logic [7:0] code,
+  output logic       done,
+  output logic       int_reset
+);
+
+  localparam int RESET_CLOCKS = 16;
+  localparam int SETTLE_CLOCKS = 4;
+
+  logic       sample;
+  logic       resetting;
+  logic       counting;
+  logic [7:0] clocks;
+  logic [8:0] ones;
+  logic [8:0] total;
+
+  // Sample the decision on the falling edge, halfway through the period
+  // in which it steers the reference current.
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) sample <= 1'b0;
+    else        sample <= \bit ;
+
+  assign total = ones + {8'd0, sample};
+
+  // Drive int_reset from rst_n as well, because a model that starts with
+  // rst_n low sees no reset edge until the first clock.
+  assign int_reset = !rst_n || resetting;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      resetting <= 1'b1;
+      counting  <= 1'b0;
+      clocks    <= '0;
+      ones      <= '0;
+      code      <= '0;
+      done      <= 1'b0;
+    end else begin
+      done   <= 1'b0;
+      clocks <= clocks + 8'd1;
+
+      // Hold the integrator at its trip level
+      if (resetting) begin
+        if (clocks == 8'(RESET_CLOCKS - 1)) begin
+          resetting <= 1'b0;
+          clocks    <= '0;
+        end
+
+      // Let the loop settle
+      end else if (!counting) begin
+        if (clocks == 8'(SETTLE_CLOCKS - 1)) begin
+          counting <= 1'b1;
+          clocks   <= '0;
+          ones     <= '0;
+        end
+
+      // Count ones and load the code every 256 clocks
+      end else begin
+        ones <= total;
+        if (clocks == 8'd255) begin
+          code <= total[8] ? 8'hff : total[7:0];
+          done <= 1'b1;
+          ones <= '0;
+
+          // An overload leaves the integrator outside its band, so reset it again.
+          if (total[8]) begin
+            resetting <= 1'b1;
+            counting  <= 1'b0;
+          end
+        end
+      end
+    end
+  end
+
+endmodule

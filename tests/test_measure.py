@@ -1,0 +1,238 @@
+# Measurement tests
+
+import cmath
+import math
+import os
+import sys
+
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "tools"))
+
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+CASES = os.path.join(HERE, "cases")
+
+
+def write_columns(path, rows):
+    with open(path, "w") as handle:
+        for x, values in rows:
+            handle.write(" ".join(f"{x:.8e} {value:.8e}" for value in values) + "\n")
+
+
+# line fit
+
+def test_line_fit_known_line():
+    xs = [0.01 * k for k in range(1, 30)]
+    slope, intercept = measure.line_fit(xs, [2.0 * x + 3.0 for x in xs])
+    assert slope == pytest.approx(2.0, rel=1e-9)
+    assert intercept == pytest.approx(3.0, rel=1e-9)
+
+
+def test_x_intercept_sign():
+    # current = 16.7 uA/V * (vin - 1 mV): the line crosses zero at +1 mV
+    xs = [0.01 * k for k in range(1, 30)]
+    slope, intercept = measure.line_fit(xs, [16.7e-6 * (x - 0.001) for x in xs])
+    assert measure.x_intercept(slope, intercept) == pytest.approx(0.001, rel=1e-6)
+
+
+def test_line_fit_rejects_short_or_flat_input():
+    with pytest.raises(MeasureError):
+        measure.line_fit([1.0, 2.0], [1.0, 2.0])
+    with pytest.raises(MeasureError):
+        measure.line_fit([1.0, 1.0, 1.0], [1.0, 2.0, 3.0])
+    with pytest.raises(MeasureError):
+        measure.line_fit([1.0, 2.0, 3.0], [1.0, 2.0])
+
+
+# linearity
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_inl_finds_the_worst_point_either_sign(sign):
+    # one point off by 10 nA on a 5 uA full scale: 0.2 % less the fit's share
+    xs = [0.01 * k for k in range(1, 30)]
+    ys = [x / 60e3 for x in xs]
+    ys[14] += sign * 10e-9
+    inl = measure.inl_percent(xs, ys, 0.3)
+    residual = 10e-9 * (1 - 1 / 29)
+    assert inl == pytest.approx(100 * residual / 5e-6, rel=0.02)
+
+
+def test_inl_of_a_straight_line_is_zero():
+    xs = [0.01 * k for k in range(1, 30)]
+    assert measure.inl_percent(xs, [x / 60e3 for x in xs], 0.3) == pytest.approx(0, abs=1e-9)
+
+
+# phase margin
+
+def loop(frequencies, function):
+    values = [function(2j * math.pi * f) for f in frequencies]
+    return [v.real for v in values], [v.imag for v in values]
+
+
+FREQUENCIES = [10 ** (k / 40) for k in range(80, 360)]
+
+
+def test_phase_margin_two_poles():
+    # 1000 / ((1 + s/w1)(1 + s/w2)) with poles at 1 kHz and 1 MHz: 51.9 degrees
+    w1, w2 = 2 * math.pi * 1e3, 2 * math.pi * 1e6
+    re, im = loop(FREQUENCIES, lambda s: 1000 / ((1 + s / w1) * (1 + s / w2)))
+    assert measure.phase_margin(FREQUENCIES, re, im) == pytest.approx(51.9, abs=0.3)
+
+
+def test_phase_margin_single_pole():
+    w1 = 2 * math.pi * 1e3
+    re, im = loop(FREQUENCIES, lambda s: 1000 / (1 + s / w1))
+    assert measure.phase_margin(FREQUENCIES, re, im) == pytest.approx(90.0, abs=0.2)
+
+
+def test_phase_margin_past_180_degrees():
+    # three poles give an unstable loop whose margin is negative
+    w = 2 * math.pi * 1e4
+    re, im = loop(FREQUENCIES, lambda s: 1000 / (1 + s / w) ** 3)
+    assert measure.phase_margin(FREQUENCIES, re, im) < 0
+
+
+def test_phase_margin_needs_a_crossing():
+    w1 = 2 * math.pi * 1e3
+    re, im = loop(FREQUENCIES, lambda s: 0.5 / (1 + s / w1))
+    with pytest.raises(MeasureError):
+        measure.phase_margin(FREQUENCIES, re, im)
+
+
+# conversion records
+
+def clocked_record(words, period=100e-9, high=1.2):
+    """done pulses one period wide, each followed by its word on eight bit lines."""
+    times, done, bits = [], [], [[] for _ in range(8)]
+    step = period / 10
+    for index, word in enumerate(words):
+        start = (index + 1) * 3 * period
+        for t, level, value in [(start - step, 0, None), (start, high, word), (start + period, high, word),
+                                (start + period + step, 0, word)]:
+            times.append(t)
+            done.append(level)
+            for weight in range(8):
+                bits[weight].append(high if value is not None and value >> weight & 1 else 0)
+    return times, done, bits
+
+
+def test_codes_read_each_word_lsb_first():
+    times, done, bits = clocked_record([64, 128, 255, 1])
+    found = [word for _, word in measure.codes(times, done, bits, 0.6, 100e-9)]
+    assert found == [64, 128, 255, 1]
+
+
+def test_mean_of_a_square_wave():
+    times = [0, 1e-6, 1e-6, 2e-6, 2e-6, 3e-6, 3e-6, 4e-6]
+    values = [10e-6, 10e-6, 30e-6, 30e-6, 10e-6, 10e-6, 30e-6, 30e-6]
+    assert measure.mean(times, values, 0, 4e-6) == pytest.approx(20e-6, rel=1e-9)
+    assert measure.mean(times, values, 1.2e-6, 1.8e-6) == pytest.approx(30e-6, rel=1e-9)
+
+
+def test_mean_outside_the_record_fails():
+    with pytest.raises(MeasureError):
+        measure.mean([0, 1e-6], [1, 1], 0, 2e-6)
+
+
+# files
+
+@pytest.mark.parametrize("name", ["garbled_columns.txt", "short_row.txt", "not_finite.txt"])
+def test_garbled_files_fail(name):
+    with pytest.raises(MeasureError):
+        measure.read_columns(os.path.join(CASES, name), ["a", "b"])
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.read_columns(str(tmp_path / "absent.txt"), ["a"])
+
+
+# transfer report
+
+def transfer_rows(gate_a_low=0.30, gate_b_low=0.33, gate_a_high=0.80, gate_b_high=0.78):
+    rows = []
+    for k in range(30):
+        vin = 0.01 * k
+        iin = max(0.0, (vin - 0.001) / 60e3)
+        iref = vin / 60e3
+        irev = 1.002 * iref
+        gate_a = gate_a_low if k == 1 else gate_a_high if k == 29 else 0.5
+        gate_b = gate_b_low if k == 1 else gate_b_high if k == 29 else 0.5
+        rows.append((vin, [iin, iref, irev, gate_a, gate_b]))
+    return rows
+
+
+def test_transfer_report_known_answer(tmp_path):
+    write_columns(tmp_path / "transfer.txt", transfer_rows())
+    figures = measure.report_transfer(str(tmp_path))
+    assert figures["slope_ratio"] == pytest.approx(1 / 1.002, rel=1e-6)
+    assert figures["offset_mv"] == pytest.approx(1.0, rel=1e-4)
+    assert figures["mirror_error_pct"] == pytest.approx(0.2, rel=1e-3)
+    assert figures["inl_input_pct"] == pytest.approx(0, abs=1e-6)
+    assert figures["iin_zero_na"] == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("a_low,b_low", [(0.30, 0.33), (0.33, 0.30)])
+def test_transfer_report_takes_the_worst_gate(tmp_path, a_low, b_low):
+    write_columns(tmp_path / "transfer.txt", transfer_rows(a_low, b_low, 0.80, 0.78))
+    figures = measure.report_transfer(str(tmp_path))
+    assert figures["gate_low_v"] == pytest.approx(0.30)
+    write_columns(tmp_path / "transfer.txt", transfer_rows(a_low, b_low, 0.78, 0.80))
+    assert measure.report_transfer(str(tmp_path))["gate_high_v"] == pytest.approx(0.80)
+
+
+def test_transfer_report_needs_the_whole_sweep(tmp_path):
+    write_columns(tmp_path / "transfer.txt", transfer_rows()[5:])
+    with pytest.raises(MeasureError):
+        measure.report_transfer(str(tmp_path))
+
+
+def test_main_fails_without_data(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["transfer"]) == 1
+    assert measure.main(["nothing"]) == 2
+
+
+# conversion report
+
+def conversion_rows(first, second, idd=(40e-6, 60e-6)):
+    """Two done pulses at the ends of two 256-clock conversions; supply current steps between them."""
+    period = 100e-9
+    ends = [30e-6, 30e-6 + 256 * period]
+    rows = [(0.0, [0] * 9 + [-idd[0]])]
+    for end, word in zip(ends, (first, second)):
+        bits = [1.2 if word >> weight & 1 else 0 for weight in range(8)]
+        rows += [(end - 1e-9, [0] + bits + [-(idd[0] if end == ends[0] else idd[1])]),
+                 (end, [1.2] + bits + [-idd[1]]),
+                 (end + period, [1.2] + bits + [-idd[1]]),
+                 (end + period + 1e-9, [0] + bits + [-idd[1]])]
+    rows.append((ends[1] + 2e-6, [0] + bits + [-idd[1]]))
+    return rows
+
+
+def test_conversion_report_known_answer(tmp_path):
+    write_columns(tmp_path / "conversion.txt", conversion_rows(64, 128))
+    figures = measure.report_conversion(str(tmp_path))
+    assert figures["code_low"] == 64
+    assert figures["code"] == 128
+    assert figures["code_second"] == 128
+    # the second conversion draws 60 uA throughout, the first 40 uA
+    assert figures["idd_ua"] == pytest.approx(60, rel=1e-3)
+
+
+@pytest.mark.parametrize("low", [60, 68, 192])
+def test_conversion_report_withholds_the_code_after_a_wrong_low_code(tmp_path, low):
+    write_columns(tmp_path / "conversion.txt", conversion_rows(low, 128))
+    figures = measure.report_conversion(str(tmp_path))
+    assert "code" not in figures
+    assert figures["code_low"] == low
+
+
+def test_conversion_report_needs_two_conversions(tmp_path):
+    rows = conversion_rows(64, 128)
+    write_columns(tmp_path / "conversion.txt", rows[:5])
+    with pytest.raises(MeasureError):
+        measure.report_conversion(str(tmp_path))

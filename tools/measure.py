@@ -1,0 +1,254 @@
+#!/usr/bin/env python3
+"""Bench measurements"""
+
+import math
+import os
+import sys
+
+
+class MeasureError(Exception):
+    pass
+
+
+# reading ngspice wrdata files
+
+def read_columns(path, names):
+    """Read a wrdata file (x, y pairs per vector) into named columns."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            if not words:
+                continue
+            if len(words) != 2 * len(names):
+                raise MeasureError(f"{path}:{number}: {len(words)} columns, expected {2 * len(names)}")
+            try:
+                values = [float(word) for word in words]
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number: {line.strip()}")
+            if any(math.isnan(value) or math.isinf(value) for value in values):
+                raise MeasureError(f"{path}:{number}: not finite: {line.strip()}")
+            rows.append(values)
+    if not rows:
+        raise MeasureError(f"{path}: no data")
+    columns = {"x": [row[0] for row in rows]}
+    for index, name in enumerate(names):
+        columns[name] = [row[2 * index + 1] for row in rows]
+    return columns
+
+
+# straight line and linearity
+
+def line_fit(xs, ys):
+    """Least-squares line; returns (slope, intercept)."""
+    if len(xs) != len(ys) or len(xs) < 3:
+        raise MeasureError("a line fit needs at least three points and equal lengths")
+    count = len(xs)
+    mean_x = sum(xs) / count
+    mean_y = sum(ys) / count
+    sxx = sum((x - mean_x) ** 2 for x in xs)
+    if sxx == 0:
+        raise MeasureError("a line fit needs more than one x value")
+    sxy = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys))
+    slope = sxy / sxx
+    return slope, mean_y - slope * mean_x
+
+
+def x_intercept(slope, intercept):
+    """Input at which the fitted line crosses zero."""
+    if slope == 0:
+        raise MeasureError("zero slope has no intercept")
+    return -intercept / slope
+
+
+def inl_percent(xs, ys, full_scale):
+    """Largest distance from the best-fit line, in percent of slope times full scale."""
+    slope, intercept = line_fit(xs, ys)
+    if slope == 0:
+        raise MeasureError("zero slope")
+    worst = max(abs(y - (slope * x + intercept)) for x, y in zip(xs, ys))
+    return 100.0 * worst / abs(slope * full_scale)
+
+
+# loop gain
+
+def phase_margin(frequencies, gain_real, gain_imag):
+    """Phase margin in degrees at the first unity crossing of the loop gain."""
+    if not (len(frequencies) == len(gain_real) == len(gain_imag)) or len(frequencies) < 2:
+        raise MeasureError("loop gain needs matching frequency, real and imaginary columns")
+    magnitudes = [math.hypot(re, im) for re, im in zip(gain_real, gain_imag)]
+    if magnitudes[0] <= 1:
+        raise MeasureError("loop gain is below one at the lowest frequency")
+
+    # unwrap the phase point by point
+    phases = [math.degrees(math.atan2(gain_imag[0], gain_real[0]))]
+    for re, im in zip(gain_real[1:], gain_imag[1:]):
+        phase = math.degrees(math.atan2(im, re))
+        while phase - phases[-1] > 180:
+            phase -= 360
+        while phase - phases[-1] < -180:
+            phase += 360
+        phases.append(phase)
+
+    for index in range(1, len(frequencies)):
+        low, high = magnitudes[index - 1], magnitudes[index]
+        if high <= 1 < low:
+            share = math.log(low) / (math.log(low) - math.log(high)) if high > 0 else 1.0
+            phase = phases[index - 1] + share * (phases[index] - phases[index - 1])
+            return 180.0 + phase
+    raise MeasureError("loop gain never crosses one")
+
+
+# conversion records
+
+def edges(times, values, threshold, rising=True):
+    """Times at which a waveform crosses the threshold in one direction."""
+    found = []
+    for index in range(1, len(times)):
+        before, after = values[index - 1], values[index]
+        if (before < threshold <= after) if rising else (before > threshold >= after):
+            share = (threshold - before) / (after - before)
+            found.append(times[index - 1] + share * (times[index] - times[index - 1]))
+    return found
+
+
+def value_at(times, values, when):
+    """Linear interpolation of a waveform at one time."""
+    if not times[0] <= when <= times[-1]:
+        raise MeasureError(f"time {when:g} lies outside the record")
+    low, high = 0, len(times) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if times[middle] <= when:
+            low = middle
+        else:
+            high = middle
+    if times[high] == times[low]:
+        return values[high]
+    share = (when - times[low]) / (times[high] - times[low])
+    return values[low] + share * (values[high] - values[low])
+
+
+def codes(times, done, bits, threshold, clock_period):
+    """Codes read half a clock after each rising edge of done; bits are listed LSB first."""
+    found = []
+    for edge in edges(times, done, threshold):
+        when = edge + clock_period / 2
+        if when > times[-1]:
+            break
+        word = 0
+        for weight, bit in enumerate(bits):
+            if value_at(times, bit, when) > threshold:
+                word |= 1 << weight
+        found.append((edge, word))
+    return found
+
+
+def mean(times, values, start, stop):
+    """Time average of a waveform over a window (trapezoids)."""
+    if not times[0] <= start < stop <= times[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} lies outside the record")
+    points = [(start, value_at(times, values, start))]
+    points += [(t, v) for t, v in zip(times, values) if start < t < stop]
+    points.append((stop, value_at(times, values, stop)))
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return area / (stop - start)
+
+
+# bench reports
+
+FULL_SCALE = 0.3
+
+
+def report_transfer(folder):
+    """Figures of the transfer bench: fits from 0.01 to 0.29 V, current at 0 V."""
+    data = read_columns(os.path.join(folder, "transfer.txt"), ["iin", "iref", "irev", "gate_a", "gate_b"])
+    inputs = [round(x, 6) for x in data["x"]]
+    if 0.0 not in inputs or 0.01 not in inputs or 0.29 not in inputs:
+        raise MeasureError("transfer.txt must hold the sweep from 0 to 0.29 V")
+    span = [index for index, x in enumerate(inputs) if 0.01 - 1e-9 <= x <= 0.29 + 1e-9]
+    xs = [data["x"][index] for index in span]
+
+    def fit(name):
+        return line_fit(xs, [data[name][index] for index in span])
+
+    slope_in, intercept_in = fit("iin")
+    slope_ref, intercept_ref = fit("iref")
+    slope_rev, _ = fit("irev")
+    if slope_in <= 0 or slope_ref <= 0 or slope_rev <= 0:
+        raise MeasureError("a converter current does not rise with its input")
+    zero = inputs.index(0.0)
+    low, high = inputs.index(0.01), inputs.index(0.29)
+    figures = {
+        "slope_ratio": slope_in / slope_rev,
+        "offset_mv": 1000 * x_intercept(slope_in, intercept_in),
+        "inl_input_pct": inl_percent(xs, [data["iin"][index] for index in span], FULL_SCALE),
+        "inl_reference_pct": inl_percent(xs, [data["iref"][index] for index in span], FULL_SCALE),
+        "offset_reference_mv": 1000 * x_intercept(slope_ref, intercept_ref),
+        "mirror_error_pct": 100 * (slope_rev / slope_ref - 1),
+        "iin_zero_na": 1e9 * abs(data["iin"][zero]),
+        "gate_low_v": min(data["gate_a"][low], data["gate_b"][low]),
+        "gate_high_v": max(data["gate_a"][high], data["gate_b"][high]),
+    }
+    return figures
+
+
+def report_stability(folder):
+    """Phase margins of both converter loops."""
+    data = read_columns(os.path.join(folder, "stability.txt"), ["re_a", "im_a", "re_b", "im_b"])
+    return {
+        "pm_input_deg": phase_margin(data["x"], data["re_a"], data["im_a"]),
+        "pm_reference_deg": phase_margin(data["x"], data["re_b"], data["im_b"]),
+    }
+
+
+CLOCK_PERIOD = 100e-9
+CONVERSION_CLOCKS = 256
+LOW_INPUT_CODE = 64
+LOW_INPUT_TOLERANCE = 3
+
+
+def report_conversion(folder):
+    """Codes of the two conversions after reset, and the supply current over the second."""
+    names = ["done"] + [f"c{weight}" for weight in range(8)] + ["idd"]
+    data = read_columns(os.path.join(folder, "conversion.txt"), names)
+    times = data["x"]
+    threshold = max(data["done"]) / 2
+    if threshold < 0.3:
+        raise MeasureError("done never rises")
+    found = codes(times, data["done"], [data[f"c{weight}"] for weight in range(8)], threshold, CLOCK_PERIOD)
+    if len(found) != 2:
+        raise MeasureError(f"expected two conversions, found {len(found)}")
+    (_, code_low), (end, code) = found
+    start = end - CONVERSION_CLOCKS * CLOCK_PERIOD
+    figures = {"code_low": code_low, "code_second": code}
+
+    # The low-input conversion guards the polarity of q and of the reset gate.
+    if abs(code_low - LOW_INPUT_CODE) <= LOW_INPUT_TOLERANCE:
+        figures["code"] = code
+    figures["idd_ua"] = -1e6 * mean(times, data["idd"], start, end)
+    return figures
+
+
+REPORTS = {"transfer": report_transfer, "stability": report_stability, "conversion": report_conversion}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in REPORTS:
+        print(f"usage: measure.py {'|'.join(REPORTS)}  (reads $SIGNOFF_DIR)", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = REPORTS[arguments[0]](folder)
+    except MeasureError as error:
+        print(f"measure.py {arguments[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,209 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {vi_conv: voltage-to-current converter} 0 -1300 0 0 0.5 0.5 {}
+T {Two-stage Miller OTA drives an NMOS follower into 8 rppd units (60 kOhm), so the follower current is inp/R.
+The PMOS mirror returns that current at out through a low-voltage cascode biased by vcp.
+The clamp (Mc, Mrb, Mra) holds the OTA output where the follower carries under 10 nA, and Mlim bounds the current it must fight.} 0 -1240 0 0 0.25 0.25 {}
+C {iopin.sym} -300 -1100 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -300 -1070 0 0 {name=p2 lab=vss}
+C {iopin.sym} -300 -1040 0 0 {name=p3 lab=inp}
+C {iopin.sym} -300 -1010 0 0 {name=p4 lab=out}
+C {iopin.sym} -300 -980 0 0 {name=p5 lab=ibias}
+C {iopin.sym} -300 -950 0 0 {name=p6 lab=vcp}
+
+T {bias diode, 1 uA from the bias cell} 60 -940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -900 0 0 {name=Mb l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -930 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} -20 -900 0 0 {name=l2 lab=ibias}
+C {lab_pin.sym} 20 -870 0 0 {name=l3 lab=ibias}
+C {lab_pin.sym} 20 -900 0 0 {name=l4 lab=vdd}
+
+T {tail, 2x Mb for 2 uA} 360 -940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -900 0 0 {name=Mt l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -930 0 0 {name=l5 lab=vdd}
+C {lab_pin.sym} 280 -900 0 0 {name=l6 lab=ibias}
+C {lab_pin.sym} 320 -870 0 0 {name=l7 lab=tail}
+C {lab_pin.sym} 320 -900 0 0 {name=l8 lab=vdd}
+
+T {input pair, WL 20 um2 each for 0.7 mV offset sigma} 660 -940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -900 0 0 {name=M1 l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -930 0 0 {name=l9 lab=tail}
+C {lab_pin.sym} 580 -900 0 0 {name=l10 lab=inp}
+C {lab_pin.sym} 620 -870 0 0 {name=l11 lab=x1}
+C {lab_pin.sym} 620 -900 0 0 {name=l12 lab=vdd}
+
+T {feedback input from the resistor top} 960 -940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -900 0 0 {name=M2 l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 -930 0 0 {name=l13 lab=tail}
+C {lab_pin.sym} 880 -900 0 0 {name=l14 lab=src}
+C {lab_pin.sym} 920 -870 0 0 {name=l15 lab=x2}
+C {lab_pin.sym} 920 -900 0 0 {name=l16 lab=vdd}
+
+T {load diode, WL 36 um2 and low gm/I for 0.5 mV offset sigma} 60 -640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -600 0 0 {name=M3 l=12u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -630 0 0 {name=l17 lab=x2}
+C {lab_pin.sym} -20 -600 0 0 {name=l18 lab=x2}
+C {lab_pin.sym} 20 -570 0 0 {name=l19 lab=vss}
+C {lab_pin.sym} 20 -600 0 0 {name=l20 lab=vss}
+
+T {load output, same as M3} 360 -640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -600 0 0 {name=M4 l=12u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 -630 0 0 {name=l21 lab=x1}
+C {lab_pin.sym} 280 -600 0 0 {name=l22 lab=x2}
+C {lab_pin.sym} 320 -570 0 0 {name=l23 lab=vss}
+C {lab_pin.sym} 320 -600 0 0 {name=l24 lab=vss}
+
+T {second stage, four loads wide: 4 uA at the load current density, no systematic offset} 660 -640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -600 0 0 {name=M6 l=12u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -630 0 0 {name=l25 lab=gate}
+C {lab_pin.sym} 580 -600 0 0 {name=l26 lab=x1}
+C {lab_pin.sym} 620 -570 0 0 {name=l27 lab=s6}
+C {lab_pin.sym} 620 -600 0 0 {name=l28 lab=vss}
+
+T {limiter, 12x Mnl: triode in normal use, bounds the clamp current below range} 960 -640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -600 0 0 {name=Mlim l=1u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 -630 0 0 {name=l29 lab=s6}
+C {lab_pin.sym} 880 -600 0 0 {name=l30 lab=nl}
+C {lab_pin.sym} 920 -570 0 0 {name=l31 lab=vss}
+C {lab_pin.sym} 920 -600 0 0 {name=l32 lab=vss}
+
+T {second-stage load, 4x Mb for 4 uA} 1260 -940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -900 0 0 {name=M7 l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -930 0 0 {name=l33 lab=vdd}
+C {lab_pin.sym} 1180 -900 0 0 {name=l34 lab=ibias}
+C {lab_pin.sym} 1220 -870 0 0 {name=l35 lab=gate}
+C {lab_pin.sym} 1220 -900 0 0 {name=l36 lab=vdd}
+
+T {limiter bias, 1 uA} 1560 -940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -900 0 0 {name=Mpl l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 -930 0 0 {name=l37 lab=vdd}
+C {lab_pin.sym} 1480 -900 0 0 {name=l38 lab=ibias}
+C {lab_pin.sym} 1520 -870 0 0 {name=l39 lab=nl}
+C {lab_pin.sym} 1520 -900 0 0 {name=l40 lab=vdd}
+
+T {limiter diode, same L as Mlim} 1260 -640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -600 0 0 {name=Mnl l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -630 0 0 {name=l41 lab=nl}
+C {lab_pin.sym} 1180 -600 0 0 {name=l42 lab=nl}
+C {lab_pin.sym} 1220 -570 0 0 {name=l43 lab=vss}
+C {lab_pin.sym} 1220 -600 0 0 {name=l44 lab=vss}
+
+T {Miller capacitor, 2.4 pF for about 1 MHz crossover} 1560 -640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 -600 0 0 {name=Cc model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1500 -630 0 0 {name=l45 lab=x1}
+C {lab_pin.sym} 1500 -570 0 0 {name=l46 lab=zc}
+
+T {nulling resistor, about 16 kOhm, above 1/gm of M6} 1860 -640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1800 -600 0 0 {name=Rz w=0.5e-6 l=30e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 -630 0 0 {name=l47 lab=zc}
+C {lab_pin.sym} 1800 -570 0 0 {name=l48 lab=gate}
+
+T {clamp replica current, 0.5 uA} 1860 -940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -900 0 0 {name=Mpr l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 -930 0 0 {name=l49 lab=vdd}
+C {lab_pin.sym} 1780 -900 0 0 {name=l50 lab=ibias}
+C {lab_pin.sym} 1820 -870 0 0 {name=l51 lab=cg}
+C {lab_pin.sym} 1820 -900 0 0 {name=l52 lab=vdd}
+
+T {clamp level shift, 4x wider than Mc per uA to sit lower} 2160 -940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -900 0 0 {name=Mrb l=0.5u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 -930 0 0 {name=l53 lab=cg}
+C {lab_pin.sym} 2080 -900 0 0 {name=l54 lab=cg}
+C {lab_pin.sym} 2120 -870 0 0 {name=l55 lab=ra}
+C {lab_pin.sym} 2120 -900 0 0 {name=l56 lab=vss}
+
+T {follower replica at 1/640 of the follower's density} 2160 -640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -600 0 0 {name=Mra l=0.13u w=320u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 -630 0 0 {name=l57 lab=ra}
+C {lab_pin.sym} 2080 -600 0 0 {name=l58 lab=ra}
+C {lab_pin.sym} 2120 -570 0 0 {name=l59 lab=vss}
+C {lab_pin.sym} 2120 -600 0 0 {name=l60 lab=vss}
+
+T {low clamp on the OTA output} 2460 -940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -900 0 0 {name=Mc l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 -930 0 0 {name=l61 lab=vdd}
+C {lab_pin.sym} 2380 -900 0 0 {name=l62 lab=cg}
+C {lab_pin.sym} 2420 -870 0 0 {name=l63 lab=gate}
+C {lab_pin.sym} 2420 -900 0 0 {name=l64 lab=vss}
+
+T {follower, minimum L: threshold near 0.35 V at 27 C, least leakage at ff_hot} 60 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=Mf l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -330 0 0 {name=l65 lab=pd}
+C {lab_pin.sym} -20 -300 0 0 {name=l66 lab=gate}
+C {lab_pin.sym} 20 -270 0 0 {name=l67 lab=src}
+C {lab_pin.sym} 20 -300 0 0 {name=l68 lab=vss}
+
+T {mirror diode, upper half of L = 14 um, WL 1400 um2 for 0.1 % sigma} 360 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -300 0 0 {name=Mpd2 l=7u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -330 0 0 {name=l69 lab=vdd}
+C {lab_pin.sym} 280 -300 0 0 {name=l70 lab=pd}
+C {lab_pin.sym} 320 -270 0 0 {name=l71 lab=pd1}
+C {lab_pin.sym} 320 -300 0 0 {name=l72 lab=vdd}
+
+T {mirror diode, lower half} 360 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -100 0 0 {name=Mpd1 l=7u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -130 0 0 {name=l73 lab=pd1}
+C {lab_pin.sym} 280 -100 0 0 {name=l74 lab=pd}
+C {lab_pin.sym} 320 -70 0 0 {name=l75 lab=pd}
+C {lab_pin.sym} 320 -100 0 0 {name=l76 lab=vdd}
+
+T {mirror output, upper half, same as Mpd2} 660 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -300 0 0 {name=Mpo2 l=7u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -330 0 0 {name=l77 lab=vdd}
+C {lab_pin.sym} 580 -300 0 0 {name=l78 lab=pd}
+C {lab_pin.sym} 620 -270 0 0 {name=l79 lab=po1}
+C {lab_pin.sym} 620 -300 0 0 {name=l80 lab=vdd}
+
+T {mirror output, lower half} 660 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -100 0 0 {name=Mpo1 l=7u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -130 0 0 {name=l81 lab=po1}
+C {lab_pin.sym} 580 -100 0 0 {name=l82 lab=pd}
+C {lab_pin.sym} 620 -70 0 0 {name=l83 lab=po}
+C {lab_pin.sym} 620 -100 0 0 {name=l84 lab=vdd}
+
+T {output cascode, 0.1 V overdrive at 5 uA and 105 C} 960 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -100 0 0 {name=Mpc l=1u w=50u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 -130 0 0 {name=l85 lab=po}
+C {lab_pin.sym} 880 -100 0 0 {name=l86 lab=vcp}
+C {lab_pin.sym} 920 -70 0 0 {name=l87 lab=out}
+C {lab_pin.sym} 920 -100 0 0 {name=l88 lab=vdd}
+
+T {wire load, out runs to the integrator} 1260 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 -100 0 0 {name=Cw1 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1200 -130 0 0 {name=l89 lab=out}
+C {lab_pin.sym} 1200 -70 0 0 {name=l90 lab=vss}
+
+T {wire load, resistor array top} 1560 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1500 -100 0 0 {name=Cw2 model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} 1500 -130 0 0 {name=l91 lab=src}
+C {lab_pin.sym} 1500 -70 0 0 {name=l92 lab=vss}
+
+T {R = 8 units of 7.5 kOhm, each w = 2 um for 0.08 % pair sigma; separate units for a common-centroid array} 0 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 250 0 0 {name=R1 w=2e-6 l=57.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 220 0 0 {name=l93 lab=src}
+C {lab_pin.sym} 0 280 0 0 {name=l94 lab=r1}
+C {sg13g2_pr/rppd.sym} 150 250 0 0 {name=R2 w=2e-6 l=57.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 150 220 0 0 {name=l95 lab=r1}
+C {lab_pin.sym} 150 280 0 0 {name=l96 lab=r2}
+C {sg13g2_pr/rppd.sym} 300 250 0 0 {name=R3 w=2e-6 l=57.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 220 0 0 {name=l97 lab=r2}
+C {lab_pin.sym} 300 280 0 0 {name=l98 lab=r3}
+C {sg13g2_pr/rppd.sym} 450 250 0 0 {name=R4 w=2e-6 l=57.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 450 220 0 0 {name=l99 lab=r3}
+C {lab_pin.sym} 450 280 0 0 {name=l100 lab=r4}
+C {sg13g2_pr/rppd.sym} 600 250 0 0 {name=R5 w=2e-6 l=57.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 220 0 0 {name=l101 lab=r4}
+C {lab_pin.sym} 600 280 0 0 {name=l102 lab=r5}
+C {sg13g2_pr/rppd.sym} 750 250 0 0 {name=R6 w=2e-6 l=57.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 750 220 0 0 {name=l103 lab=r5}
+C {lab_pin.sym} 750 280 0 0 {name=l104 lab=r6}
+C {sg13g2_pr/rppd.sym} 900 250 0 0 {name=R7 w=2e-6 l=57.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 220 0 0 {name=l105 lab=r6}
+C {lab_pin.sym} 900 280 0 0 {name=l106 lab=r7}
+C {sg13g2_pr/rppd.sym} 1050 250 0 0 {name=R8 w=2e-6 l=57.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1050 220 0 0 {name=l107 lab=r7}
+C {lab_pin.sym} 1050 280 0 0 {name=l108 lab=vss}
