@@ -29,27 +29,13 @@ Btemp kelvin 0 v=temper+273.15
 * reference point at full vdd, with no transient operating point
 optran 1 1 1 0 0 0
 op
-let running = i(Vib)
+let bias = i(Vib)
 let kelvin = v(kelvin)
-let designed = 1.1e-6 * (kelvin / 300.15)^1.5
-let deviation = abs(running / designed - 1)
-set running = $&running
-set deviation = $&deviation
+wrdata startup_op.txt bias kelvin
+
+* ramp, bias current and start-up device current
 save i(Vib) @n.xbias.xmsu.nsg13_lv_nmos[ids]
 tran 20n 60u
-meas tran core find i(Vib) at=30u
-meas tran branch find @n.xbias.xmsu.nsg13_lv_nmos[ids] at=30u
-let ratio = core / $running
-let share = 100 * branch / core
-let branch_na = 1e9 * branch
-let bias_ua = 1e6 * $running
-echo "bias_ua = $&bias_ua"
-echo "startup_na = $&branch_na"
-echo "startup_share_pct = $&share"
-if $deviation le 0.25
-  echo "bias_ratio = $&ratio"
-else
-  echo "reference point is $deviation off the designed current: no bias_ratio"
-end
+wrdata startup.txt i(Vib) @n.xbias.xmsu.nsg13_lv_nmos[ids]
 .endc
 .end

@@ -58,3 +58,59 @@ second stage, which held the gate near 20 mV, about 20 nA remained, of which
 about 6 nA was the follower's subthreshold current and the rest junction
 leakage of the large PMOS mirror and its cascode at 105 C. The row is open and
 listed with its figure (input_zero_current). tt and ss_cold are under 1 nA.
+
+Second stage in triode at ff_hot with the real bias
+---------------------------------------------------
+
+The converters were first tuned with a fixed 1 uA bias. The beta multiplier
+gives 1.76 uA at ff_hot, so the second stage ran at 6.5 uA, and with W/L = 1
+its NMOS was in strong inversion and needed about 0.3 V of drain voltage. At
+0.01 V input the OTA output sits at 0.2 V there, the second stage left
+saturation, and the input converter missed the linearity row with 0.34 % at
+ff_hot (transfer bench). The first-stage load and the second stage were made
+four times wider at the same length (W = 12 um and 48 um, L = 12 um), which
+keeps their current densities matched and moves both into weak inversion.
+Linearity is now 0.016 % at ff_hot, and the offset sigma fell to 0.76 mV
+(30 samples at tt).
+
+Systematic offset from the limiter
+----------------------------------
+
+With the wider second stage, the drop across the 12/1 limiter in its source
+gave an offset of -0.96 mV at ff_hot. The limiter was widened to 48/1, which
+brings the offset to -0.12, -0.21 and -0.26 mV at tt, ss_cold and ff_hot.
+Moving the limiter to the drain side was tried and did no better. The wider
+limiter lets the second stage sink up to 48 bias currents below range, so for
+a negative input the clamp no longer holds the OTA output near the follower's
+threshold (35 mV at tt for -0.05 V input).
+
+Bias current over the corners
+-----------------------------
+
+The beta multiplier's current follows T^1.5 and 1/R^2: 0.72, 1.13 and 1.76 uA
+at ss_cold, tt and ff_hot. The start-up bench holds the reference operating
+point to within 25 % of a designed current of 1.1 uA times (T / 300 K)^1.5,
+which it meets at 0.95, 1.03 and 1.13 of that value. A fixed 1 uA would have
+put ff_hot outside the window.
+
+Bias core that started without its start-up device
+--------------------------------------------------
+
+With the start-up device disconnected, the core still started at tt and ff_hot
+during the 10 us ramp: the PMOS gates lagged vdd and turned on. Two 600 fF
+cap_cmim decoupling capacitors, pg to vdd and ng to vss, hold the core off at
+tt and ss_cold, and also filter clock coupling into the bias lines. At ff_hot
+the core still starts from its own leakage within the 60 us run, so the
+planted fault fails the startup row at tt and ss_cold but not at ff_hot.
+
+Slow recovery from zero input current
+-------------------------------------
+
+After an input step from -0.05 V to 0.15 V, the input converter delivered 5.7
+to 7 pC less charge than the reference converter over the next 3 us (vi_core
+alone, tt, ss_cold and ff_hot), about 12 to 14 codes. The delay is not in the
+OTA. The PMOS mirror's gates (about 20 pF for 1,400 um2 a device) sit at vdd
+while the follower carries no current, and the follower current must pull
+them down by a gate-source voltage first. The narrower first version of the
+OTA lost 3.6 to 6.2 pC in the same run. No fix is made yet, since any standing
+current in the mirror would add to the input current at 0 V.

@@ -236,3 +236,58 @@ def test_conversion_report_needs_two_conversions(tmp_path):
     write_columns(tmp_path / "conversion.txt", rows[:5])
     with pytest.raises(MeasureError):
         measure.report_conversion(str(tmp_path))
+
+
+# start-up
+
+def write_startup(folder, running, kelvin, core, branch):
+    write_columns(os.path.join(folder, "startup_op.txt"), [(1.0, [running, kelvin])])
+    times = [1e-6 * step for step in range(61)]
+    write_columns(os.path.join(folder, "startup.txt"), [(t, [core, branch]) for t in times])
+
+
+def test_designed_bias_follows_temperature():
+    assert measure.designed_bias(300.15) == pytest.approx(1.1e-6)
+    assert measure.designed_bias(378.15) == pytest.approx(1.1e-6 * 1.414, rel=1e-3)
+
+
+def test_startup_known_answer(tmp_path):
+    write_startup(tmp_path, 1.1e-6, 300.15, 0.55e-6, 5.5e-9)
+    figures = measure.report_startup(str(tmp_path))
+    assert figures["bias_ratio"] == pytest.approx(0.5)
+    assert figures["startup_share_pct"] == pytest.approx(1.0)
+    assert figures["startup_na"] == pytest.approx(5.5)
+    assert figures["bias_ua"] == pytest.approx(1.1)
+
+
+def test_startup_cold_corner_inside_window(tmp_path):
+    write_startup(tmp_path, 0.72e-6, 233.15, 0.72e-6, 1e-15)
+    assert measure.report_startup(str(tmp_path))["bias_ratio"] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("running", [1e-12, 0.5e-6, 2e-6])
+def test_startup_reference_off_design_prints_no_ratio(tmp_path, running):
+    write_startup(tmp_path, running, 300.15, running, 0.0)
+    assert "bias_ratio" not in measure.report_startup(str(tmp_path))
+
+
+def test_startup_core_off_still_prints_ratio(tmp_path):
+    write_startup(tmp_path, 1.1e-6, 300.15, 6e-11, 3e-13)
+    figures = measure.report_startup(str(tmp_path))
+    assert figures["bias_ratio"] == pytest.approx(6e-11 / 1.1e-6)
+
+
+def test_startup_missing_or_garbled_input_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.report_startup(str(tmp_path))
+    write_startup(tmp_path, 1.1e-6, 300.15, 1e-6, 0.0)
+    with open(os.path.join(tmp_path, "startup.txt"), "a") as handle:
+        handle.write("6.1e-05 1e-06 garbage\n")
+    with pytest.raises(MeasureError):
+        measure.report_startup(str(tmp_path))
+
+
+def test_startup_temperature_in_celsius_fails(tmp_path):
+    write_startup(tmp_path, 1.1e-6, 27.0, 1.1e-6, 0.0)
+    with pytest.raises(MeasureError):
+        measure.report_startup(str(tmp_path))

@@ -232,7 +232,45 @@ def report_conversion(folder):
     return figures
 
 
-REPORTS = {"transfer": report_transfer, "stability": report_stability, "conversion": report_conversion}
+DESIGNED_BIAS = 1.1e-6
+DESIGN_KELVIN = 300.15
+BIAS_WINDOW = 0.25
+STARTUP_SAMPLE = 30e-6
+
+
+def designed_bias(kelvin):
+    """Designed bias current: the beta multiplier follows T^1.5 over the corners."""
+    return DESIGNED_BIAS * (kelvin / DESIGN_KELVIN) ** 1.5
+
+
+def report_startup(folder):
+    """Bias current after the ramp over its reference operating point, and the start-up branch."""
+    point = read_columns(os.path.join(folder, "startup_op.txt"), ["bias", "kelvin"])
+    running, kelvin = point["bias"][0], point["kelvin"][0]
+    if not 200 < kelvin < 450:
+        raise MeasureError(f"temperature of {kelvin:g} K is not a corner's")
+    data = read_columns(os.path.join(folder, "startup.txt"), ["bias", "branch"])
+    core = value_at(data["x"], data["bias"], STARTUP_SAMPLE)
+    branch = abs(value_at(data["x"], data["branch"], STARTUP_SAMPLE))
+    figures = {"bias_ua": 1e6 * running, "startup_na": 1e9 * branch}
+    if core > 0:
+        figures["startup_share_pct"] = 100 * branch / core
+
+    # A reference point far from the designed current is the zero-current state.
+    deviation = running / designed_bias(kelvin) - 1
+    if abs(deviation) <= BIAS_WINDOW:
+        figures["bias_ratio"] = core / running
+    else:
+        print(f"reference point is {100 * deviation:+.0f} % from the designed current: no bias_ratio")
+    return figures
+
+
+REPORTS = {
+    "transfer": report_transfer,
+    "stability": report_stability,
+    "conversion": report_conversion,
+    "startup": report_startup,
+}
 
 
 def main(arguments):

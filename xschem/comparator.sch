@@ -4,181 +4,179 @@ K {}
 V {}
 S {}
 E {}
-T {StrongARM comparator with NAND SR latch} -300 -500 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MT l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=tail}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=clk}
-C {lab_pin.sym} 20 0 0 0 {name=l3 lab=vss}
-C {lab_pin.sym} 20 30 0 0 {name=l4 lab=vss}
-T {clocked tail, small, evaluation lasts about 1 ns} 60 -10 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M1 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 170 0 0 {name=l5 lab=dp}
-C {lab_pin.sym} -20 200 0 0 {name=l6 lab=inp}
-C {lab_pin.sym} 20 200 0 0 {name=l7 lab=vss}
-C {lab_pin.sym} 20 230 0 0 {name=l8 lab=tail}
-T {input pair, L=1u keeps the threshold low enough for 0.55 V at ss_cold, 4 um2 for offset} 60 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M2 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 370 0 0 {name=l9 lab=dn}
-C {lab_pin.sym} -20 400 0 0 {name=l10 lab=inn}
-C {lab_pin.sym} 20 400 0 0 {name=l11 lab=vss}
-C {lab_pin.sym} 20 430 0 0 {name=l12 lab=tail}
-T {matches M1} 60 390 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M3 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 570 0 0 {name=l13 lab=outn}
-C {lab_pin.sym} -20 600 0 0 {name=l14 lab=outp}
-C {lab_pin.sym} 20 600 0 0 {name=l15 lab=vss}
-C {lab_pin.sym} 20 630 0 0 {name=l16 lab=dp}
-T {latch NMOS, L=0.3u for offset, speed to spare} 60 590 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=M4 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 770 0 0 {name=l17 lab=outp}
-C {lab_pin.sym} -20 800 0 0 {name=l18 lab=outn}
-C {lab_pin.sym} 20 800 0 0 {name=l19 lab=vss}
-C {lab_pin.sym} 20 830 0 0 {name=l20 lab=dn}
-T {matches M3} 60 790 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=M5 l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 970 0 0 {name=l21 lab=vdd}
-C {lab_pin.sym} -20 1000 0 0 {name=l22 lab=outp}
-C {lab_pin.sym} 20 1000 0 0 {name=l23 lab=vdd}
-C {lab_pin.sym} 20 1030 0 0 {name=l24 lab=outn}
-T {latch PMOS, L=0.3u for offset} 60 990 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=M6 l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1170 0 0 {name=l25 lab=vdd}
-C {lab_pin.sym} -20 1200 0 0 {name=l26 lab=outn}
-C {lab_pin.sym} 20 1200 0 0 {name=l27 lab=vdd}
-C {lab_pin.sym} 20 1230 0 0 {name=l28 lab=outp}
-T {matches M5} 60 1190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=M7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 -30 0 0 {name=l29 lab=vdd}
-C {lab_pin.sym} 980 0 0 0 {name=l30 lab=clk}
-C {lab_pin.sym} 1020 0 0 0 {name=l31 lab=vdd}
-C {lab_pin.sym} 1020 30 0 0 {name=l32 lab=outn}
-T {precharge, small, the low phase is 50 ns} 1060 -10 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 200 0 0 {name=M8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 170 0 0 {name=l33 lab=vdd}
-C {lab_pin.sym} 980 200 0 0 {name=l34 lab=clk}
-C {lab_pin.sym} 1020 200 0 0 {name=l35 lab=vdd}
-C {lab_pin.sym} 1020 230 0 0 {name=l36 lab=outp}
-T {matches M7} 1060 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 400 0 0 {name=M9 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 370 0 0 {name=l37 lab=vdd}
-C {lab_pin.sym} 980 400 0 0 {name=l38 lab=clk}
-C {lab_pin.sym} 1020 400 0 0 {name=l39 lab=vdd}
-C {lab_pin.sym} 1020 430 0 0 {name=l40 lab=dp}
-T {precharge dp, small, removes the charge of the last decision} 1060 390 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 600 0 0 {name=M10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 570 0 0 {name=l41 lab=vdd}
-C {lab_pin.sym} 980 600 0 0 {name=l42 lab=clk}
-C {lab_pin.sym} 1020 600 0 0 {name=l43 lab=vdd}
-C {lab_pin.sym} 1020 630 0 0 {name=l44 lab=dn}
-T {matches M9} 1060 590 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 800 0 0 {name=M11 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 770 0 0 {name=l45 lab=vdd}
-C {lab_pin.sym} 980 800 0 0 {name=l46 lab=outn}
-C {lab_pin.sym} 1020 800 0 0 {name=l47 lab=vdd}
-C {lab_pin.sym} 1020 830 0 0 {name=l48 lab=latch_q}
-T {NAND, narrow, its load on outn follows the latch state} 1060 790 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1000 0 0 {name=M12 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 970 0 0 {name=l49 lab=vdd}
-C {lab_pin.sym} 980 1000 0 0 {name=l50 lab=latch_qb}
-C {lab_pin.sym} 1020 1000 0 0 {name=l51 lab=vdd}
-C {lab_pin.sym} 1020 1030 0 0 {name=l52 lab=latch_q}
-T {NAND feedback, narrow} 1060 990 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1200 0 0 {name=M13 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 1170 0 0 {name=l53 lab=latch_q}
-C {lab_pin.sym} 980 1200 0 0 {name=l54 lab=latch_qb}
-C {lab_pin.sym} 1020 1200 0 0 {name=l55 lab=vss}
-C {lab_pin.sym} 1020 1230 0 0 {name=l56 lab=set_mid}
-T {NAND feedback, narrow} 1060 1190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=M14 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 -30 0 0 {name=l57 lab=set_mid}
-C {lab_pin.sym} 1980 0 0 0 {name=l58 lab=outn}
-C {lab_pin.sym} 2020 0 0 0 {name=l59 lab=vss}
-C {lab_pin.sym} 2020 30 0 0 {name=l60 lab=vss}
-T {outn at the stack bottom, so its gate load does not follow the latch state} 2060 -10 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 200 0 0 {name=M15 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 170 0 0 {name=l61 lab=vdd}
-C {lab_pin.sym} 1980 200 0 0 {name=l62 lab=outp}
-C {lab_pin.sym} 2020 200 0 0 {name=l63 lab=vdd}
-C {lab_pin.sym} 2020 230 0 0 {name=l64 lab=latch_qb}
-T {matches M11} 2060 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 400 0 0 {name=M16 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 370 0 0 {name=l65 lab=vdd}
-C {lab_pin.sym} 1980 400 0 0 {name=l66 lab=latch_q}
-C {lab_pin.sym} 2020 400 0 0 {name=l67 lab=vdd}
-C {lab_pin.sym} 2020 430 0 0 {name=l68 lab=latch_qb}
-T {matches M12} 2060 390 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 600 0 0 {name=M17 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 570 0 0 {name=l69 lab=latch_qb}
-C {lab_pin.sym} 1980 600 0 0 {name=l70 lab=latch_q}
-C {lab_pin.sym} 2020 600 0 0 {name=l71 lab=vss}
-C {lab_pin.sym} 2020 630 0 0 {name=l72 lab=reset_mid}
-T {matches M13} 2060 590 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 800 0 0 {name=M18 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 770 0 0 {name=l73 lab=reset_mid}
-C {lab_pin.sym} 1980 800 0 0 {name=l74 lab=outp}
-C {lab_pin.sym} 2020 800 0 0 {name=l75 lab=vss}
-C {lab_pin.sym} 2020 830 0 0 {name=l76 lab=vss}
-T {matches M14} 2060 790 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1000 0 0 {name=M19 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 970 0 0 {name=l77 lab=vdd}
-C {lab_pin.sym} 1980 1000 0 0 {name=l78 lab=latch_q}
-C {lab_pin.sym} 2020 1000 0 0 {name=l79 lab=vdd}
-C {lab_pin.sym} 2020 1030 0 0 {name=l80 lab=q_n}
-T {weak pull-up, delays the falling edge of q} 2060 990 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1200 0 0 {name=M20 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 1170 0 0 {name=l81 lab=q_n}
-C {lab_pin.sym} 1980 1200 0 0 {name=l82 lab=latch_q}
-C {lab_pin.sym} 2020 1200 0 0 {name=l83 lab=vss}
-C {lab_pin.sym} 2020 1230 0 0 {name=l84 lab=vss}
-T {strong pull-down, speeds the rising edge of q} 2060 1190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 0 0 0 {name=M21 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3020 -30 0 0 {name=l85 lab=vdd}
-C {lab_pin.sym} 2980 0 0 0 {name=l86 lab=q_n}
-C {lab_pin.sym} 3020 0 0 0 {name=l87 lab=vdd}
-C {lab_pin.sym} 3020 30 0 0 {name=l88 lab=q}
-T {strong pull-up, fast rise into the 4u/2u steering gate} 3060 -10 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 200 0 0 {name=M22 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 170 0 0 {name=l89 lab=q}
-C {lab_pin.sym} 2980 200 0 0 {name=l90 lab=q_n}
-C {lab_pin.sym} 3020 200 0 0 {name=l91 lab=vss}
-C {lab_pin.sym} 3020 230 0 0 {name=l92 lab=vss}
-T {weak long pull-down, slow fall, so q and qb overlap high} 3060 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 400 0 0 {name=M23 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3020 370 0 0 {name=l93 lab=vdd}
-C {lab_pin.sym} 2980 400 0 0 {name=l94 lab=latch_qb}
-C {lab_pin.sym} 3020 400 0 0 {name=l95 lab=vdd}
-C {lab_pin.sym} 3020 430 0 0 {name=l96 lab=qb_n}
-T {matches M19} 3060 390 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 600 0 0 {name=M24 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 570 0 0 {name=l97 lab=qb_n}
-C {lab_pin.sym} 2980 600 0 0 {name=l98 lab=latch_qb}
-C {lab_pin.sym} 3020 600 0 0 {name=l99 lab=vss}
-C {lab_pin.sym} 3020 630 0 0 {name=l100 lab=vss}
-T {matches M20} 3060 590 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 800 0 0 {name=M25 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3020 770 0 0 {name=l101 lab=vdd}
-C {lab_pin.sym} 2980 800 0 0 {name=l102 lab=qb_n}
-C {lab_pin.sym} 3020 800 0 0 {name=l103 lab=vdd}
-C {lab_pin.sym} 3020 830 0 0 {name=l104 lab=qb}
-T {matches M21} 3060 790 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1000 0 0 {name=M26 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 970 0 0 {name=l105 lab=qb}
-C {lab_pin.sym} 2980 1000 0 0 {name=l106 lab=qb_n}
-C {lab_pin.sym} 3020 1000 0 0 {name=l107 lab=vss}
-C {lab_pin.sym} 3020 1030 0 0 {name=l108 lab=vss}
-T {matches M22} 3060 990 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 3000 1400 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 3000 1370 0 0 {name=l109 lab=q}
-C {lab_pin.sym} 3000 1430 0 0 {name=l110 lab=vss}
-T {estimated route to the integrator, 5 fF} 3060 1390 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 4000 1400 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 4000 1370 0 0 {name=l111 lab=qb}
-C {lab_pin.sym} 4000 1430 0 0 {name=l112 lab=vss}
-T {estimated route to the integrator, 5 fF} 4060 1390 0 0 0.15 0.15 {}
-C {iopin.sym} -300 -300 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -300 -260 0 0 {name=p2 lab=vss}
-C {iopin.sym} -300 -220 0 0 {name=p3 lab=clk}
-C {iopin.sym} -300 -180 0 0 {name=p4 lab=inp}
-C {iopin.sym} -300 -140 0 0 {name=p5 lab=inn}
-C {iopin.sym} -300 -100 0 0 {name=p6 lab=q}
-C {iopin.sym} -300 -60 0 0 {name=p7 lab=qb}
+T {comparator: StrongARM, NAND SR latch, steering drivers} 0 -700 0 0 0.5 0.5 {}
+T {q is high after a rising clk edge that found inp above inn, and holds for the whole period.
+The drivers rise fast and fall slowly, so q and qb overlap high at each change.} 0 -640 0 0 0.25 0.25 {}
+C {iopin.sym} -300 -500 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -300 -470 0 0 {name=p2 lab=vss}
+C {iopin.sym} -300 -440 0 0 {name=p3 lab=clk}
+C {iopin.sym} -300 -410 0 0 {name=p4 lab=inp}
+C {iopin.sym} -300 -380 0 0 {name=p5 lab=inn}
+C {iopin.sym} -300 -350 0 0 {name=p6 lab=q}
+C {iopin.sym} -300 -320 0 0 {name=p7 lab=qb}
+
+T {clocked tail, minimum length: evaluation within 2 ns at ss_cold} 60 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=Mt l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -330 0 0 {name=l1 lab=tail}
+C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=clk}
+C {lab_pin.sym} 20 -270 0 0 {name=l3 lab=vss}
+C {lab_pin.sym} 20 -300 0 0 {name=l4 lab=vss}
+
+T {input pair, L = 1 um for a low threshold at 0.6 V common mode and 4 um2 for offset} 460 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -300 0 0 {name=M1 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -330 0 0 {name=l5 lab=dp}
+C {lab_pin.sym} 380 -300 0 0 {name=l6 lab=inp}
+C {lab_pin.sym} 420 -270 0 0 {name=l7 lab=tail}
+C {lab_pin.sym} 420 -300 0 0 {name=l8 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -300 0 0 {name=M2 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -330 0 0 {name=l9 lab=dn}
+C {lab_pin.sym} 780 -300 0 0 {name=l10 lab=inn}
+C {lab_pin.sym} 820 -270 0 0 {name=l11 lab=tail}
+C {lab_pin.sym} 820 -300 0 0 {name=l12 lab=vss}
+
+T {cross-coupled NMOS, L = 0.3 um against offset} 60 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=M3 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -130 0 0 {name=l13 lab=outn}
+C {lab_pin.sym} -20 -100 0 0 {name=l14 lab=outp}
+C {lab_pin.sym} 20 -70 0 0 {name=l15 lab=dp}
+C {lab_pin.sym} 20 -100 0 0 {name=l16 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -100 0 0 {name=M4 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -130 0 0 {name=l17 lab=outp}
+C {lab_pin.sym} 380 -100 0 0 {name=l18 lab=outn}
+C {lab_pin.sym} 420 -70 0 0 {name=l19 lab=dn}
+C {lab_pin.sym} 420 -100 0 0 {name=l20 lab=vss}
+
+T {cross-coupled PMOS, as M3} 860 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -100 0 0 {name=M5 l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 -130 0 0 {name=l21 lab=vdd}
+C {lab_pin.sym} 780 -100 0 0 {name=l22 lab=outp}
+C {lab_pin.sym} 820 -70 0 0 {name=l23 lab=outn}
+C {lab_pin.sym} 820 -100 0 0 {name=l24 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -100 0 0 {name=M6 l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -130 0 0 {name=l25 lab=vdd}
+C {lab_pin.sym} 1180 -100 0 0 {name=l26 lab=outn}
+C {lab_pin.sym} 1220 -70 0 0 {name=l27 lab=outp}
+C {lab_pin.sym} 1220 -100 0 0 {name=l28 lab=vdd}
+
+T {precharge, small: the low clock phase lasts 50 ns} 60 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=M7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 70 0 0 {name=l29 lab=vdd}
+C {lab_pin.sym} -20 100 0 0 {name=l30 lab=clk}
+C {lab_pin.sym} 20 130 0 0 {name=l31 lab=outn}
+C {lab_pin.sym} 20 100 0 0 {name=l32 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 100 0 0 {name=M8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 70 0 0 {name=l33 lab=vdd}
+C {lab_pin.sym} 380 100 0 0 {name=l34 lab=clk}
+C {lab_pin.sym} 420 130 0 0 {name=l35 lab=outp}
+C {lab_pin.sym} 420 100 0 0 {name=l36 lab=vdd}
+
+T {precharge of the pair drains, clears the last decision} 860 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 100 0 0 {name=M9 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 70 0 0 {name=l37 lab=vdd}
+C {lab_pin.sym} 780 100 0 0 {name=l38 lab=clk}
+C {lab_pin.sym} 820 130 0 0 {name=l39 lab=dp}
+C {lab_pin.sym} 820 100 0 0 {name=l40 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 100 0 0 {name=M10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 70 0 0 {name=l41 lab=vdd}
+C {lab_pin.sym} 1180 100 0 0 {name=l42 lab=clk}
+C {lab_pin.sym} 1220 130 0 0 {name=l43 lab=dn}
+C {lab_pin.sym} 1220 100 0 0 {name=l44 lab=vdd}
+
+T {NAND for latch_q, narrow to load outn lightly} 60 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=M11 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 270 0 0 {name=l45 lab=vdd}
+C {lab_pin.sym} -20 300 0 0 {name=l46 lab=outn}
+C {lab_pin.sym} 20 330 0 0 {name=l47 lab=latch_q}
+C {lab_pin.sym} 20 300 0 0 {name=l48 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 300 0 0 {name=M12 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 270 0 0 {name=l49 lab=vdd}
+C {lab_pin.sym} 380 300 0 0 {name=l50 lab=latch_qb}
+C {lab_pin.sym} 420 330 0 0 {name=l51 lab=latch_q}
+C {lab_pin.sym} 420 300 0 0 {name=l52 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=M13 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 270 0 0 {name=l53 lab=latch_q}
+C {lab_pin.sym} 780 300 0 0 {name=l54 lab=latch_qb}
+C {lab_pin.sym} 820 330 0 0 {name=l55 lab=set_mid}
+C {lab_pin.sym} 820 300 0 0 {name=l56 lab=vss}
+T {outn at the bottom of the stack, so its load does not follow the latch state} 1260 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=M14 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 270 0 0 {name=l57 lab=set_mid}
+C {lab_pin.sym} 1180 300 0 0 {name=l58 lab=outn}
+C {lab_pin.sym} 1220 330 0 0 {name=l59 lab=vss}
+C {lab_pin.sym} 1220 300 0 0 {name=l60 lab=vss}
+
+T {NAND for latch_qb, as M11 to M14} 60 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=M15 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 470 0 0 {name=l61 lab=vdd}
+C {lab_pin.sym} -20 500 0 0 {name=l62 lab=outp}
+C {lab_pin.sym} 20 530 0 0 {name=l63 lab=latch_qb}
+C {lab_pin.sym} 20 500 0 0 {name=l64 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 500 0 0 {name=M16 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 470 0 0 {name=l65 lab=vdd}
+C {lab_pin.sym} 380 500 0 0 {name=l66 lab=latch_q}
+C {lab_pin.sym} 420 530 0 0 {name=l67 lab=latch_qb}
+C {lab_pin.sym} 420 500 0 0 {name=l68 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 500 0 0 {name=M17 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 470 0 0 {name=l69 lab=latch_qb}
+C {lab_pin.sym} 780 500 0 0 {name=l70 lab=latch_q}
+C {lab_pin.sym} 820 530 0 0 {name=l71 lab=reset_mid}
+C {lab_pin.sym} 820 500 0 0 {name=l72 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 500 0 0 {name=M18 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 470 0 0 {name=l73 lab=reset_mid}
+C {lab_pin.sym} 1180 500 0 0 {name=l74 lab=outp}
+C {lab_pin.sym} 1220 530 0 0 {name=l75 lab=vss}
+C {lab_pin.sym} 1220 500 0 0 {name=l76 lab=vss}
+
+T {q buffer: pull-down favoured, so q_n falls fast and q rises fast} 60 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 700 0 0 {name=M19 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 670 0 0 {name=l77 lab=vdd}
+C {lab_pin.sym} -20 700 0 0 {name=l78 lab=latch_q}
+C {lab_pin.sym} 20 730 0 0 {name=l79 lab=q_n}
+C {lab_pin.sym} 20 700 0 0 {name=l80 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 700 0 0 {name=M20 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 670 0 0 {name=l81 lab=q_n}
+C {lab_pin.sym} 380 700 0 0 {name=l82 lab=latch_q}
+C {lab_pin.sym} 420 730 0 0 {name=l83 lab=vss}
+C {lab_pin.sym} 420 700 0 0 {name=l84 lab=vss}
+
+T {q driver: strong pull-up into the 4/2 steering gate, weak long pull-down for a slow fall} 860 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 700 0 0 {name=M21 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 670 0 0 {name=l85 lab=vdd}
+C {lab_pin.sym} 780 700 0 0 {name=l86 lab=q_n}
+C {lab_pin.sym} 820 730 0 0 {name=l87 lab=q}
+C {lab_pin.sym} 820 700 0 0 {name=l88 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 700 0 0 {name=M22 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 670 0 0 {name=l89 lab=q}
+C {lab_pin.sym} 1180 700 0 0 {name=l90 lab=q_n}
+C {lab_pin.sym} 1220 730 0 0 {name=l91 lab=vss}
+C {lab_pin.sym} 1220 700 0 0 {name=l92 lab=vss}
+
+T {qb buffer and driver, as M19 to M22} 60 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=M23 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 870 0 0 {name=l93 lab=vdd}
+C {lab_pin.sym} -20 900 0 0 {name=l94 lab=latch_qb}
+C {lab_pin.sym} 20 930 0 0 {name=l95 lab=qb_n}
+C {lab_pin.sym} 20 900 0 0 {name=l96 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 900 0 0 {name=M24 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 870 0 0 {name=l97 lab=qb_n}
+C {lab_pin.sym} 380 900 0 0 {name=l98 lab=latch_qb}
+C {lab_pin.sym} 420 930 0 0 {name=l99 lab=vss}
+C {lab_pin.sym} 420 900 0 0 {name=l100 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 900 0 0 {name=M25 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 870 0 0 {name=l101 lab=vdd}
+C {lab_pin.sym} 780 900 0 0 {name=l102 lab=qb_n}
+C {lab_pin.sym} 820 930 0 0 {name=l103 lab=qb}
+C {lab_pin.sym} 820 900 0 0 {name=l104 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 900 0 0 {name=M26 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 870 0 0 {name=l105 lab=qb}
+C {lab_pin.sym} 1180 900 0 0 {name=l106 lab=qb_n}
+C {lab_pin.sym} 1220 930 0 0 {name=l107 lab=vss}
+C {lab_pin.sym} 1220 900 0 0 {name=l108 lab=vss}
+
+T {wire loads, routes to the steering pair} 60 1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1100 0 0 {name=Cw1 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 0 1070 0 0 {name=l109 lab=q}
+C {lab_pin.sym} 0 1130 0 0 {name=l110 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 400 1100 0 0 {name=Cw2 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 400 1070 0 0 {name=l111 lab=qb}
+C {lab_pin.sym} 400 1130 0 0 {name=l112 lab=vss}
