@@ -44,8 +44,9 @@ Findings of the first review
      - A long-channel follower puts the OTA output near 0.08 V at ff_hot, and
        the second stage leaves saturation.
      - Margin
-     - Minimum-length follower. Its threshold also gives the least leakage hot
-       (design notes).
+     - Minimum-length follower. Its threshold also gives the least leakage hot.
+       The second stage was widened so that it stays saturated with the OTA
+       output at 0.2 V at ff_hot (design notes).
      - linearity_input and stability_input at ff_hot; transfer prints
        gate_low_v and gate_high_v.
    * - DR5
@@ -53,30 +54,35 @@ Findings of the first review
      - Blocks
      - int_reset from rst_n low through 16 clocks after it, 4 free clocks,
        conversions from a rising edge, vth and dump followers of 6 uA.
-     - code_typical, which is itself a first code after reset, and the
-       recorded run of first against second code (records, README). The logic
-       bench on the model comes later (to come).
+     - code_typical, which is itself a code after reset (met), and the
+       recorded run of the first against the second code at 0.15 V: 129 then
+       128 (README, records). The logic bench on the model comes later (to
+       come).
    * - DR6
      - The start-up figure passes a bias that never starts.
      - Blocks
      - Reference operating point with .nodeset and optran off, figure printed
        only near the designed current, start-up branch current printed.
-     - The planted fault startup_disconnected fails spec:startup; the project
-       row startup_share holds the start-up branch under 1 %.
+     - The planted fault startup_disconnected fails spec:startup at tt and
+       ss_cold. At ff_hot the core starts from its own leakage without the
+       start-up device, so the fault does not show there (design notes). The
+       project row startup_share holds the start-up branch under 1 % (met).
    * - DR7
      - Overload and a stopped clock leave int outside its band.
      - Margin
      - The control repeats the reset after a 256-count conversion; a stopped
        clock needs rst_n.
-     - Recorded run of 0.36 V then 0.15 V (to come), logic bench case (to
-       come).
+     - Recorded run of 0.36 V then 0.15 V at tt: 255 then 129 (met). The
+       logic bench case comes with the model (to come).
    * - DR8
      - A negative input opens the converter loop and the next code reads low.
      - Margin
      - Low clamp on the OTA output, placed where the follower carries under
        10 nA (second review, case 3).
-     - Recorded run of -0.05 V then 0.15 V (to come); the project row
-       input_zero_current.
+     - Recorded run of -0.05 V then 0.15 V at tt, the step 0.5 us before a
+       conversion starts: 0 then 113, 15 codes low (open, listed as
+       records_negative_step). The PMOS mirror's gates recover slowly from
+       zero current (design notes).
    * - DR9
      - The CI time budget left out faults and the drawn core.
      - Margin
@@ -170,5 +176,7 @@ Cases of the second review
        (4 LSB) flowing at 0 V input.
      - Margin
      - The clamp replica sits where the follower carries under 10 nA, and the
-       second stage can pull the gate that low.
-     - transfer prints iin_zero_na; project row input_zero_current.
+       second stage can pull the gate that low (0.09 V at ff_hot).
+     - transfer prints iin_zero_na; project row input_zero_current: 2.2 and
+       0.4 nA at tt and ss_cold, 26 nA at ff_hot (open, listed). Junction
+       leakage of the PMOS mirror is about half of it.

@@ -34,10 +34,36 @@ dump followers.
 
 ## Results
 
-Results of `signoff run signoff/iglootelemetry.toml` on this commit (schematic
-netlists of every block, with estimated wire loads; nothing is drawn yet).
+The table below is spec/table.md from the `signoff run
+signoff/iglootelemetry.toml` of 2026-12-24, 03:13 to 03:20 UTC, on the sources
+of this commit. Every figure comes from the schematic netlists, with estimated
+wire loads and the kit's junction areas. No block is drawn yet, so the rows
+that the specification wants after extraction are met on the schematic only.
+The last three rows are the project's own.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Gain ratio: sigma of input over reference slope, through the reversal mirror | at most 0.003 | 0.0021539 |  | tt, sigma/mean of 30 samples | 0.0021539 | 0.0021539 | met on the schematic |
+| Gain ratio, stretch goal | at most 0.002 | 0.0021539 |  | tt, sigma/mean of 30 samples | 0.0021539 | 0.0021539 | missed on the schematic (stretch) |
+| Input converter offset sigma | at most 1.5 | 0.65686 | mV | tt, sigma of 30 samples | 0.65686 | 0.65686 | met on the schematic |
+| Code of a 256-clock conversion at 0.15 V, typical | at least 127, at most 129 | 128 |  | tt | 128 | 128 | met on the schematic |
+| Code of a 256-clock conversion at 0.15 V, every corner | at least 125, at most 131 | 127 |  | ff_hot | 127 | 128 | met on the schematic |
+| Input converter current from its best-fit line | at most 0.2 | 0.064543 | % | ss_cold | 0.015654 | 0.064543 | met on the schematic |
+| Reference converter current from its best-fit line | at most 0.2 | 0.064024 | % | ss_cold | 0.014953 | 0.064024 | met on the schematic |
+| Input converter phase margin | at least 55 | 60.885 | deg | ff_hot vin=0.29 | 60.885 | 83.081 | met on the schematic |
+| Reference converter phase margin | at least 55 | 60.885 | deg | ff_hot vin=0.29 | 60.885 | 83.081 | met on the schematic |
+| Supply current at full-scale input, typical | at most 120 | 56.852 | uA | tt vin=0.3 | 56.852 | 56.852 | met on the schematic |
+| Bias current 20 us after a 10 us supply ramp, over its operating-point value | at least 0.95, at most 1.05 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Model code minus transistor code at 0.15 V, same corner | at least -2, at most 2 |  |  |  |  |  | not measured |
+| Model INL over a 64-point ramp | at most 0.5 |  | LSB |  |  |  | not measured (stretch) |
+| Decimator self-checking bench failures | at most 0 |  |  |  |  |  | not measured |
+| Outputs unknown after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
+| Routing violations of the decimator | at most 0 |  |  |  |  |  | not measured |
+| Decimator setup slack, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| Decimator hold slack, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| Code of the first conversion after reset at 0.075 V; catches an inverted reset gate or bit | at least 61, at most 67 | 65 |  | ss_cold | 64 | 65 | met on the schematic |
+| Input converter current at 0 V input, under half an LSB | at most 10 | 26.348 | nA | ff_hot | 0.43125 | 26.348 | missed on the schematic |
+| Start-up device current 20 us after the supply ramp, in percent of the bias current | at most 1 | 0.051143 | % | ff_hot | 1.4994e-07 | 0.051143 | met on the schematic |
 
 Only a last line of SIGNOFF PASS means signed off. The run ends in SIGNOFF
 OPEN while rows stand in signoff/pending, which lists every row not yet met and
@@ -90,7 +116,19 @@ These transistor runs at the typical corner are kept outside CI. Each ran
 `signoff sim signoff/iglootelemetry.toml conversion --corner tt` with the
 parameters shown.
 
-RECORDS_TABLE
+| Run | Parameters | First code | Second code | Expected |
+|---|---|---|---|---|
+| First against second code after reset | vlow=0.15 rearm=0 | 129 | 128 | 128 |
+| Overload, then the repeated reset | vlow=0.36 rearm=0 | 255 | 129 | 255, then 128 |
+| Negative input, then a step 0.5 us before the second conversion | vlow=-0.05 rearm=0 tstep=32.5u | 0 | 113 | 0, then 128 |
+
+The negative step misses by 15 codes and is listed in signoff/pending. The
+design notes give its cause.
+
+The kit's MOS wrappers compute junction areas from w, l and ng when a
+schematic gives none. One run at tt printed as = ad = 3.4 pm2 for a 10/2 um
+PMOS (w times 0.34 um), and as = 12.7 pm2, ad = 9.1 pm2 for the four-finger
+48/12 um device, as the wrappers' formulas give.
 
 ## Files
 
