@@ -81,9 +81,11 @@ project's sign-off command. Two commands do everything from a fresh clone:
 | `make test` | Builds everything, runs the measurement tests, then `signoff run` on signoff/iglootelemetry.toml. This is what CI runs, through .ci/run. |
 
 `make convert` first converts 0.075 V after a reset, then VIN after a second
-reset, and prints code_low and code for the two. It takes about RUN_TIME at the
-typical corner on one core. A whole `make test` took CI_TIME of wall time on
-CI_CORES cores.
+reset, and prints code_low and code for the two. One such run of 61.4 us took
+5 min 50 s on one core (`make convert`, 2026-12-24). The `signoff run` of the
+table above took 6 min 33 s of wall time and 24 CPU-minutes on 8 cores, four
+conversions being the longest part. On 2 cores it should take about 13 to 15
+minutes, an estimate from the CPU time that was not measured.
 
 ## Interface
 
