@@ -84,8 +84,10 @@ project's sign-off command. Two commands do everything from a fresh clone:
 reset, and prints code_low and code for the two. One such run of 61.4 us took
 5 min 50 s on one core (`make convert`, 2026-12-24). The `signoff run` of the
 table above took 6 min 33 s of wall time and 24 CPU-minutes on 8 cores, four
-conversions being the longest part. On 2 cores it should take about 13 to 15
-minutes, an estimate from the CPU time that was not measured.
+conversions being the longest part. CI (.ci/run on a clean clone, with an
+empty HOME) took 7 min 19 s of wall time and 27 CPU-minutes on 8 cores on
+2026-12-24. On 2 cores it should take about 15 minutes, an estimate from the
+CPU time that was not measured.
 
 ## Interface
 
