@@ -11,11 +11,18 @@ Rin source_a vin 1k
 Vref source_b 0 dc {vin} ac 1
 Rref source_b vref 1k
 
-* converter A into a held int, converter B through the reversal mirror
-xcore vdd 0 vin vref iin iref iref irev ibias_a ibias_b vcp vcn vi_core
+* converter A into int, converter B through the reversal mirror and steering pair
+xcore vdd 0 vin vref hold iref iref irev ibias_a ibias_b vcp vcn vi_core
+xint vdd 0 hold irev dump q qb rst rstb vth integrator
+
+* steering from int, reset gate open
+Rq vdd q 1k
+Rqb qb 0 1k
+Rrst rst 0 1k
+Rrstb vdd rstb 1k
+
+* int held at vth, where the running loop keeps it
 Ehold hold 0 vth 0 1
-Viin iin hold 0
-Virev hold irev 0
 
 .control
 ac dec 40 100 1g

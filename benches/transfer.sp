@@ -9,12 +9,21 @@ Vin source 0 0.15
 Rin source vin 1k
 Rref source vref 1k
 
-* converter outputs held at vth, with ammeters
+* converters into the integrator, with ammeters
 xcore vdd 0 vin vref iin iref irev_in irev ibias_a ibias_b vcp vcn vi_core
-Ehold hold 0 vth 0 1
 Viin iin hold 0
 Viref iref irev_in 0
-Virev hold irev 0
+Virev steer irev 0
+xint vdd 0 hold steer dump q qb rst rstb vth integrator
+
+* steering from int, reset gate open
+Rq vdd q 1k
+Rqb qb 0 1k
+Rrst rst 0 1k
+Rrstb vdd rstb 1k
+
+* int held at vth, where the running loop keeps it
+Ehold hold 0 vth 0 1
 
 .control
 dc Vin 0 0.29 0.01

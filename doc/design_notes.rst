@@ -2,7 +2,11 @@ Design notes
 ============
 
 Each note is a failure met while designing, with its cause and the fix. Figures
-come from ngspice runs of the block named, at the corners named.
+come from ngspice runs of the block named, at the corners named. Most are
+`signoff sim` runs of the project's benches on 2026-12-23 and 2026-12-24. Those
+marked one-off came from short decks written for the question (DC sweeps,
+operating points and a step on vi_core with the real bias), which are not
+kept in the project.
 
 Converter loop phase margin
 ---------------------------
@@ -58,20 +62,25 @@ second stage, which held the gate near 20 mV, about 20 nA remained, of which
 about 6 nA was the follower's subthreshold current and the rest junction
 leakage of the large PMOS mirror and its cascode at 105 C. The row is open and
 listed with its figure (input_zero_current). tt and ss_cold are under 1 nA.
+With the wider second stage of the next note the floor is 86 mV and the
+current 26 nA at ff_hot, 22 nA of it in the follower and the rest mostly
+junction leakage (one-off operating point). tt reads 2.2 nA and ss_cold
+0.4 nA.
 
 Second stage in triode at ff_hot with the real bias
 ---------------------------------------------------
 
 The converters were first tuned with a fixed 1 uA bias. The beta multiplier
 gives 1.76 uA at ff_hot, so the second stage ran at 6.5 uA, and with W/L = 1
-its NMOS was in strong inversion and needed about 0.3 V of drain voltage. At
+its NMOS was in strong inversion and needed about 0.3 V of drain voltage
+(one-off estimate from the operating point). At
 0.01 V input the OTA output sits at 0.2 V there, the second stage left
 saturation, and the input converter missed the linearity row with 0.34 % at
 ff_hot (transfer bench). The first-stage load and the second stage were made
 four times wider at the same length (W = 12 um and 48 um, L = 12 um), which
 keeps their current densities matched and moves both into weak inversion.
-Linearity is now 0.016 % at ff_hot, and the offset sigma fell to 0.76 mV
-(30 samples at tt).
+Linearity became 0.016 % at ff_hot, and the offset sigma fell to 0.66 mV
+(30 samples at tt, signoff run of 2026-12-24).
 
 Systematic offset from the limiter
 ----------------------------------
@@ -79,10 +88,10 @@ Systematic offset from the limiter
 With the wider second stage, the drop across the 12/1 limiter in its source
 gave an offset of -0.96 mV at ff_hot. The limiter was widened to 48/1, which
 brings the offset to -0.12, -0.21 and -0.26 mV at tt, ss_cold and ff_hot.
-Moving the limiter to the drain side was tried and did no better. The wider
+Moving the limiter to the drain side was tried and did no better (one-off). The wider
 limiter lets the second stage sink up to 48 bias currents below range, so for
 a negative input the clamp no longer holds the OTA output near the follower's
-threshold (35 mV at tt for -0.05 V input).
+threshold (35 mV at tt for -0.05 V input, one-off).
 
 Bias current over the corners
 -----------------------------
@@ -108,9 +117,32 @@ Slow recovery from zero input current
 
 After an input step from -0.05 V to 0.15 V, the input converter delivered 5.7
 to 7 pC less charge than the reference converter over the next 3 us (vi_core
-alone, tt, ss_cold and ff_hot), about 12 to 14 codes. The delay is not in the
+alone, tt, ss_cold and ff_hot, one-off), about 12 to 14 codes. The recorded
+conversion of the same step reads 113 in place of 128 (README). The delay is not in the
 OTA. The PMOS mirror's gates (about 20 pF for 1,400 um2 a device) sit at vdd
 while the follower carries no current, and the follower current must pull
 them down by a gate-source voltage first. The narrower first version of the
 OTA lost 3.6 to 6.2 pC in the same run. No fix is made yet, since any standing
 current in the mirror would add to the input current at 0 V.
+
+Output mirror cascode short of headroom at ff_hot
+-------------------------------------------------
+
+The vcp replica (W/L = 0.5/4) carries the bias current, which rises to 1.76 uA
+at ff_hot, so vcp fell with it. At full scale the input mirror's output then
+dropped 0.48 V and left its cascode 0.14 V with int at vth (one-off operating
+points at 0.29 V input), close to its saturation limit at 105 C. No row failed,
+but the integrator window had almost no margin at its upper edge. A replica
+of W/L = 1/4 gave the cascode 0.27 V, but left the mirror 0.17 V at ss_cold and
+raised the linearity error there from 0.065 % to 0.110 % (transfer bench). The
+replica is now W/L = 0.7/4: the mirror drops 0.20 to 0.42 V and the cascode
+has 0.20 V or more over the corners (one-off), and linearity is 0.080 % at
+ss_cold (transfer bench).
+
+Swapped source and drain in the follower schematic
+--------------------------------------------------
+
+The first bias schematic labelled the PMOS halves of the vth and dump followers
+with vss at the source pin, which the kit's symbol draws at the top. Reading
+the netlist back before any simulation showed the swap, and the labels were
+corrected. The symmetric device model would have hidden it in simulation.

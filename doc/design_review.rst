@@ -39,7 +39,8 @@ Findings of the first review
      - dump held at vth by its own follower, steering gates that make before
        they break.
      - code_typical and code_corners. The integrator bench that prints the
-       charge per change comes with the model (to come).
+       charge per change comes with the model (to come, pending key
+       charge_per_change).
    * - DR4
      - A long-channel follower puts the OTA output near 0.08 V at ff_hot, and
        the second stage leaves saturation.
@@ -65,8 +66,11 @@ Findings of the first review
        only near the designed current, start-up branch current printed.
      - The planted fault startup_disconnected fails spec:startup at tt and
        ss_cold. At ff_hot the core starts from its own leakage without the
-       start-up device, so the fault does not show there (design notes). The
-       project row startup_share holds the start-up branch under 1 % (met).
+       start-up device, so the fault does not show there (design notes,
+       pending key startup_fault_ff_hot). The project row startup_share holds
+       the start-up device's current under 1 % of the bias current (met). It
+       does not count the start-up pull-up, which draws about 0.3 uA at all
+       times and passes nothing into the core.
    * - DR7
      - Overload and a stopped clock leave int outside its band.
      - Margin
@@ -178,5 +182,6 @@ Cases of the second review
      - The clamp replica sits where the follower carries under 10 nA, and the
        second stage can pull the gate that low (0.09 V at ff_hot).
      - transfer prints iin_zero_na; project row input_zero_current: 2.2 and
-       0.4 nA at tt and ss_cold, 26 nA at ff_hot (open, listed). Junction
-       leakage of the PMOS mirror is about half of it.
+       0.4 nA at tt and ss_cold, 26 nA at ff_hot in the signoff run of the README
+       (open, listed). The follower carries 22 nA of it with the OTA output
+       at its 86 mV floor (one-off operating point).

@@ -43,7 +43,7 @@ C {lab_pin.sym} 880 -900 0 0 {name=l14 lab=src}
 C {lab_pin.sym} 920 -870 0 0 {name=l15 lab=x2}
 C {lab_pin.sym} 920 -900 0 0 {name=l16 lab=vdd}
 
-T {load diode, WL 144 um2 for 0.3 mV of offset sigma; below 0.25 V so M6 has drive to spare} 60 -640 0 0 0.2 0.2 {}
+T {load diode, WL 144 um2 (threshold sigma 0.33 mV); weak inversion, 0.17 to 0.26 V, so M6 has drive to spare} 60 -640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -600 0 0 {name=M3 l=12u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -630 0 0 {name=l17 lab=x2}
 C {lab_pin.sym} -20 -600 0 0 {name=l18 lab=x2}
@@ -57,14 +57,14 @@ C {lab_pin.sym} 280 -600 0 0 {name=l22 lab=x2}
 C {lab_pin.sym} 320 -570 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 320 -600 0 0 {name=l24 lab=vss}
 
-T {second stage, four load units: 4 uA at the load current density, out of triode down to 0.1 V at ff_hot} 660 -640 0 0 0.2 0.2 {}
+T {second stage, four load units: 4 uA at the load current density, saturated with its drain at 0.2 V at ff_hot} 660 -640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -600 0 0 {name=M6 l=12u w=48u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -630 0 0 {name=l25 lab=gate}
 C {lab_pin.sym} 580 -600 0 0 {name=l26 lab=x1}
 C {lab_pin.sym} 620 -570 0 0 {name=l27 lab=s6}
 C {lab_pin.sym} 620 -600 0 0 {name=l28 lab=vss}
 
-T {limiter, 48x Mnl: triode in normal use with 20 mV of drop, bounds the clamp current below range} 960 -640 0 0 0.2 0.2 {}
+T {limiter, 48x Mnl: triode in normal use with under 5 mV of drop, bounds the clamp current below range} 960 -640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -600 0 0 {name=Mlim l=1u w=48u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -630 0 0 {name=l29 lab=s6}
 C {lab_pin.sym} 880 -600 0 0 {name=l30 lab=nl}

@@ -118,7 +118,8 @@ reset sequence before the next one. A stopped clock needs rst_n again.
 
 These transistor runs at the typical corner are kept outside CI. Each ran
 `signoff sim signoff/iglootelemetry.toml conversion --corner tt` with the
-parameters shown.
+parameters shown (one `--at` each), on 2026-12-24 from 03:40 to 03:48 UTC, on
+the sources of this commit.
 
 | Run | Parameters | First code | Second code | Expected |
 |---|---|---|---|---|
@@ -130,7 +131,8 @@ The negative step misses by 15 codes and is listed in signoff/pending. The
 design notes give its cause.
 
 The kit's MOS wrappers compute junction areas from w, l and ng when a
-schematic gives none. One run at tt printed as = ad = 3.4 pm2 for a 10/2 um
+schematic gives none. A one-off ngspice deck of two devices through the
+wrappers at tt (not kept in the project) printed as = ad = 3.4 pm2 for a 10/2 um
 PMOS (w times 0.34 um), and as = 12.7 pm2, ad = 9.1 pm2 for the four-finger
 48/12 um device, as the wrappers' formulas give.
 
