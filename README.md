@@ -35,24 +35,24 @@ dump followers.
 ## Results
 
 The table below is spec/table.md from the `signoff run
-signoff/iglootelemetry.toml` of 2026-12-24, 03:13 to 03:20 UTC, on the sources
-of this commit. Every figure comes from the schematic netlists, with estimated
-wire loads and the kit's junction areas. No block is drawn yet, so the rows
+signoff/iglootelemetry.toml` that .ci/run made on a clean clone of this
+commit's sources on 2026-12-24, 03:48 to 03:55 UTC. Every figure comes from
+the schematic netlists, with estimated wire loads and the kit's junction areas. No block is drawn yet, so the rows
 that the specification wants after extraction are met on the schematic only.
 The last three rows are the project's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain ratio: sigma of input over reference slope, through the reversal mirror | at most 0.003 | 0.0021539 |  | tt, sigma/mean of 30 samples | 0.0021539 | 0.0021539 | met on the schematic |
-| Gain ratio, stretch goal | at most 0.002 | 0.0021539 |  | tt, sigma/mean of 30 samples | 0.0021539 | 0.0021539 | missed on the schematic (stretch) |
-| Input converter offset sigma | at most 1.5 | 0.65686 | mV | tt, sigma of 30 samples | 0.65686 | 0.65686 | met on the schematic |
+| Gain ratio: sigma of input over reference slope, through the reversal mirror | at most 0.003 | 0.0021509 |  | tt, sigma/mean of 30 samples | 0.0021509 | 0.0021509 | met on the schematic |
+| Gain ratio, stretch goal | at most 0.002 | 0.0021509 |  | tt, sigma/mean of 30 samples | 0.0021509 | 0.0021509 | missed on the schematic (stretch) |
+| Input converter offset sigma | at most 1.5 | 0.65709 | mV | tt, sigma of 30 samples | 0.65709 | 0.65709 | met on the schematic |
 | Code of a 256-clock conversion at 0.15 V, typical | at least 127, at most 129 | 128 |  | tt | 128 | 128 | met on the schematic |
 | Code of a 256-clock conversion at 0.15 V, every corner | at least 125, at most 131 | 127 |  | ff_hot | 127 | 128 | met on the schematic |
-| Input converter current from its best-fit line | at most 0.2 | 0.064543 | % | ss_cold | 0.015654 | 0.064543 | met on the schematic |
-| Reference converter current from its best-fit line | at most 0.2 | 0.064024 | % | ss_cold | 0.014953 | 0.064024 | met on the schematic |
+| Input converter current from its best-fit line | at most 0.2 | 0.08016 | % | ss_cold | 0.019846 | 0.08016 | met on the schematic |
+| Reference converter current from its best-fit line | at most 0.2 | 0.079447 | % | ss_cold | 0.019221 | 0.079447 | met on the schematic |
 | Input converter phase margin | at least 55 | 60.885 | deg | ff_hot vin=0.29 | 60.885 | 83.081 | met on the schematic |
 | Reference converter phase margin | at least 55 | 60.885 | deg | ff_hot vin=0.29 | 60.885 | 83.081 | met on the schematic |
-| Supply current at full-scale input, typical | at most 120 | 56.852 | uA | tt vin=0.3 | 56.852 | 56.852 | met on the schematic |
+| Supply current at full-scale input, typical | at most 120 | 56.859 | uA | tt vin=0.3 | 56.859 | 56.859 | met on the schematic |
 | Bias current 20 us after a 10 us supply ramp, over its operating-point value | at least 0.95, at most 1.05 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Model code minus transistor code at 0.15 V, same corner | at least -2, at most 2 |  |  |  |  |  | not measured |
 | Model INL over a 64-point ramp | at most 0.5 |  | LSB |  |  |  | not measured (stretch) |
@@ -62,7 +62,7 @@ The last three rows are the project's own.
 | Decimator setup slack, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | Decimator hold slack, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | Code of the first conversion after reset at 0.075 V; catches an inverted reset gate or bit | at least 61, at most 67 | 65 |  | ss_cold | 64 | 65 | met on the schematic |
-| Input converter current at 0 V input, under half an LSB | at most 10 | 26.348 | nA | ff_hot | 0.43125 | 26.348 | missed on the schematic |
+| Input converter current at 0 V input, under half an LSB | at most 10 | 26.254 | nA | ff_hot | 0.43082 | 26.254 | missed on the schematic |
 | Start-up device current 20 us after the supply ramp, in percent of the bias current | at most 1 | 0.051143 | % | ff_hot | 1.4994e-07 | 0.051143 | met on the schematic |
 
 Only a last line of SIGNOFF PASS means signed off. The run ends in SIGNOFF
@@ -82,12 +82,11 @@ project's sign-off command. Two commands do everything from a fresh clone:
 
 `make convert` first converts 0.075 V after a reset, then VIN after a second
 reset, and prints code_low and code for the two. One such run of 61.4 us took
-5 min 50 s on one core (`make convert`, 2026-12-24). The `signoff run` of the
-table above took 6 min 33 s of wall time and 24 CPU-minutes on 8 cores, four
-conversions being the longest part. CI (.ci/run on a clean clone, with an
-empty HOME) took 7 min 19 s of wall time and 27 CPU-minutes on 8 cores on
-2026-12-24. On 2 cores it should take about 15 minutes, an estimate from the
-CPU time that was not measured.
+5 min 50 s on one core (`make convert`, 2026-12-24, before the last change to
+the vcp replica). CI (.ci/run on a clean clone, with an empty HOME) took
+6 min 32 s of wall time and 24 CPU-minutes on 8 cores on 2026-12-24, four
+conversions being the longest part. On 2 cores it should take about 13 to 15
+minutes, an estimate from the CPU time that was not measured.
 
 ## Interface
 
