@@ -1,13 +1,22 @@
-* conversion: whole modulator and decimator, two conversions after reset
+* conversion: whole modulator and decimator, conversions after reset
 
 .include ../spice/adc_analog.spice
 .param vin=0.15
 .param vlow=0.075
+.param vref=0.3
 .param rearm=1
 .param tstep=33.1u
+.param supply_step=0
 
-* supply
-Vdd vdd 0 {vdd}
+* run length: a third conversion at vin follows when the supply steps
+.csparam tstop={61.4u + supply_step*25.6u}
+.csparam vin_value={vin}
+.csparam vref_value={vref}
+.csparam step_value={supply_step}
+
+* supply: the corner's vdd, or with supply_step 1, 1.26 V falling to 1.14 V in
+* 200 ns halfway through the third conversion
+Vdd vdd 0 pwl(0 {vdd + supply_step*(1.26 - vdd)} 73.9u {vdd + supply_step*(1.26 - vdd)} 74.1u {vdd + supply_step*(1.14 - vdd)})
 
 * clock through a kit buffer, shared by comparator and decimator
 Vclock clock_source 0 pulse(0 {vdd} 50n 100p 100p 49.9n 100n)
@@ -21,7 +30,7 @@ Rrst rst_source rst_n 1k
 * input at vlow for the first conversion, vin for the second, and the reference
 Vin vin_source 0 pwl(0 {vlow} {tstep} {vlow} {tstep+100n} {vin})
 Rin vin_source vin 1k
-Vref vref_source 0 0.3
+Vref vref_source 0 {vref}
 Rref vref_source vref 1k
 
 * modulator
@@ -40,7 +49,14 @@ xreset rstb int_reset vdd 0 sg13g2_inv_1
 
 .control
 save done c0 c1 c2 c3 c4 c5 c6 c7 i(Vdd) xadc.int rstb q
-tran 2n 61.4u
+tran 2n $&tstop
 wrdata conversion.txt done c0 c1 c2 c3 c4 c5 c6 c7 i(Vdd)
+
+* inputs of this run, for the code error
+setplot new
+let vin = vin_value
+let vref = vref_value
+let supply_step = step_value
+wrdata conversion_inputs.txt vin vref supply_step
 .endc
 .end

@@ -4,7 +4,7 @@
 Vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 
 * bias, with an ammeter on the input converter's bias current
-xbias vdd 0 ib_a ibias_b vcp vcn vth dump bias
+xbias vdd 0 ib_a ibias_b vcp vth dump bias
 Vib ibias_a ib_a 0
 
 * converters at half scale into the integrator, reset closed
@@ -12,7 +12,7 @@ Vin source 0 0.15
 Rin source vin 1k
 Vref refsource 0 0.3
 Rref refsource vref 1k
-xcore vdd 0 vin vref int iref iref irev ibias_a ibias_b vcp vcn vi_core
+xcore vdd 0 vin vref int iref iref irev ibias_a ibias_b vcp vi_core
 xint vdd 0 int irev dump q qb rst rstb vth integrator
 Rrst vdd rst 1k
 Rrstb rstb 0 1k

@@ -2,7 +2,7 @@
 
 * supplies and bias
 Vdd vdd 0 {vdd}
-xbias vdd 0 ibias_a ibias_b vcp vcn vth dump bias
+xbias vdd 0 ibias_a ibias_b vcp vth dump bias
 
 * both inputs through 1 kOhm from one sweep
 Vin source 0 0.15
@@ -10,7 +10,7 @@ Rin source vin 1k
 Rref source vref 1k
 
 * converters into the integrator, with ammeters
-xcore vdd 0 vin vref iin iref irev_in irev ibias_a ibias_b vcp vcn vi_core
+xcore vdd 0 vin vref iin iref irev_in irev ibias_a ibias_b vcp vi_core
 Viin iin hold 0
 Viref iref irev_in 0
 Virev steer irev 0
@@ -26,7 +26,7 @@ Rrstb vdd rstb 1k
 Ehold hold 0 vth 0 1
 
 .control
-dc Vin 0 0.29 0.01
+dc Vin 0 0.3 0.01
 wrdata transfer.txt i(Viin) i(Viref) i(Virev) v(xcore.xa.gate) v(xcore.xb.gate)
 .endc
 .end

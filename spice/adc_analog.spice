@@ -1,8 +1,8 @@
 * adc_analog: modulator without its decimator
 
 .subckt adc_analog vdd vss vin vref clk rstb q
-xbias vdd vss ibias_a ibias_b vcp vcn vth dump bias
-xcore vdd vss vin vref int iref iref irev ibias_a ibias_b vcp vcn vi_core
+xbias vdd vss ibias_a ibias_b vcp vth dump bias
+xcore vdd vss vin vref int iref iref irev ibias_a ibias_b vcp vi_core
 xint vdd vss int irev dump qs qsb rst rstb vth integrator
 xcmp vdd vss clk int vth qs qsb comparator
 

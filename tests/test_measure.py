@@ -154,7 +154,7 @@ def test_missing_file_fails(tmp_path):
 
 def transfer_rows(gate_a_low=0.30, gate_b_low=0.33, gate_a_high=0.80, gate_b_high=0.78):
     rows = []
-    for k in range(30):
+    for k in range(31):
         vin = 0.01 * k
         iin = max(0.0, (vin - 0.001) / 60e3)
         iref = vin / 60e3
@@ -173,6 +173,22 @@ def test_transfer_report_known_answer(tmp_path):
     assert figures["mirror_error_pct"] == pytest.approx(0.2, rel=1e-3)
     assert figures["inl_input_pct"] == pytest.approx(0, abs=1e-6)
     assert figures["iin_zero_na"] == pytest.approx(0, abs=1e-9)
+    # 256 (0.289 / 60k) / (1.002 * 0.3 / 60k) - 256 * 0.29 / 0.3 = -1.35 codes
+    assert figures["fullscale_error_code"] == pytest.approx(256 * (0.289 / (1.002 * 0.3) - 0.29 / 0.3), abs=1e-6)
+    assert figures["fullscale_error_code"] == pytest.approx(-1.3456, abs=1e-3)
+
+
+@pytest.mark.parametrize("ratio", [0.998, 1.002])
+def test_fullscale_error_sign_follows_the_mirror(ratio):
+    # a reversal mirror that gives more than it takes lowers the code
+    error = measure.fullscale_error(0.29 / 60e3, ratio * 0.3 / 60e3, 0.29)
+    assert error == pytest.approx(256 * 0.29 / 0.3 * (1 / ratio - 1), rel=1e-6)
+    assert (error < 0) == (ratio > 1)
+
+
+def test_fullscale_error_needs_a_reversed_current():
+    with pytest.raises(MeasureError):
+        measure.fullscale_error(1e-6, 0.0, 0.29)
 
 
 @pytest.mark.parametrize("a_low,b_low", [(0.30, 0.33), (0.33, 0.30)])
@@ -198,42 +214,84 @@ def test_main_fails_without_data(tmp_path, monkeypatch, capsys):
 
 # conversion report
 
-def conversion_rows(first, second, idd=(40e-6, 60e-6)):
-    """Two done pulses at the ends of two 256-clock conversions; supply current steps between them."""
+def conversion_rows(words, idd=(40e-6, 60e-6)):
+    """A done pulse at the end of each 256-clock conversion; supply current steps after the first."""
     period = 100e-9
-    ends = [30e-6, 30e-6 + 256 * period]
+    ends = [30e-6 + index * 256 * period for index in range(len(words))]
     rows = [(0.0, [0] * 9 + [-idd[0]])]
-    for end, word in zip(ends, (first, second)):
+    for index, (end, word) in enumerate(zip(ends, words)):
         bits = [1.2 if word >> weight & 1 else 0 for weight in range(8)]
-        rows += [(end - 1e-9, [0] + bits + [-(idd[0] if end == ends[0] else idd[1])]),
+        current = idd[0] if index == 0 else idd[1]
+        rows += [(end - 1e-9, [0] + bits + [-current]),
                  (end, [1.2] + bits + [-idd[1]]),
                  (end + period, [1.2] + bits + [-idd[1]]),
                  (end + period + 1e-9, [0] + bits + [-idd[1]])]
-    rows.append((ends[1] + 2e-6, [0] + bits + [-idd[1]]))
+    rows.append((ends[-1] + 2e-6, [0] + bits + [-idd[1]]))
     return rows
 
 
+def write_conversion(folder, words, vin=0.15, vref=0.3, supply_step=0):
+    write_columns(os.path.join(folder, "conversion.txt"), conversion_rows(words))
+    write_columns(os.path.join(folder, "conversion_inputs.txt"), [(vin, [vin, vref, supply_step])])
+
+
 def test_conversion_report_known_answer(tmp_path):
-    write_columns(tmp_path / "conversion.txt", conversion_rows(64, 128))
+    write_conversion(tmp_path, [64, 128])
     figures = measure.report_conversion(str(tmp_path))
     assert figures["code_low"] == 64
     assert figures["code"] == 128
     assert figures["code_second"] == 128
+    assert figures["code_error"] == pytest.approx(0, abs=1e-9)
+    assert "step_change_code" not in figures
     # the second conversion draws 60 uA throughout, the first 40 uA
     assert figures["idd_ua"] == pytest.approx(60, rel=1e-3)
 
 
+@pytest.mark.parametrize("code,vin,error", [(108, 0.125, 1.3333), (105, 0.125, -1.6667), (248, 0.29, 0.5333)])
+def test_conversion_code_error_sign(tmp_path, code, vin, error):
+    write_conversion(tmp_path, [64, code], vin=vin)
+    assert measure.report_conversion(str(tmp_path))["code_error"] == pytest.approx(error, abs=1e-4)
+
+
+def test_conversion_code_error_scales_with_vref(tmp_path):
+    # 128 codes at 0.15 V against a 0.6 V reference is 64 codes high
+    write_conversion(tmp_path, [64, 128], vin=0.15, vref=0.6)
+    assert measure.report_conversion(str(tmp_path))["code_error"] == pytest.approx(64)
+
+
+@pytest.mark.parametrize("third,change", [(126, -2), (131, 3)])
+def test_conversion_supply_step_change(tmp_path, third, change):
+    write_conversion(tmp_path, [64, 128, third], supply_step=1)
+    figures = measure.report_conversion(str(tmp_path))
+    assert figures["step_change_code"] == change
+    assert figures["code"] == 128
+
+
 @pytest.mark.parametrize("low", [60, 68, 192])
 def test_conversion_report_withholds_the_code_after_a_wrong_low_code(tmp_path, low):
-    write_columns(tmp_path / "conversion.txt", conversion_rows(low, 128))
+    write_conversion(tmp_path, [low, 128, 130], supply_step=1)
     figures = measure.report_conversion(str(tmp_path))
-    assert "code" not in figures
+    assert "code" not in figures and "code_error" not in figures and "step_change_code" not in figures
     assert figures["code_low"] == low
 
 
-def test_conversion_report_needs_two_conversions(tmp_path):
-    rows = conversion_rows(64, 128)
+def test_conversion_report_needs_every_conversion(tmp_path):
+    write_conversion(tmp_path, [64, 128])
+    rows = conversion_rows([64, 128])
     write_columns(tmp_path / "conversion.txt", rows[:5])
+    with pytest.raises(MeasureError):
+        measure.report_conversion(str(tmp_path))
+    # a supply step run must hold a third conversion
+    write_conversion(tmp_path, [64, 128], supply_step=1)
+    with pytest.raises(MeasureError):
+        measure.report_conversion(str(tmp_path))
+
+
+def test_conversion_report_needs_its_inputs(tmp_path):
+    write_columns(tmp_path / "conversion.txt", conversion_rows([64, 128]))
+    with pytest.raises(MeasureError):
+        measure.report_conversion(str(tmp_path))
+    write_columns(tmp_path / "conversion_inputs.txt", [(0.15, [0.15, 0.3, 0.5])])
     with pytest.raises(MeasureError):
         measure.report_conversion(str(tmp_path))
 

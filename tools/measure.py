@@ -160,14 +160,22 @@ def mean(times, values, start, stop):
 # bench reports
 
 FULL_SCALE = 0.3
+CONVERSION_CLOCKS = 256
+
+
+def fullscale_error(input_current, reversed_current, vin):
+    """Static code error at vin: 256 Iin(vin) / Irev(vref), less the ideal 256 vin / vref."""
+    if reversed_current <= 0:
+        raise MeasureError("the reversed reference current is not positive")
+    return CONVERSION_CLOCKS * (input_current / reversed_current - vin / FULL_SCALE)
 
 
 def report_transfer(folder):
     """Figures of the transfer bench: fits from 0.01 to 0.29 V, current at 0 V."""
     data = read_columns(os.path.join(folder, "transfer.txt"), ["iin", "iref", "irev", "gate_a", "gate_b"])
     inputs = [round(x, 6) for x in data["x"]]
-    if 0.0 not in inputs or 0.01 not in inputs or 0.29 not in inputs:
-        raise MeasureError("transfer.txt must hold the sweep from 0 to 0.29 V")
+    if any(point not in inputs for point in (0.0, 0.01, 0.29, FULL_SCALE)):
+        raise MeasureError("transfer.txt must hold the sweep from 0 to 0.3 V")
     span = [index for index, x in enumerate(inputs) if 0.01 - 1e-9 <= x <= 0.29 + 1e-9]
     xs = [data["x"][index] for index in span]
 
@@ -181,6 +189,7 @@ def report_transfer(folder):
         raise MeasureError("a converter current does not rise with its input")
     zero = inputs.index(0.0)
     low, high = inputs.index(0.01), inputs.index(0.29)
+    top = inputs.index(FULL_SCALE)
     figures = {
         "slope_ratio": slope_in / slope_rev,
         "offset_mv": 1000 * x_intercept(slope_in, intercept_in),
@@ -191,6 +200,7 @@ def report_transfer(folder):
         "iin_zero_na": 1e9 * abs(data["iin"][zero]),
         "gate_low_v": min(data["gate_a"][low], data["gate_b"][low]),
         "gate_high_v": max(data["gate_a"][high], data["gate_b"][high]),
+        "fullscale_error_code": fullscale_error(data["iin"][high], data["irev"][top], data["x"][high]),
     }
     return figures
 
@@ -205,13 +215,16 @@ def report_stability(folder):
 
 
 CLOCK_PERIOD = 100e-9
-CONVERSION_CLOCKS = 256
 LOW_INPUT_CODE = 64
 LOW_INPUT_TOLERANCE = 3
 
 
 def report_conversion(folder):
-    """Codes of the two conversions after reset, and the supply current over the second."""
+    """Codes after reset, their error from 256 vin/vref, the supply current, and a supply step's effect."""
+    inputs = read_columns(os.path.join(folder, "conversion_inputs.txt"), ["vin", "vref", "supply_step"])
+    vin, vref, supply_step = inputs["vin"][0], inputs["vref"][0], inputs["supply_step"][0]
+    if vref <= 0 or supply_step not in (0, 1):
+        raise MeasureError(f"conversion_inputs.txt: vref {vref:g}, supply_step {supply_step:g}")
     names = ["done"] + [f"c{weight}" for weight in range(8)] + ["idd"]
     data = read_columns(os.path.join(folder, "conversion.txt"), names)
     times = data["x"]
@@ -219,15 +232,19 @@ def report_conversion(folder):
     if threshold < 0.3:
         raise MeasureError("done never rises")
     found = codes(times, data["done"], [data[f"c{weight}"] for weight in range(8)], threshold, CLOCK_PERIOD)
-    if len(found) != 2:
-        raise MeasureError(f"expected two conversions, found {len(found)}")
-    (_, code_low), (end, code) = found
+    expected = 3 if supply_step else 2
+    if len(found) != expected:
+        raise MeasureError(f"expected {expected} conversions, found {len(found)}")
+    (_, code_low), (end, code) = found[:2]
     start = end - CONVERSION_CLOCKS * CLOCK_PERIOD
     figures = {"code_low": code_low, "code_second": code}
 
     # The low-input conversion guards the polarity of q and of the reset gate.
     if abs(code_low - LOW_INPUT_CODE) <= LOW_INPUT_TOLERANCE:
         figures["code"] = code
+        figures["code_error"] = code - CONVERSION_CLOCKS * vin / vref
+        if supply_step:
+            figures["step_change_code"] = found[2][1] - code
     figures["idd_ua"] = -1e6 * mean(times, data["idd"], start, end)
     return figures
 
