@@ -137,33 +137,61 @@ C {lab_pin.sym} -20 -300 0 0 {name=l66 lab=gate}
 C {lab_pin.sym} 20 -270 0 0 {name=l67 lab=src}
 C {lab_pin.sym} 20 -300 0 0 {name=l68 lab=vss}
 
-T {mirror diode, upper half of L = 14 um, WL 1400 um2 for 0.1 % sigma} 360 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -300 0 0 {name=Mpd2 l=7u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 -330 0 0 {name=l69 lab=vdd}
-C {lab_pin.sym} 280 -300 0 0 {name=l70 lab=pd}
-C {lab_pin.sym} 320 -270 0 0 {name=l71 lab=pd1}
-C {lab_pin.sym} 320 -300 0 0 {name=l72 lab=vdd}
+T {mirror diode, 1 of 4 in series: L = 28 um, WL 2800 um2 and gm/I near 12 /V for 0.06 % pair sigma} 360 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -300 0 0 {name=Mpd4 l=7u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -330 0 0 {name=l200 lab=vdd}
+C {lab_pin.sym} 280 -300 0 0 {name=l201 lab=pd}
+C {lab_pin.sym} 320 -270 0 0 {name=l202 lab=pd3}
+C {lab_pin.sym} 320 -300 0 0 {name=l203 lab=vdd}
 
-T {mirror diode, lower half} 360 -140 0 0 0.2 0.2 {}
+T {mirror diode, 2 of 4} 2760 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -300 0 0 {name=Mpd3 l=7u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 -330 0 0 {name=l204 lab=pd3}
+C {lab_pin.sym} 2680 -300 0 0 {name=l205 lab=pd}
+C {lab_pin.sym} 2720 -270 0 0 {name=l206 lab=pd2}
+C {lab_pin.sym} 2720 -300 0 0 {name=l207 lab=vdd}
+
+T {mirror diode, 3 of 4} 2760 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -100 0 0 {name=Mpd2 l=7u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 -130 0 0 {name=l208 lab=pd2}
+C {lab_pin.sym} 2680 -100 0 0 {name=l209 lab=pd}
+C {lab_pin.sym} 2720 -70 0 0 {name=l210 lab=pd1}
+C {lab_pin.sym} 2720 -100 0 0 {name=l211 lab=vdd}
+
+T {mirror diode, 4 of 4} 360 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -100 0 0 {name=Mpd1 l=7u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 -130 0 0 {name=l73 lab=pd1}
-C {lab_pin.sym} 280 -100 0 0 {name=l74 lab=pd}
-C {lab_pin.sym} 320 -70 0 0 {name=l75 lab=pd}
-C {lab_pin.sym} 320 -100 0 0 {name=l76 lab=vdd}
+C {lab_pin.sym} 320 -130 0 0 {name=l212 lab=pd1}
+C {lab_pin.sym} 280 -100 0 0 {name=l213 lab=pd}
+C {lab_pin.sym} 320 -70 0 0 {name=l214 lab=pd}
+C {lab_pin.sym} 320 -100 0 0 {name=l215 lab=vdd}
 
-T {mirror output, upper half, same as Mpd2} 660 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -300 0 0 {name=Mpo2 l=7u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 -330 0 0 {name=l77 lab=vdd}
-C {lab_pin.sym} 580 -300 0 0 {name=l78 lab=pd}
-C {lab_pin.sym} 620 -270 0 0 {name=l79 lab=po1}
-C {lab_pin.sym} 620 -300 0 0 {name=l80 lab=vdd}
+T {mirror output, 1 of 4, same as Mpd4} 660 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -300 0 0 {name=Mpo4 l=7u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -330 0 0 {name=l216 lab=vdd}
+C {lab_pin.sym} 580 -300 0 0 {name=l217 lab=pd}
+C {lab_pin.sym} 620 -270 0 0 {name=l218 lab=po3}
+C {lab_pin.sym} 620 -300 0 0 {name=l219 lab=vdd}
 
-T {mirror output, lower half} 660 -140 0 0 0.2 0.2 {}
+T {mirror output, 2 of 4} 3060 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -300 0 0 {name=Mpo3 l=7u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 -330 0 0 {name=l220 lab=po3}
+C {lab_pin.sym} 2980 -300 0 0 {name=l221 lab=pd}
+C {lab_pin.sym} 3020 -270 0 0 {name=l222 lab=po2}
+C {lab_pin.sym} 3020 -300 0 0 {name=l223 lab=vdd}
+
+T {mirror output, 3 of 4} 3060 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -100 0 0 {name=Mpo2 l=7u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 -130 0 0 {name=l224 lab=po2}
+C {lab_pin.sym} 2980 -100 0 0 {name=l225 lab=pd}
+C {lab_pin.sym} 3020 -70 0 0 {name=l226 lab=po1}
+C {lab_pin.sym} 3020 -100 0 0 {name=l227 lab=vdd}
+
+T {mirror output, 4 of 4} 660 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -100 0 0 {name=Mpo1 l=7u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 -130 0 0 {name=l81 lab=po1}
-C {lab_pin.sym} 580 -100 0 0 {name=l82 lab=pd}
-C {lab_pin.sym} 620 -70 0 0 {name=l83 lab=po}
-C {lab_pin.sym} 620 -100 0 0 {name=l84 lab=vdd}
+C {lab_pin.sym} 620 -130 0 0 {name=l228 lab=po1}
+C {lab_pin.sym} 580 -100 0 0 {name=l229 lab=pd}
+C {lab_pin.sym} 620 -70 0 0 {name=l230 lab=po}
+C {lab_pin.sym} 620 -100 0 0 {name=l231 lab=vdd}
 
 T {output cascode, 0.1 V overdrive at 5 uA and 105 C} 960 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -100 0 0 {name=Mpc l=1u w=50u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -182,28 +210,28 @@ C {sg13g2_pr/cap_cpara.sym} 1500 -100 0 0 {name=Cw2 model=cparasitic C=15f spice
 C {lab_pin.sym} 1500 -130 0 0 {name=l91 lab=src}
 C {lab_pin.sym} 1500 -70 0 0 {name=l92 lab=vss}
 
-T {R = 8 units of 7.5 kOhm, each w = 2 um for 0.08 % pair sigma; separate units for a common-centroid array} 0 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 250 0 0 {name=R1 w=2e-6 l=57.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {R = 8 units of 7.5 kOhm, each 3 um by 86.4 um for 0.05 % pair sigma; separate units for a common-centroid array} 0 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 250 0 0 {name=R1 w=3e-6 l=86.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 220 0 0 {name=l93 lab=src}
 C {lab_pin.sym} 0 280 0 0 {name=l94 lab=r1}
-C {sg13g2_pr/rppd.sym} 150 250 0 0 {name=R2 w=2e-6 l=57.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 150 250 0 0 {name=R2 w=3e-6 l=86.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 150 220 0 0 {name=l95 lab=r1}
 C {lab_pin.sym} 150 280 0 0 {name=l96 lab=r2}
-C {sg13g2_pr/rppd.sym} 300 250 0 0 {name=R3 w=2e-6 l=57.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 250 0 0 {name=R3 w=3e-6 l=86.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 220 0 0 {name=l97 lab=r2}
 C {lab_pin.sym} 300 280 0 0 {name=l98 lab=r3}
-C {sg13g2_pr/rppd.sym} 450 250 0 0 {name=R4 w=2e-6 l=57.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 450 250 0 0 {name=R4 w=3e-6 l=86.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 450 220 0 0 {name=l99 lab=r3}
 C {lab_pin.sym} 450 280 0 0 {name=l100 lab=r4}
-C {sg13g2_pr/rppd.sym} 600 250 0 0 {name=R5 w=2e-6 l=57.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 250 0 0 {name=R5 w=3e-6 l=86.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 220 0 0 {name=l101 lab=r4}
 C {lab_pin.sym} 600 280 0 0 {name=l102 lab=r5}
-C {sg13g2_pr/rppd.sym} 750 250 0 0 {name=R6 w=2e-6 l=57.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 750 250 0 0 {name=R6 w=3e-6 l=86.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 750 220 0 0 {name=l103 lab=r5}
 C {lab_pin.sym} 750 280 0 0 {name=l104 lab=r6}
-C {sg13g2_pr/rppd.sym} 900 250 0 0 {name=R7 w=2e-6 l=57.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 250 0 0 {name=R7 w=3e-6 l=86.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 220 0 0 {name=l105 lab=r6}
 C {lab_pin.sym} 900 280 0 0 {name=l106 lab=r7}
-C {sg13g2_pr/rppd.sym} 1050 250 0 0 {name=R8 w=2e-6 l=57.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1050 250 0 0 {name=R8 w=3e-6 l=86.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1050 220 0 0 {name=l107 lab=r7}
 C {lab_pin.sym} 1050 280 0 0 {name=l108 lab=vss}
