@@ -146,3 +146,93 @@ The first bias schematic labelled the PMOS halves of the vth and dump followers
 with vss at the source pin, which the kit's symbol draws at the top. Reading
 the netlist back before any simulation showed the swap, and the labels were
 corrected. The symmetric device model would have hidden it in simulation.
+
+Reversal mirror that gave more than it took at ff_hot
+-----------------------------------------------------
+
+The reversal mirror's low-voltage cascodes took their gate, vcn, from a 0.5/4
+diode at the bias current, 0.45 V at ff_hot. The long stack's threshold falls
+to about 50 mV at 105 C in this kit, so the mirror's gate, and with it the
+input cascode's drain, sat at 0.17 V at 2.7 uA. The input cascode ran in
+triode with 7 mV across it, the input stack's drain sat at 0.16 V against the
+output stack's 0.31 V, and the mirror gave 126 to 151 nA more than it took
+over the whole sweep (one-off operating point and transfer sweep at ff_hot).
+The static full-scale error, 256 Iin(0.29 V)/Irev(0.3 V) less 247.47, was
+-5.83 codes at ff_hot and -0.89 codes at tt (transfer sweep to 0.3 V, one-off).
+
+No fixed vcn can serve here. At ff_hot the diode's gate lies below the drain
+voltage that the stack needs, at every current. The input side is now two
+diodes in series, cascode over stack, and the output cascode takes its gate
+from the input node, so both stacks sit at the same drain voltage at every
+current and corner. vcn and its replica are gone from the bias cell. The input
+node rises to 0.65 V at ss_cold, which the reference converter's cascode still
+reaches with 0.29 V to spare. The static full-scale error became +0.03, +0.11
+and -0.43 codes at tt, ss_cold and ff_hot (`signoff sim` of the transfer bench
+at each corner, before the matching change of the next note). Below about
+1 uA the mirror still gives up to 100 nA too much at ff_hot, where the diode
+has too little voltage to saturate. It never runs there, since it carries the
+reference current alone, but the mirror_error_pct that the transfer bench
+fits over the whole sweep reads -0.6 % at ff_hot for this reason.
+
+Gain ratio: where the sigma came from
+-------------------------------------
+
+The gain ratio's sigma was 0.215 % over 30 samples at tt, above the 0.2 %
+stretch row. The transfer deck was run for 60 fixed-seed mismatch samples at
+tt with the follower currents saved, and the slope ratio split into four
+factors, each a ratio of fitted slopes: converter A's PMOS mirror (iin over
+its follower current), the resistor pair (follower A over follower B),
+converter B's PMOS mirror, and the reversal mirror (iref over irev). The
+samples are one-off runs of the project's deck, not kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Factor
+     - Before, sigma (%)
+     - After, sigma (%)
+     - Change
+   * - PMOS mirror, input converter
+     - 0.115
+     - 0.056
+     - 100/14 um to 100/28 um (four 100/7 devices)
+   * - Resistor pair
+     - 0.071
+     - 0.047
+     - units 2 by 57.6 um to 3 by 86.4 um
+   * - PMOS mirror, reference converter
+     - 0.121
+     - 0.060
+     - as the input converter
+   * - Reversal mirror
+     - 0.125
+     - 0.113
+     - 62/42 um to 44/59 um (seven 44/8.4 devices)
+   * - Slope ratio
+     - 0.239
+     - 0.141
+     -
+
+The mirrors were the dominant contributors, each near gm/I of 16 /V (PMOS) at
+tt. Doubling the PMOS length halves W/L and doubles the area, which lowers
+gm/I to about 12 /V as well. The PMOS mirror now drops 0.57 V at ss_cold and
+its output stack still has 0.37 V, and both converters' linearity stays under
+0.09 % (transfer bench at each corner). The wider resistor units cost 0.2 deg
+of phase margin (stability bench, one-off with these cells).
+
+The reversal mirror could not simply grow. Its stack gates draw about
+2.9 pA/um2 at 105 C (PSP gate current in the operating point, 1.5 nA per
+520 um2 device), and the input side supplies the gate current of both sides.
+At 5,200 um2 a side the mirror gave 0.44 % too little at ff_hot, a static
+full-scale error of +1.09 codes. A beta helper, a source follower from the
+input node driving the stack gates, removed that error but oscillated, with
+170 pF of gate on the follower's output and the input node as a second high
+impedance in the loop (364 nA of ripple in irev after a reference step at
+ff_hot, one-off transient). The mirror keeps its 2,600 um2 a side and gains
+only from the lower W/L, which costs a higher gate voltage and more leakage:
+the static full-scale error is +0.14, +0.17 and +0.53 codes at tt, ss_cold and
+ff_hot, and the gain ratio's sigma is 0.134 % over the 30 samples of
+`signoff sim signoff/iglootelemetry.toml transfer --corner tt --samples 30`
+(2026-12-24). The kit's mismatch model has no gradients, so these figures say
+nothing about the layout, which must keep both mirrors and the resistor
+array common-centroid.
