@@ -35,3 +35,4 @@ clean:
 	rm -rf $(BUILD)
 
 include mk/logic.mk
+include mk/crossings.mk
