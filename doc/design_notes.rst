@@ -236,3 +236,97 @@ ff_hot, and the gain ratio's sigma is 0.134 % over the 30 samples of
 (2026-12-24). The kit's mismatch model has no gradients, so these figures say
 nothing about the layout, which must keep both mirrors and the resistor
 array common-centroid.
+
+Comparator kick on vth
+----------------------
+
+When the clock rises, the comparator's input pair turns on and its channels
+draw charge from both inputs, about 16 fC each at tt (0.8 mV on the 20 pF of
+int). vth had only its follower, the wire and a few junctions to absorb it,
+so it dipped by 78 mV within 0.3 ns of the edge and recovered over about
+10 ns. The comparator decided during the dip, so its real threshold lay far
+below vth. In a conversion at 0.125 V the loop held int 43 to 66 mV below vth
+at the edges, while dump stayed within about 12 mV of vth. Each time q rose,
+the irev node moved down by the difference between dump and int, and the
+charge its capacitance gave up reached int in place of reference charge. The
+code read 108 against 106.67.
+
+The kick is common to both inputs, so the fix gives vth a capacitance of the
+same order as int's. Two 60 um cap_cmim squares, 5.4 pF to vdd and 5.4 pF to
+vss, hold vth, and with the split it still follows vdd/2 when vdd steps. A
+smaller input pair would have cut the kick only in proportion to its area and
+raised the comparator's offset. The comparator itself is unchanged.
+
+The comparator bench drives int through 1 kOhm from vth plus or minus 1 mV and
+prints the peak excursion of each input within a clock period after a rising
+edge, and the decision time. The figures below come from `signoff sim
+signoff/iglootelemetry.toml comparator --corner C --samples 0` on 2026-12-24,
+before and after the fix.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vth kick before (mV)
+     - vth kick after (mV)
+     - int kick after (mV)
+     - Decision time after (ns)
+   * - tt
+     - 117
+     - 1.7
+     - 1.3
+     - 0.72
+   * - ss_cold
+     - 89
+     - 1.1
+     - 0.8
+     - 0.95
+   * - ff_hot
+     - 145
+     - 2.5
+     - 1.9
+     - 0.64
+
+Before the fix every decision at 1 mV came out high in both polarities, so no
+decision time was printed. The largest excursion then came after the falling
+edge, when the channel charge returned. The dip at the rising edge was 78, 59
+and 97 mV.
+
+`signoff sim signoff/iglootelemetry.toml conversion --corner tt --samples 0
+--at vin=0.125 --at supply_step=0` read 108 before the fix and 106 after it
+and the next note's change, against 106.67. One-off copies of that deck that
+also saved vth, dump and the irev node showed the cause. Just before each
+rising q, int stood 28 mV below dump on average before the fix, 25 mV above
+it with only the decoupling (code 106, see the next note), and 6 mV above it
+with both changes. Two codes for 53 mV gives about 0.04 code per mV of
+difference between int and dump at these changes, a rough figure because
+codes are whole numbers. It agrees with the 0 to 1.6 codes that the review
+found for 43 mV. The project row comparator_kick therefore holds the vth kick
+to 5 mV, which costs at most 0.2 code, and decision_time holds the decision at
+1 mV within 10 ns, a fifth of the 50 ns half period, which leaves the rest for
+smaller overdrives.
+
+The 6 mV that remains comes from the loop itself. When q rises, int has just
+crossed vth and lies up to one step above it, and the irev node still swings
+by up to 117 mV at each change (CR3).
+
+dump below vth while it sources the reference current
+-----------------------------------------------------
+
+dump sources the reference current, 5 uA at tt, while q is low. Its follower
+was a copy of vth's, so to source the load its NMOS pull-up needed more
+gate-source voltage while its PMOS pull-down turned off. dump fell 20 mV below
+vth at tt with a 5 uA load, 25 mV at ss_cold and 17 mV at ff_hot (one-off DC
+sweep of the bias cell). Once vth was decoupled, this became the larger error,
+with int 25 mV above dump at each rising q.
+
+The dump pull-up is now 8 units of Mdn, twice Mon1. With dump at vth it
+sources one follower current more than the pull-down sinks, about 4.5 uA at
+tt, which is close to the reference current. With the same 5 uA load, dump
+now sits 1.4 mV below vth at tt, 8.9 mV below at ss_cold and 6.0 mV above at
+ff_hot. It rises 13 mV above vth while it carries nothing, which does not
+matter because no charge from dump reaches int. The follower draws 1.7 uA
+more at tt (same sweep). At tt the conversion at 0.125 V drew 54.1 uA against
+52.5 uA before both changes, and `signoff sim signoff/iglootelemetry.toml
+conversion --corner tt --samples 0 --at vin=0.3 --at supply_step=0` drew
+57.5 uA at full scale (2026-12-24).

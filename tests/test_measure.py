@@ -349,3 +349,130 @@ def test_startup_temperature_in_celsius_fails(tmp_path):
     write_startup(tmp_path, 1.1e-6, 27.0, 1.1e-6, 0.0)
     with pytest.raises(MeasureError):
         measure.report_startup(str(tmp_path))
+
+
+
+# comparator
+
+STEP = 1e-10
+
+
+def ramp(index, start):
+    """0 before start, 1 one step after it."""
+    return min(max(index - start, 0), 1)
+
+
+def dip(index, start, depth):
+    """Falls by depth over 0.3 ns from start and recovers over the next 9.7 ns."""
+    if start <= index < start + 3:
+        return -depth * (index - start) / 3
+    if start + 3 <= index < start + 100:
+        return -depth * (start + 100 - index) / 97
+    return 0.0
+
+
+def comparator_record(signs, delay_q=15, delay_qb=25, kicks_inp=None, kicks_inn=None, overdrive=1e-3, vdd=1.2):
+    """Rising clock edges every 100 ns from 50 ns, in steps of 0.1 ns. The overdrive before edge k has the
+    sign signs[k] and is set 15 ns after edge k - 1. An output rises delay steps after an edge that changes
+    the decision, and the other one falls 2 ns later."""
+    count = len(signs)
+    kicks_inp = kicks_inp or [0.5e-3] * count
+    kicks_inn = kicks_inn or [3e-3] * count
+    edges = [500 + 1000 * k for k in range(count)]
+    changes = [(edges[k], signs[k]) for k in range(1, count) if signs[k] != signs[k - 1]]
+    rows = []
+    for index in range(edges[-1] + 1000):
+        clock = sum(ramp(index, edge) - ramp(index, edge + 500) for edge in edges)
+        sign = signs[0]
+        for k in range(1, count):
+            if index >= edges[k - 1] + 150:
+                sign = signs[k]
+        inp = 0.6 + sign * overdrive + sum(dip(index, edge, kick) for edge, kick in zip(edges, kicks_inp))
+        inn = 0.6 + sum(dip(index, edge, kick) for edge, kick in zip(edges, kicks_inn))
+
+        q = 1.0 if signs[0] > 0 else 0.0
+        for edge, decision in changes:
+            if decision > 0:
+                q += ramp(index, edge + delay_q)
+            else:
+                q -= ramp(index, edge + delay_qb + 20)
+        qb = 1.0 if signs[0] < 0 else 0.0
+        for edge, decision in changes:
+            if decision < 0:
+                qb += ramp(index, edge + delay_qb)
+            else:
+                qb -= ramp(index, edge + delay_q + 20)
+        rows.append((index * STEP, [vdd * clock, inp, inn, vdd * q, vdd * qb]))
+    return rows
+
+
+SIGNS = [1, 1, 1, 1, -1, -1, -1, 1, -1, 1, -1]
+
+
+def write_comparator(folder, rows, vdd=1.2, overdrive=1e-3):
+    write_columns(os.path.join(folder, "comparator.txt"), rows)
+    write_columns(os.path.join(folder, "comparator_inputs.txt"), [(0.0, [vdd, overdrive])])
+
+
+def test_comparator_known_answer(tmp_path):
+    write_comparator(tmp_path, comparator_record(SIGNS))
+    figures = measure.report_comparator(str(tmp_path))
+    assert figures["decision_ns"] == pytest.approx(2.5, abs=1e-6)
+    assert figures["kick_inp_mv"] == pytest.approx(0.5, abs=1e-6)
+    assert figures["kick_inn_mv"] == pytest.approx(3.0, abs=1e-6)
+    assert figures["wrong_decisions"] == 0
+
+
+@pytest.mark.parametrize("delay_q,delay_qb", [(15, 40), (40, 15)])
+def test_comparator_takes_the_slower_polarity(tmp_path, delay_q, delay_qb):
+    write_comparator(tmp_path, comparator_record(SIGNS, delay_q, delay_qb))
+    assert measure.report_comparator(str(tmp_path))["decision_ns"] == pytest.approx(4.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("worst", [2, 5])
+def test_comparator_takes_the_largest_kick(tmp_path, worst):
+    # a 7 mV dip on inn and a 2 mV dip on inp, each at one edge of a steady period, once with each sign
+    kicks_inn = [3e-3] * len(SIGNS)
+    kicks_inp = [0.5e-3] * len(SIGNS)
+    kicks_inn[worst] = 7e-3
+    kicks_inp[7 - worst] = 2e-3
+    write_comparator(tmp_path, comparator_record(SIGNS, kicks_inp=kicks_inp, kicks_inn=kicks_inn))
+    figures = measure.report_comparator(str(tmp_path))
+    assert figures["kick_inn_mv"] == pytest.approx(7.0, abs=1e-6)
+    assert figures["kick_inp_mv"] == pytest.approx(2.0, abs=1e-6)
+
+
+def test_comparator_swapped_outputs_give_no_decision_time(tmp_path):
+    rows = [(t, [clock, inp, inn, qb, q]) for t, (clock, inp, inn, q, qb) in comparator_record(SIGNS)]
+    write_comparator(tmp_path, rows)
+    figures = measure.report_comparator(str(tmp_path))
+    assert "decision_ns" not in figures
+    assert figures["wrong_decisions"] == len(SIGNS) - 3
+
+
+def test_comparator_overdrive_must_match_its_setting(tmp_path):
+    write_comparator(tmp_path, comparator_record(SIGNS, overdrive=2e-3))
+    with pytest.raises(MeasureError):
+        measure.report_comparator(str(tmp_path))
+
+
+def test_comparator_missing_or_garbled_input_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.report_comparator(str(tmp_path))
+    write_comparator(tmp_path, comparator_record(SIGNS), vdd=0.0)
+    with pytest.raises(MeasureError):
+        measure.report_comparator(str(tmp_path))
+    write_comparator(tmp_path, comparator_record(SIGNS))
+    with open(os.path.join(tmp_path, "comparator.txt"), "a") as handle:
+        handle.write("2e-06 1.2 0.6 0.6 garbage\n")
+    with pytest.raises(MeasureError):
+        measure.report_comparator(str(tmp_path))
+
+
+def test_comparator_needs_steady_periods_and_edges(tmp_path):
+    write_comparator(tmp_path, comparator_record([1, 1, 1, -1, 1, -1, 1]))
+    with pytest.raises(MeasureError):
+        measure.report_comparator(str(tmp_path))
+    write_comparator(tmp_path, comparator_record([1, 1, 1, 1]))
+    with pytest.raises(MeasureError):
+        measure.report_comparator(str(tmp_path))

@@ -282,11 +282,82 @@ def report_startup(folder):
     return figures
 
 
+def excursion(times, values, start, stop):
+    """Largest distance of a waveform from its value at start, up to stop."""
+    reference = value_at(times, values, start)
+    inside = [value for t, value in zip(times, values) if start < t < stop]
+    inside.append(value_at(times, values, stop))
+    return max(abs(value - reference) for value in inside)
+
+
+COMPARATOR_LEAD = 2e-9
+COMPARATOR_SETTLE_EDGES = 2
+OVERDRIVE_TOLERANCE = 0.3
+
+
+def report_comparator(folder):
+    """Decision time at the set overdrive, worse polarity, and the kick on each input with a steady decision."""
+    inputs = read_columns(os.path.join(folder, "comparator_inputs.txt"), ["vdd", "overdrive"])
+    vdd, overdrive = inputs["vdd"][0], inputs["overdrive"][0]
+    if not 1.0 < vdd < 1.4 or not 0 < overdrive < 0.01:
+        raise MeasureError(f"comparator_inputs.txt: vdd {vdd:g}, overdrive {overdrive:g}")
+    data = read_columns(os.path.join(folder, "comparator.txt"), ["clk", "inp", "inn", "q", "qb"])
+    times = data["x"]
+    threshold = vdd / 2
+    clock = edges(times, data["clk"], threshold)[COMPARATOR_SETTLE_EDGES:]
+    if len(clock) < 3:
+        raise MeasureError(f"{len(clock)} clock edges after settling, expected at least 3")
+
+    # overdrive just before each edge
+    signs = []
+    for edge in clock:
+        before = edge - COMPARATOR_LEAD
+        difference = value_at(times, data["inp"], before) - value_at(times, data["inn"], before)
+        if abs(abs(difference) - overdrive) > OVERDRIVE_TOLERANCE * overdrive:
+            raise MeasureError(f"inputs differ by {1e3 * difference:.3f} mV before the edge at {edge:g} s")
+        signs.append(1 if difference > 0 else -1)
+
+    rises = {"q": edges(times, data["q"], threshold), "qb": edges(times, data["qb"], threshold)}
+    decisions = {"q": [], "qb": []}
+    kicks = {"inp": [], "inn": []}
+    wrong = 0
+    for index, (edge, following) in enumerate(zip(clock, clock[1:])):
+        high, low = ("q", "qb") if signs[index] > 0 else ("qb", "q")
+        end = following - COMPARATOR_LEAD
+
+        # kick with the input steady over the period
+        if signs[index + 1] == signs[index]:
+            for name in kicks:
+                kicks[name].append(excursion(times, data[name], edge - COMPARATOR_LEAD, end))
+
+        # decision held to the end of the period
+        if value_at(times, data[high], end) < threshold or value_at(times, data[low], end) > threshold:
+            wrong += 1
+            continue
+        changed = [t for t in rises[high] if edge < t < end]
+        if changed:
+            decisions[high].append(changed[0] - edge)
+
+    if not kicks["inp"]:
+        raise MeasureError("no period with a steady input")
+    figures = {
+        "kick_inp_mv": 1e3 * max(kicks["inp"]),
+        "kick_inn_mv": 1e3 * max(kicks["inn"]),
+        "wrong_decisions": wrong,
+    }
+    if wrong == 0 and decisions["q"] and decisions["qb"]:
+        figures["decision_ns"] = 1e9 * max(decisions["q"] + decisions["qb"])
+    else:
+        print(f"{wrong} wrong decisions, {len(decisions['q'])} of q and {len(decisions['qb'])} of qb: no decision_ns")
+    return figures
+
+
 REPORTS = {
     "transfer": report_transfer,
     "stability": report_stability,
     "conversion": report_conversion,
     "startup": report_startup,
+    "comparator": report_comparator,
 }
 
 
