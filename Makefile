@@ -8,7 +8,7 @@ CELLS = vi_conv rev_mirror integrator comparator bias
 
 NETLISTS = $(CELLS:%=$(BUILD)/netlist/%.spice)
 
-.PHONY: all netlists test convert clean
+.PHONY: all netlists test convert tian clean
 
 all: netlists logic
 
@@ -20,6 +20,26 @@ $(BUILD)/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) -N $*.raw.spice $<
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $(@D)/$*.raw.spice > $@
 	rm -f $(@D)/$*.raw.spice
+
+# vi_core with converter A's feedback gate (M2) on a port of its own, fb, so
+# that the Tian probe can sit between src and fb
+TIAN_NETLIST = $(BUILD)/netlist/vi_core_tian.spice
+$(TIAN_NETLIST): $(BUILD)/netlist/vi_conv.spice $(BUILD)/netlist/rev_mirror.spice spice/vi_core.spice
+	{ sed -e '/^\.end$$/d' $(BUILD)/netlist/vi_conv.spice $(BUILD)/netlist/rev_mirror.spice; \
+	  sed -e '/^\.end$$/d' -e 's/^\.subckt vi_conv vdd vss inp out ibias vcp$$/.subckt vi_conv_tian vdd vss inp out ibias vcp src fb/' \
+	      -e 's/^XM2 x2 src tail /XM2 x2 fb tail /' $(BUILD)/netlist/vi_conv.spice; \
+	  sed -e '/^\.include /d' -e 's/^\(\.subckt vi_core .* vcp\)$$/\1 src fb/' -e 's/^\.subckt vi_core /.subckt vi_core_tian /' \
+	      -e 's/^xa \(.* vcp\) vi_conv$$/xa \1 src fb vi_conv_tian/' spice/vi_core.spice; } > $@
+	grep -q '^\.subckt vi_conv_tian .* src fb$$' $@ && grep -q '^XM2 x2 fb tail ' $@ \
+	    && grep -q '^\.subckt vi_core_tian .* vcp src fb$$' $@ && grep -q '^xa .* src fb vi_conv_tian$$' $@ \
+	    || { rm -f $@; echo "$@: probe not placed"; exit 1; }
+
+# Tian probe against the stability bench's estimate, both inputs, three corners
+tian: netlists $(TIAN_NETLIST)
+	for corner in tt ss_cold ff_hot; do \
+	    signoff sim signoff/iglootelemetry.toml tian --corner $$corner --samples 0 --at vin=0.01,0.29 \
+	        --out $(BUILD)/signoff/tian_$$corner || exit 1; \
+	done
 
 # measurement tests, then the whole sign-off
 test: all

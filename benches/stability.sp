@@ -26,6 +26,9 @@ Ehold hold 0 vth 0 1
 
 .control
 ac dec 40 100 1g
+
+* Estimate each loop from the closed loop. It matches a Tian probe on phase
+* margin and crossover but reads the gain margin low (make tian).
 let loop_a = v(xcore.xa.src) / (v(vin) - v(xcore.xa.src))
 let loop_b = v(xcore.xb.src) / (v(vref) - v(xcore.xb.src))
 let re_a = real(loop_a)

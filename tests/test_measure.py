@@ -102,6 +102,144 @@ def test_phase_margin_needs_a_crossing():
         measure.phase_margin(FREQUENCIES, re, im)
 
 
+def test_crossover_two_poles():
+    # |T| = 1 where f^2 (1 + f^2 / 1e12) = 1e12: f = 1 MHz * sqrt(0.618) = 786 kHz
+    w1, w2 = 2 * math.pi * 1e3, 2 * math.pi * 1e6
+    re, im = loop(FREQUENCIES, lambda s: 1000 / ((1 + s / w1) * (1 + s / w2)))
+    assert measure.crossover_frequency(FREQUENCIES, re, im) == pytest.approx(786.2e3, rel=0.005)
+
+
+def test_crossover_single_pole():
+    w1 = 2 * math.pi * 1e3
+    re, im = loop(FREQUENCIES, lambda s: 1000 / (1 + s / w1))
+    assert measure.crossover_frequency(FREQUENCIES, re, im) == pytest.approx(1e6, rel=0.005)
+
+
+def test_crossover_needs_a_crossing():
+    w1 = 2 * math.pi * 1e3
+    re, im = loop(FREQUENCIES, lambda s: 0.5 / (1 + s / w1))
+    with pytest.raises(MeasureError):
+        measure.crossover_frequency(FREQUENCIES, re, im)
+    re, im = loop(FREQUENCIES, lambda s: 1e9 / (1 + s / w1))
+    with pytest.raises(MeasureError):
+        measure.crossover_frequency(FREQUENCIES, re, im)
+
+
+@pytest.mark.parametrize("dc,margin", [(4, 6.02), (16, -6.02)])
+def test_gain_margin_three_poles(dc, margin):
+    # three equal poles reach -180 degrees at sqrt(3) times the pole, where |T| = dc / 8
+    w = 2 * math.pi * 1e4
+    re, im = loop(FREQUENCIES, lambda s: dc / (1 + s / w) ** 3)
+    assert measure.gain_margin(FREQUENCIES, re, im) == pytest.approx(margin, abs=0.05)
+
+
+def test_gain_margin_needs_a_phase_crossing():
+    w1 = 2 * math.pi * 1e3
+    re, im = loop(FREQUENCIES, lambda s: 1000 / (1 + s / w1))
+    with pytest.raises(MeasureError):
+        measure.gain_margin(FREQUENCIES, re, im)
+
+
+# Tian probe
+
+def probe_readings(gain, loading):
+    """Probe readings of a loop of voltage gain -gain, loaded by Zout * Yin = loading."""
+    determinant = 1 + gain + loading
+    return ((loading + gain) / determinant, -1 / determinant, loading / determinant)
+
+
+@pytest.mark.parametrize("gain,loading,expected", [(10, 1, 5), (10, 0.25, 8), (10j, 0.5, 10j / 1.5)])
+def test_tian_loop_gain_with_loading(gain, loading, expected):
+    # the return ratio is gain / (1 + loading); voltage injection alone reads gain + loading
+    v_return, v_forward, i_forward = probe_readings(gain, loading)
+    found = measure.tian_loop_gain([v_return], [v_forward], [i_forward])[0]
+    assert found == pytest.approx(expected, rel=1e-9)
+    assert -v_return / v_forward == pytest.approx(gain + loading, rel=1e-9)
+
+
+def test_tian_loop_gain_rejects_swapped_sides():
+    v_return, v_forward, i_forward = probe_readings(10, 1)
+    with pytest.raises(MeasureError):
+        measure.tian_loop_gain([v_forward], [v_return], [i_forward])
+    with pytest.raises(MeasureError):
+        measure.tian_loop_gain([1 + 0j], [0j], [i_forward])
+
+
+def write_tian(folder, gain, loading, closed=None):
+    rows = []
+    for f in FREQUENCIES:
+        s = 2j * math.pi * f
+        v_return, v_forward, i_forward = probe_readings(gain(s), loading)
+        estimate = closed(s) if closed else gain(s) / (1 + loading)
+        rows.append((f, [v_return.real, v_return.imag, v_forward.real, v_forward.imag,
+                         i_forward.real, i_forward.imag, estimate.real, estimate.imag]))
+    write_columns(os.path.join(folder, "tian.txt"), rows)
+
+
+def two_poles(s):
+    return 1000 / ((1 + s / (2 * math.pi * 1e3)) * (1 + s / (2 * math.pi * 1e6)))
+
+
+def test_tian_report_agrees_with_its_estimate(tmp_path):
+    write_tian(tmp_path, lambda s: 2 * two_poles(s), 1.0)
+    figures = measure.report_tian(str(tmp_path))
+    assert figures["pm_tian_deg"] == pytest.approx(51.9, abs=0.3)
+    assert figures["crossover_tian_mhz"] == pytest.approx(0.7862, rel=0.005)
+    assert figures["pm_difference_deg"] == pytest.approx(0, abs=1e-6)
+    assert figures["crossover_ratio"] == pytest.approx(1, abs=1e-6)
+
+
+def test_tian_report_difference_sign(tmp_path):
+    # an estimate that misses the loading crosses over later, with less margin
+    write_tian(tmp_path, two_poles, 1.0, closed=two_poles)
+    figures = measure.report_tian(str(tmp_path))
+    assert figures["pm_difference_deg"] > 5
+    assert figures["crossover_ratio"] < 0.8
+
+
+def test_tian_report_needs_its_columns(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.report_tian(str(tmp_path))
+    write_columns(tmp_path / "tian.txt", [(1e3, [1.0, 0.0, 0.0, 0.0, 0.1, 0.0])])
+    with pytest.raises(MeasureError):
+        measure.report_tian(str(tmp_path))
+
+
+def test_tian_report_gain_margins(tmp_path):
+    # gain 8 with loading 1 is a return ratio of 4 / (1 + s/w)^3, which is 1/2 at -180 degrees;
+    # the estimate, 2 / (1 + s/w)^3, is 1/4 there
+    w = 2 * math.pi * 1e4
+    write_tian(tmp_path, lambda s: 8 / (1 + s / w) ** 3, 1.0, closed=lambda s: 2 / (1 + s / w) ** 3)
+    figures = measure.report_tian(str(tmp_path))
+    assert figures["gain_margin_tian_db"] == pytest.approx(6.02, abs=0.05)
+    assert figures["gain_margin_closed_db"] == pytest.approx(12.04, abs=0.05)
+
+
+def test_stability_report_needs_its_columns(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.report_stability(str(tmp_path))
+    write_columns(tmp_path / "stability.txt", [(1e3, [1.0, 0.0, 1.0])])
+    with pytest.raises(MeasureError):
+        measure.report_stability(str(tmp_path))
+
+
+def test_stability_report_names_each_loop(tmp_path):
+    w1 = 2 * math.pi * 1e3
+    single = [1000 / (1 + 2j * math.pi * f / w1) for f in FREQUENCIES]
+    double = [two_poles(2j * math.pi * f) for f in FREQUENCIES]
+    for first, second in [(single, double), (double, single)]:
+        write_columns(tmp_path / "stability.txt",
+                      [(f, [a.real, a.imag, b.real, b.imag]) for f, a, b in zip(FREQUENCIES, first, second)])
+        figures = measure.report_stability(str(tmp_path))
+        margins = {id(single): 90.0, id(double): 51.9}
+        crossovers = {id(single): 1.0, id(double): 0.7862}
+        assert figures["pm_input_deg"] == pytest.approx(margins[id(first)], abs=0.3)
+        assert figures["pm_reference_deg"] == pytest.approx(margins[id(second)], abs=0.3)
+        assert figures["crossover_input_mhz"] == pytest.approx(crossovers[id(first)], rel=0.005)
+        assert figures["crossover_reference_mhz"] == pytest.approx(crossovers[id(second)], rel=0.005)
+        assert not any(name.startswith("gain_margin") for name in figures)
+
+
 # conversion records
 
 def clocked_record(words, period=100e-9, high=1.2):

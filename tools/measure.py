@@ -101,6 +101,72 @@ def phase_margin(frequencies, gain_real, gain_imag):
     raise MeasureError("loop gain never crosses one")
 
 
+def crossover_frequency(frequencies, gain_real, gain_imag):
+    """Frequency of the first unity crossing of the loop gain, interpolated on log scales."""
+    if not (len(frequencies) == len(gain_real) == len(gain_imag)) or len(frequencies) < 2:
+        raise MeasureError("loop gain needs matching frequency, real and imaginary columns")
+    magnitudes = [math.hypot(re, im) for re, im in zip(gain_real, gain_imag)]
+    if magnitudes[0] <= 1:
+        raise MeasureError("loop gain is below one at the lowest frequency")
+    for index in range(1, len(frequencies)):
+        low, high = magnitudes[index - 1], magnitudes[index]
+        if high <= 1 < low:
+            if high <= 0 or frequencies[index - 1] <= 0:
+                return frequencies[index]
+            share = math.log(low) / (math.log(low) - math.log(high))
+            span = math.log(frequencies[index] / frequencies[index - 1])
+            return frequencies[index - 1] * math.exp(share * span)
+    raise MeasureError("loop gain never crosses one")
+
+
+def gain_margin(frequencies, gain_real, gain_imag):
+    """Gain margin in dB where the unwrapped phase first falls through -180 degrees."""
+    if not (len(frequencies) == len(gain_real) == len(gain_imag)) or len(frequencies) < 2:
+        raise MeasureError("loop gain needs matching frequency, real and imaginary columns")
+    phases = [math.degrees(math.atan2(gain_imag[0], gain_real[0]))]
+    for re, im in zip(gain_real[1:], gain_imag[1:]):
+        phase = math.degrees(math.atan2(im, re))
+        while phase - phases[-1] > 180:
+            phase -= 360
+        while phase - phases[-1] < -180:
+            phase += 360
+        phases.append(phase)
+    for index in range(1, len(frequencies)):
+        before, after = phases[index - 1], phases[index]
+        if before > -180 >= after:
+            share = (before + 180) / (before - after)
+            low = math.hypot(gain_real[index - 1], gain_imag[index - 1])
+            high = math.hypot(gain_real[index], gain_imag[index])
+            if low <= 0 or high <= 0:
+                raise MeasureError("loop gain is zero at the phase crossing")
+            magnitude = math.exp(math.log(low) + share * (math.log(high) - math.log(low)))
+            return -20 * math.log10(magnitude)
+    raise MeasureError("loop phase never reaches -180 degrees")
+
+
+def tian_loop_gain(return_voltage, forward_voltage, forward_current):
+    """Loop gain from a Tian probe, after Middlebrook's double injection.
+
+    return_voltage and forward_voltage are the complex voltages on the two sides
+    of the series probe under voltage injection (they differ by the injected
+    1 V); forward_current is the current through the probe towards the forward
+    side under a 1 A shunt injection at the return side.
+    """
+    gains = []
+    for v_return, v_forward, i_forward in zip(return_voltage, forward_voltage, forward_current):
+        if abs(v_return - v_forward - 1) > 1e-3:
+            raise MeasureError("the probe sides must differ by the injected 1 V")
+        if v_forward == 0 or i_forward == 0:
+            raise MeasureError("the probe reads zero on its forward side")
+        voltage_gain = -v_return / v_forward
+        current_gain = (1 - i_forward) / i_forward
+        denominator = voltage_gain + current_gain + 2
+        if denominator == 0:
+            raise MeasureError("the probe readings give no finite loop gain")
+        gains.append((voltage_gain * current_gain - 1) / denominator)
+    return gains
+
+
 # conversion records
 
 def edges(times, values, threshold, rising=True):
@@ -205,13 +271,49 @@ def report_transfer(folder):
     return figures
 
 
-def report_stability(folder):
-    """Phase margins of both converter loops."""
-    data = read_columns(os.path.join(folder, "stability.txt"), ["re_a", "im_a", "re_b", "im_b"])
+def loop_figures(frequencies, gain_real, gain_imag, suffix):
+    """Phase margin and crossover of one loop, named with a suffix."""
     return {
-        "pm_input_deg": phase_margin(data["x"], data["re_a"], data["im_a"]),
-        "pm_reference_deg": phase_margin(data["x"], data["re_b"], data["im_b"]),
+        f"pm_{suffix}_deg": phase_margin(frequencies, gain_real, gain_imag),
+        f"crossover_{suffix}_mhz": 1e-6 * crossover_frequency(frequencies, gain_real, gain_imag),
     }
+
+
+def report_stability(folder):
+    """Phase margins and crossovers of both converter loops.
+
+    The closed-loop estimate takes the OTA as a pure difference amplifier. Its
+    gain margin reads 1 to 5 dB low against a Tian probe, so gain margins
+    come from the tian bench alone.
+    """
+    data = read_columns(os.path.join(folder, "stability.txt"), ["re_a", "im_a", "re_b", "im_b"])
+    figures = loop_figures(data["x"], data["re_a"], data["im_a"], "input")
+    figures.update(loop_figures(data["x"], data["re_b"], data["im_b"], "reference"))
+    return figures
+
+
+def report_tian(folder):
+    """Input converter loop by the Tian probe, beside the closed-loop estimate at the same point."""
+    names = ["vx_re", "vx_im", "vy_re", "vy_im", "i_re", "i_im", "cl_re", "cl_im"]
+    data = read_columns(os.path.join(folder, "tian.txt"), names)
+    gains = tian_loop_gain([complex(re, im) for re, im in zip(data["vx_re"], data["vx_im"])],
+                           [complex(re, im) for re, im in zip(data["vy_re"], data["vy_im"])],
+                           [complex(re, im) for re, im in zip(data["i_re"], data["i_im"])])
+    loops = {"tian": ([g.real for g in gains], [g.imag for g in gains]),
+             "closed": (data["cl_re"], data["cl_im"])}
+    figures = {}
+    for suffix, (real, imag) in loops.items():
+        figures.update(loop_figures(data["x"], real, imag, suffix))
+    figures["pm_difference_deg"] = figures["pm_tian_deg"] - figures["pm_closed_deg"]
+    figures["crossover_ratio"] = figures["crossover_tian_mhz"] / figures["crossover_closed_mhz"]
+
+    # gain margins, where the phase reaches -180 degrees within the sweep
+    for suffix, (real, imag) in loops.items():
+        try:
+            figures[f"gain_margin_{suffix}_db"] = gain_margin(data["x"], real, imag)
+        except MeasureError as error:
+            print(f"{suffix} loop: {error}, so no gain margin")
+    return figures
 
 
 CLOCK_PERIOD = 100e-9
@@ -355,6 +457,7 @@ def report_comparator(folder):
 REPORTS = {
     "transfer": report_transfer,
     "stability": report_stability,
+    "tian": report_tian,
     "conversion": report_conversion,
     "startup": report_startup,
     "comparator": report_comparator,
