@@ -330,3 +330,301 @@ more at tt (same sweep). At tt the conversion at 0.125 V drew 54.1 uA against
 52.5 uA before both changes, and `signoff sim signoff/iglootelemetry.toml
 conversion --corner tt --samples 0 --at vin=0.3 --at supply_step=0` drew
 57.5 uA at full scale (2026-12-24).
+
+Loop gain against a Tian probe
+------------------------------
+
+The stability bench estimates each converter's loop gain from the closed
+loop, as v(src)/(v(inp) - v(src)), so it needs no break in the loop and runs
+unchanged on an extracted netlist. It was checked once against a Tian probe at
+the gate of M2 in converter A. `make tian` builds a copy of vi_core with that
+gate on a port of its own (fb), and benches/tian.sp places a 0 V probe source
+between src and fb, injects a voltage and then a current there, and combines
+the two by Middlebrook's formula (tools/measure.py). The same deck also
+computes the closed-loop estimate at the same operating point. The figures
+below are from `make tian` on 2026-12-24, which runs `signoff sim
+signoff/iglootelemetry.toml tian --corner C --samples 0 --at vin=0.01,0.29` at
+tt, ss_cold and ff_hot, on the converter as the next two notes leave it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, input
+     - Phase margin, probe (deg)
+     - Phase margin, estimate (deg)
+     - Crossover, probe (MHz)
+     - Crossover, estimate (MHz)
+     - Gain margin, probe (dB)
+     - Gain margin, estimate (dB)
+   * - tt, 0.01 V
+     - 85.72
+     - 85.92
+     - 0.2478
+     - 0.2470
+     - 31.4
+     - 28.5
+   * - tt, 0.29 V
+     - 76.79
+     - 76.93
+     - 0.8918
+     - 0.8908
+     - 21.0
+     - 20.0
+   * - ss_cold, 0.01 V
+     - 86.53
+     - 86.71
+     - 0.2438
+     - 0.2431
+     - 30.9
+     - 29.4
+   * - ss_cold, 0.29 V
+     - 80.97
+     - 81.08
+     - 0.7030
+     - 0.7025
+     - 22.9
+     - 21.9
+   * - ff_hot, 0.01 V
+     - 84.70
+     - 84.91
+     - 0.2582
+     - 0.2574
+     - 31.5
+     - 27.1
+   * - ff_hot, 0.29 V
+     - 70.38
+     - 70.53
+     - 1.0498
+     - 1.0484
+     - 20.2
+     - 19.0
+
+On the converter as it was before these notes, the same command gave the
+same agreement, for example 60.63 against 60.72 degrees and 18.5 against
+17.0 dB at ff_hot and 0.29 V. The phase margins agree within 0.22 degrees and
+the crossovers within 0.4 %, so the stability bench's phase margin stands as
+it is.
+
+The gain margins do not agree. The estimate reads 1.0 to 4.7 dB low, because
+it takes the OTA as a pure difference amplifier. The gain from inp to src
+and the gain around the loop from M2's gate were separated from the same
+runs (ff_hot, 0.29 V, before the changes below). They agree within 0.2 % up to
+1 MHz but differ by 19 % and 20 degrees at 10 MHz, just above the frequency
+where the phase crosses -180 degrees. The probe measures the return ratio at
+a real break in the loop, so its figure is the right one. The stability bench
+therefore no longer prints a gain margin, and you take gain margins from
+`make tian`.
+
+Phase margin room at full-scale input
+-------------------------------------
+
+At 0.29 V input the follower passes the OTA's gain on almost whole, and the
+loop crossed over at 1.03 MHz at ff_hot with 60.7 degrees of phase margin
+(stability bench). Two poles sat close to that crossover. The Miller pair's
+output pole lies near gm of M6 over the capacitance at x1, which M6's own gate
+makes 3.3 pF, so with about 83 uS it sits near 3.7 MHz. The load mirror puts
+M3 and M4's 1.8 pF against 21 uS at x2, a pole near 1.9 MHz with its zero at
+twice that (operating point at ff_hot, 0.29 V, one-off, so the pole figures
+are estimates). The 16 kOhm
+nulling resistor was only just above 1/gm of M6, which is 12.8 kOhm at
+ff_hot, so its zero lay near 55 MHz and gave no lead.
+
+Rz is now 0.5 um by 60 um, about 31 kOhm. Its zero lies near 4 MHz at ff_hot
+and 2.7 MHz at ss_cold (estimates), above the crossover at every corner, and
+the crossover itself is unchanged. With the old follower, Rz of 45 um and
+80 um gave 65.9 and 77.2 degrees at ff_hot and 0.29 V, the longer one with
+1.7 dB less gain margin than 60 um by the closed-loop estimate. Adding
+100 fF at the OTA output and 100 fF at the resistor top, as a stand-in for the
+drawn core's wiring (a one-off copy of the netlist), leaves 69.0 degrees at
+ff_hot and ff_low. The project row phase_margin_room holds the input
+converter's phase margin to 60 degrees at both inputs and every corner.
+
+The figures below come from `signoff sim signoff/iglootelemetry.toml stability
+--corner C --samples 0 --at vin=0.01,0.29` on 2026-12-24, before and after
+this note and the next. The crossings ff_low, ss_bcs and ff_wcs come from the
+same command on crossings/crossings.toml.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before, 0.01 V (deg)
+     - Before, 0.29 V (deg)
+     - After, 0.01 V (deg)
+     - After, 0.29 V (deg)
+     - After, crossover at 0.29 V (MHz)
+   * - tt
+     - 82.6
+     - 66.7
+     - 85.9
+     - 76.9
+     - 0.89
+   * - ss_cold
+     - 82.7
+     - 70.9
+     - 86.7
+     - 81.1
+     - 0.70
+   * - ff_hot
+     - 82.4
+     - 60.7
+     - 84.9
+     - 70.5
+     - 1.05
+   * - ff_low
+     - 82.4
+     - 61.1
+     - 84.9
+     - 70.4
+     - 0.98
+   * - ss_bcs
+     - 80.4
+     - 65.7
+     - 84.4
+     - 75.5
+     - 0.88
+   * - ff_wcs
+     - 84.5
+     - 66.9
+     - 87.1
+     - 77.6
+     - 0.76
+
+Current at 0 V input, ff_hot
+----------------------------
+
+The input converter delivered 25.0 nA at 0 V input at ff_hot and 23.8 nA at
+ff_low (transfer bench), where the project's row allows 10 nA. Two causes
+added up, as an operating point at 0 V and ff_hot showed (one-off).
+
+The larger part was the loop running out of gain. The follower's
+transconductance falls with its current, and at 22 nA it passes only about
+3 % of its gate swing to the 56 kOhm resistor. The second stage was in triode
+with the OTA output at 86 mV and gave a gain of about 1.3, and the first stage
+about 29. The loop settles where its gain falls to one, which left src 1.2 mV
+above the input and the follower at 22 nA. This is a floor of the loop, not of
+the OTA's swing: a DC sweep of the input showed the OTA output at 35 mV for
+-10 mV of input (one-off). The current that remains is roughly n Vt/(R A1 A2),
+where A1 and A2 are the two stages' gains at that point.
+
+The rest, 3.4 to 3.8 nA, was P+ to n-well junction leakage at 105 C into the
+output path: the drain of Mpo1 (1.70 nA) and the source and drain of Mpc (0.85
+and 0.88 nA), from the model's junction currents. These sit 0.6 V below vdd.
+The diode side has no cascode, and at zero current pd sits within 0.1 V of
+vdd, so its own leakage is far smaller and cancels little of it.
+
+Attempts that did not reach 10 nA (transfer bench at ff_hot, one-off netlist
+edits):
+
+- A narrower follower, 0.5 and 0.3 um wide, gave 18.1 and 15.0 nA, with the
+  OTA output at 0.986 and 1.034 V at ss_cold and 0.29 V.
+- A second stage at half the current and half the width gave 25.1 nA, because
+  its triode drop at the floor stays the same.
+- The whole OTA at half its bias, with two stacked followers, gave 11.6 nA
+  but moved the offset to 0.45 mV at ff_hot.
+- A wider input pair (20 and 40 um, two stacked followers) gave 12.8 and
+  12.1 nA and cost 5 to 9 degrees of phase margin.
+- A load and second stage at four times the W/L (24/6 and 96/6 um, two stacked
+  followers) gave 13.0 nA with an offset of 1.05 mV and linearity of 0.12 %
+  at ff_hot.
+- Stacked followers alone, two and three 1 um devices, gave 13.7 and 11.3 nA.
+
+The follower is now three 0.13 um devices in series with their gates tied
+(Mf1, Mf2 and Mf3, 1, 1 and 2 um wide). At 0 V input and ff_hot the top
+device's source rises to 113 mV, within 18 mV of its gate, so the stack passes
+far less than one device would at the same gate voltage. The OTA output then
+settles at 131 mV, where the second stage still has a gain of about 5, and the
+follower carries 7.6 nA (one-off operating point). The top device is 2 um wide
+so that the OTA output stays below 1 V at ss_cold and full scale.
+
+Mlk cancels the junction leakage. It is an off PMOS (gate at its well) with
+source and drain at vss, in an n-well of its own tied to out. Its 41 um2 of P+
+diffusion (100 um in 10 fingers) equals the drain of Mpo1 plus both sides of
+Mpc, at the same reverse bias, so it sinks from out what those junctions give.
+An NMOS of the same size with its drain at out sank only 0.2 nA, since N+ to
+substrate leakage is far lower in this kit. Both converters carry the same
+devices, so the gain ratio sees a constant only. The n-well island's own
+junction to the substrate is not in the model and adds to the sink, so the
+layout should keep the island no larger than the device needs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before, 0 V (nA)
+     - After, 0 V (nA)
+     - Before, OTA output at 0.29 V (V)
+     - After, OTA output at 0.29 V (V)
+     - After, linearity (%)
+     - After, offset (mV)
+   * - tt
+     - 2.11
+     - 0.87
+     - 0.831
+     - 0.912
+     - 0.032
+     - -0.04
+   * - ss_cold
+     - 0.41
+     - 0.08
+     - 0.927
+     - 0.991
+     - 0.086
+     - -0.19
+   * - ff_hot
+     - 24.98
+     - 7.64
+     - 0.716
+     - 0.818
+     - 0.014
+     - 0.13
+   * - ff_low
+     - 23.77
+     - 7.58
+     - 0.726
+     - 0.820
+     - 0.020
+     - 0.12
+   * - ss_bcs
+     - 0.58
+     - 0.14
+     - 0.940
+     - 1.007
+     - 0.076
+     - -0.16
+   * - ff_wcs
+     - 22.10
+     - 6.54
+     - 0.699
+     - 0.800
+     - 0.022
+     - 0.23
+
+These are `signoff sim signoff/iglootelemetry.toml transfer --corner C
+--samples 0` on 2026-12-24 (the crossings on crossings/crossings.toml). The
+price is headroom at ss: the OTA output now comes
+within 0.15 V of vdd at full scale at ss_cold and within 0.13 V at ss_bcs,
+and the loop's gain at 100 Hz at ss_cold and 0.29 V falls from 2,480 to 840
+(stability bench). Linearity there stays at 0.086 % and 0.076 %.
+
+Mismatch was checked with `signoff sim signoff/iglootelemetry.toml transfer
+--corner tt --samples 30` on 2026-12-24. The gain ratio's sigma reads 0.145 %
+(0.134 % before) and the offset's sigma 0.762 mV (0.763 mV before). The new
+instances reorder the mismatch draws, so `--seed 2` and `--seed 3` were run on
+both versions as well: the gain ratio read 0.120 and 0.175 % before and 0.162
+and 0.126 % after, and the offset 0.826 and 0.814 mV before and 0.830 and
+0.813 mV after. The difference is sampling, as expected, since the follower
+and Mlk do not enter either slope.
+
+The recorded negative step at tt (`signoff sim signoff/iglootelemetry.toml
+conversion --corner tt --at vin=0.15 --at vlow=-0.05 --at rearm=0 --at
+tstep=32.5u --at supply_step=0`, 2026-12-24) reads 0 then 102 with these
+changes and 0 then 104 without them, so the slow recovery from zero current
+is a little slower still. A conversion at 0.15 V at tt reads 129 with and
+without them, and one at 0.29 V at ss_cold reads 247.
+
+Note that with mismatch the current at 0 V follows each converter's offset
+(0.01 to 30.6 nA over the 30 samples at tt), so the row holds only the
+systematic floor. The clamp replica Mra still copies one follower device,
+and the stack carries less than one device at the clamp level, which the
+clamp's purpose allows.

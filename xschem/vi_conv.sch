@@ -5,9 +5,10 @@ V {}
 S {}
 E {}
 T {vi_conv: voltage-to-current converter} 0 -1300 0 0 0.5 0.5 {}
-T {Two-stage Miller OTA drives an NMOS follower into 8 rppd units (60 kOhm), so the follower current is inp/R.
+T {Two-stage Miller OTA drives a stacked NMOS follower into 8 rppd units (60 kOhm), so the follower current is inp/R.
 The PMOS mirror returns that current at out through a low-voltage cascode biased by vcp.
-The clamp (Mc, Mrb, Mra) holds the OTA output where the follower carries under 10 nA, and Mlim bounds the current it must fight.} 0 -1240 0 0 0.25 0.25 {}
+The clamp (Mc, Mrb, Mra) holds the OTA output where the follower carries under 10 nA, and Mlim bounds the current it must fight.
+Mlk sinks from out the junction leakage that the mirror's output side adds at 105 C.} 0 -1240 0 0 0.25 0.25 {}
 C {iopin.sym} -300 -1100 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -1070 0 0 {name=p2 lab=vss}
 C {iopin.sym} -300 -1040 0 0 {name=p3 lab=inp}
@@ -97,8 +98,8 @@ C {sg13g2_pr/cap_cmim.sym} 1500 -600 0 0 {name=Cc model=cap_cmim w=40e-6 l=40e-6
 C {lab_pin.sym} 1500 -630 0 0 {name=l45 lab=x1}
 C {lab_pin.sym} 1500 -570 0 0 {name=l46 lab=zc}
 
-T {nulling resistor, about 16 kOhm, above 1/gm of M6} 1860 -640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1800 -600 0 0 {name=Rz w=0.5e-6 l=30e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {nulling resistor, about 31 kOhm: its zero sits near the second-stage pole (M6 gate, 3.3 pF)} 1860 -640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1800 -600 0 0 {name=Rz w=0.5e-6 l=60e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 -630 0 0 {name=l47 lab=zc}
 C {lab_pin.sym} 1800 -570 0 0 {name=l48 lab=gate}
 
@@ -116,7 +117,7 @@ C {lab_pin.sym} 2080 -900 0 0 {name=l54 lab=cg}
 C {lab_pin.sym} 2120 -870 0 0 {name=l55 lab=ra}
 C {lab_pin.sym} 2120 -900 0 0 {name=l56 lab=vss}
 
-T {follower replica at 1/640 of the follower's density} 2160 -640 0 0 0.2 0.2 {}
+T {replica of one follower device at 1/640 of its density, where the stack carries less} 2160 -640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -600 0 0 {name=Mra l=0.13u w=320u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 -630 0 0 {name=l57 lab=ra}
 C {lab_pin.sym} 2080 -600 0 0 {name=l58 lab=ra}
@@ -130,12 +131,33 @@ C {lab_pin.sym} 2380 -900 0 0 {name=l62 lab=cg}
 C {lab_pin.sym} 2420 -870 0 0 {name=l63 lab=gate}
 C {lab_pin.sym} 2420 -900 0 0 {name=l64 lab=vss}
 
-T {follower, minimum L: threshold near 0.35 V at 27 C, least leakage at ff_hot} 60 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=Mf l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -330 0 0 {name=l65 lab=pd}
+T {follower, 1 of 3 in series: minimum L for the highest threshold hot, 1 um for least current at 0 V} 60 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=Mf1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -330 0 0 {name=l65 lab=f1}
 C {lab_pin.sym} -20 -300 0 0 {name=l66 lab=gate}
 C {lab_pin.sym} 20 -270 0 0 {name=l67 lab=src}
 C {lab_pin.sym} 20 -300 0 0 {name=l68 lab=vss}
+
+T {follower, 2 of 3, as Mf1} 2160 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -300 0 0 {name=Mf2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 -330 0 0 {name=l300 lab=f2}
+C {lab_pin.sym} 2080 -300 0 0 {name=l301 lab=gate}
+C {lab_pin.sym} 2120 -270 0 0 {name=l302 lab=f1}
+C {lab_pin.sym} 2120 -300 0 0 {name=l303 lab=vss}
+
+T {follower, 3 of 3, 2 um: gate under 1 V at ss_cold} 1860 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -300 0 0 {name=Mf3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 -330 0 0 {name=l304 lab=pd}
+C {lab_pin.sym} 1780 -300 0 0 {name=l305 lab=gate}
+C {lab_pin.sym} 1820 -270 0 0 {name=l306 lab=f2}
+C {lab_pin.sym} 1820 -300 0 0 {name=l307 lab=vss}
+
+T {leakage dummy, off, own n-well at out: 41 um2 of P+, as Mpo1's drain and Mpc} 1860 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -100 0 0 {name=Mlk l=0.13u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 -130 0 0 {name=l308 lab=vss}
+C {lab_pin.sym} 1780 -100 0 0 {name=l309 lab=out}
+C {lab_pin.sym} 1820 -70 0 0 {name=l310 lab=vss}
+C {lab_pin.sym} 1820 -100 0 0 {name=l311 lab=out}
 
 T {mirror diode, 1 of 4 in series: L = 28 um, WL 2800 um2 and gm/I near 12 /V for 0.06 % pair sigma} 360 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -300 0 0 {name=Mpd4 l=7u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
