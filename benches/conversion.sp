@@ -7,24 +7,27 @@
 .param rearm=1
 .param tstep=33.1u
 .param supply_step=0
+.param rearm_low=0.5u
+.param shift={rearm_low - 0.5u}
 
 * run length: a third conversion at vin follows when the supply steps
-.csparam tstop={61.4u + supply_step*25.6u}
+.csparam tstop={61.4u + shift + supply_step*25.6u}
 .csparam vin_value={vin}
 .csparam vref_value={vref}
 .csparam step_value={supply_step}
 
 * supply: the corner's vdd, or with supply_step 1, 1.26 V falling to 1.14 V in
 * 200 ns halfway through the third conversion
-Vdd vdd 0 pwl(0 {vdd + supply_step*(1.26 - vdd)} 73.9u {vdd + supply_step*(1.26 - vdd)} 74.1u {vdd + supply_step*(1.14 - vdd)})
+Vdd vdd 0 pwl(0 {vdd + supply_step*(1.26 - vdd)} {73.9u + shift} {vdd + supply_step*(1.26 - vdd)} {74.1u + shift} {vdd + supply_step*(1.14 - vdd)})
 
 * clock through a kit buffer, shared by comparator and decimator
 Vclock clock_source 0 pulse(0 {vdd} 50n 100p 100p 49.9n 100n)
 Rclock clock_source clock_in 1k
 xclock clk clock_in vdd 0 sg13g2_buf_1
 
-* rst_n low for 5 us, then once more between the two conversions unless rearm is 0
-Vrst rst_source 0 pwl(0 0 5.025u 0 5.0251u {vdd} 33.025u {vdd} 33.0251u {vdd*(1-rearm)} 33.525u {vdd*(1-rearm)} 33.5251u {vdd})
+* rst_n low for 5 us, then for rearm_low between the two conversions unless
+* rearm is 0; the input changes 75 ns into that second reset
+Vrst rst_source 0 pwl(0 0 5.025u 0 5.0251u {vdd} 33.025u {vdd} 33.0251u {vdd*(1-rearm)} {33.025u + rearm_low} {vdd*(1-rearm)} {33.0251u + rearm_low} {vdd})
 Rrst rst_source rst_n 1k
 
 * input at vlow for the first conversion, vin for the second, and the reference

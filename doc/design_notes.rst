@@ -628,3 +628,54 @@ Note that with mismatch the current at 0 V follows each converter's offset
 systematic floor. The clamp replica Mra still copies one follower device,
 and the stack carries less than one device at the clamp level, which the
 clamp's purpose allows.
+
+Channel change at low input
+---------------------------
+
+The conversion at 0.01 V read 12 at tt, 3.47 codes high, where the conversion
+bench changes the input from 0.075 V to 0.01 V 2.4 us before the conversion
+starts (`signoff sim` of the conversion bench at tt, 2026-12-24, with the
+stacked follower). The converter's own loop settles in well under a
+microsecond, but the PMOS mirror's gate node does not. Its gates, 2,800 um2 a
+side since the matching change, are charged by the diode alone, and at 0.01 V
+the diode carries 166 nA. A step of the input from 0.075 V to 0.01 V in a
+one-off transient of both converters (build/scratch, not kept) left these
+errors in the input converter's current:
+
+.. list-table::
+   :header-rows: 1
+
+   * - After the step
+     - tt (nA)
+     - ss_cold (nA)
+     - ff_hot (nA)
+   * - 2.4 us
+     - 417
+     - 360
+     - 480
+   * - 9.9 us
+     - 42
+     - 30
+     - 56
+   * - 14.9 us
+     - 12.5
+     - 8.0
+     - 18.8
+   * - 19.9 us
+     - 4.0
+     - 2.2
+     - 6.7
+
+The time constant is about 3.5 us at 0.01 V and falls as the current rises,
+so a step up settles much faster (0 V then 0.15 V read 129). The charge that
+the late current carries into a conversion that starts 2.4 us after the step
+is 1.3 pC at tt, 2.6 codes, as the conversion showed. Halving the mirror's
+area would halve the time constant and raise the gain ratio's sigma back to
+about 0.2 %, and by estimate it would still leave about a code at 2.4 us. A helper
+that drives the gates would set the time constant by its own bias, but the
+same helper on the reversal mirror oscillated (see the note on the reversal
+mirror). The mirror therefore stays, and a channel change must be made under
+a reset of 15 us or more. The residual then moves the code at 0.01 V by about
+0.1 at ff_hot. The code_range row holds the range with the input changed 75
+ns into a 15 us reset (the conversion bench's rearm_low), and the datasheet
+will give the same rule.
