@@ -614,3 +614,114 @@ def test_comparator_needs_steady_periods_and_edges(tmp_path):
     write_comparator(tmp_path, comparator_record([1, 1, 1, 1]))
     with pytest.raises(MeasureError):
         measure.report_comparator(str(tmp_path))
+
+
+# integrator report
+
+PERIOD = 100e-9
+SPAN_A = [1, 1, 0, 0, 0, 0, 1, 1] * 8 + [0]
+SPAN_B = [1, 0] * 16 + [0, 1] * 16 + [0]
+DECISIONS = [1, 0] + SPAN_A + SPAN_B + [1, 0] + [1, 0]
+SAMPLES = [2 + len(SPAN_A) * k for k in (0, 1)] + [2 + 2 * len(SPAN_A) + 2 * k for k in range(3)]
+
+
+def integrator_rows(per_change=2e-15, capacitance=20e-12, probe=0.25e-12, spikes=(0.05, 0.05), decisions=DECISIONS):
+    """int, irev and q of a bench whose every change adds per_change to int, with the probe in the last period."""
+    iref = 5e-6
+    iin = iref * 32 / 65
+    rows, level, previous = [], 0.6, 0
+    for index, decision in enumerate(decisions):
+        changed = decision != previous
+        if changed:
+            level += per_change / capacitance
+        spike = spikes[0] if index < SAMPLES[1] else spikes[1]
+        slope = (iin - iref * decision) / capacitance
+        for offset in [0, 1e-9, 3e-9, 50e-9, 51e-9, PERIOD - 1e-9]:
+            step = probe / capacitance if index == len(decisions) - 1 and offset > 50e-9 else 0.0
+            irev = 0.57 + (spike if changed and offset == 1e-9 else 0.0)
+            q = 1.2 * (decision if offset > 0 else previous)
+            rows.append((index * PERIOD + offset, [level + slope * offset + step, irev, q]))
+        level += slope * PERIOD
+        previous = decision
+    rows.append((len(decisions) * PERIOD, [level + probe / capacitance, 0.57, 1.2 * previous]))
+    return rows
+
+
+def write_integrator(folder, rows, samples=None, charge=0.25e-12):
+    if samples is None:
+        samples = [index * PERIOD - 10e-9 for index in SAMPLES]
+    write_columns(os.path.join(folder, "integrator.txt"), rows)
+    write_columns(os.path.join(folder, "integrator_inputs.txt"), [(samples[0], samples + [charge])])
+
+
+@pytest.mark.parametrize("per_change", [2e-15, -0.7e-15])
+def test_integrator_known_charge_and_sign(tmp_path, per_change):
+    write_integrator(tmp_path, integrator_rows(per_change=per_change))
+    figures = measure.report_integrator(str(tmp_path))
+    assert figures["changes_a"] == 18 and figures["changes_b"] == 64
+    assert figures["charge_per_change_fc"] == pytest.approx(1e15 * per_change, rel=1e-3)
+    assert figures["c_int_pf"] == pytest.approx(20, rel=1e-6)
+
+
+def test_integrator_capacitance_comes_from_the_probe(tmp_path):
+    # the same steps read against twice the probe charge are twice the capacitance and charge
+    write_integrator(tmp_path, integrator_rows(per_change=1e-15), charge=0.5e-12)
+    figures = measure.report_integrator(str(tmp_path))
+    assert figures["c_int_pf"] == pytest.approx(40, rel=1e-6)
+    assert figures["charge_per_change_fc"] == pytest.approx(2.0, rel=1e-3)
+
+
+def test_integrator_charge_on_a_smaller_capacitor(tmp_path):
+    write_integrator(tmp_path, integrator_rows(per_change=1e-15, capacitance=10e-12))
+    figures = measure.report_integrator(str(tmp_path))
+    assert figures["c_int_pf"] == pytest.approx(10, rel=1e-6)
+    assert figures["charge_per_change_fc"] == pytest.approx(1.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("spikes", [(0.03, 0.08), (0.08, 0.03)])
+def test_integrator_takes_the_largest_swing(tmp_path, spikes):
+    write_integrator(tmp_path, integrator_rows(spikes=spikes))
+    assert measure.report_integrator(str(tmp_path))["irev_swing_mv"] == pytest.approx(80, rel=1e-6)
+
+
+def test_integrator_needs_equal_high_time(tmp_path):
+    span_b = [1, 0] * 15 + [1, 1, 1, 0] + [0, 1] * 15 + [0]
+    write_integrator(tmp_path, integrator_rows(decisions=[1, 0] + SPAN_A + span_b + [1, 0] + [1, 0]))
+    with pytest.raises(MeasureError):
+        measure.report_integrator(str(tmp_path))
+
+
+def test_integrator_needs_different_changes(tmp_path):
+    write_integrator(tmp_path, integrator_rows(decisions=[1, 0] + SPAN_A + SPAN_A + [1, 0] + [1, 0]))
+    with pytest.raises(MeasureError):
+        measure.report_integrator(str(tmp_path))
+
+
+def test_integrator_needs_matching_probe_spans(tmp_path):
+    write_integrator(tmp_path, integrator_rows(decisions=[1, 0] + SPAN_A + SPAN_B + [1, 0] + [0, 1]))
+    with pytest.raises(MeasureError):
+        measure.report_integrator(str(tmp_path))
+
+
+def test_integrator_missing_or_garbled_input_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.report_integrator(str(tmp_path))
+    rows = integrator_rows()
+    write_integrator(tmp_path, rows, charge=20.0)
+    with pytest.raises(MeasureError):
+        measure.report_integrator(str(tmp_path))
+    write_integrator(tmp_path, rows, charge=-0.25e-12)
+    with pytest.raises(MeasureError):
+        measure.report_integrator(str(tmp_path))
+    samples = [index * PERIOD - 10e-9 for index in SAMPLES]
+    write_integrator(tmp_path, rows, samples=[samples[1], samples[0]] + samples[2:])
+    with pytest.raises(MeasureError):
+        measure.report_integrator(str(tmp_path))
+    write_integrator(tmp_path, integrator_rows(probe=0.0))
+    with pytest.raises(MeasureError):
+        measure.report_integrator(str(tmp_path))
+    write_integrator(tmp_path, rows)
+    with open(os.path.join(tmp_path, "integrator.txt"), "a") as handle:
+        handle.write("1.6e-05 0.6 1.6e-05 0.57 1.6e-05\n")
+    with pytest.raises(MeasureError):
+        measure.report_integrator(str(tmp_path))

@@ -454,6 +454,81 @@ def report_comparator(folder):
     return figures
 
 
+SWING_BEFORE = 10e-9
+SWING_AFTER = 80e-9
+
+
+def high_periods(times, q, threshold, start, stop, period):
+    """Whole clock periods that q spends high between two times."""
+    high = [1.0 if value > threshold else 0.0 for value in q]
+    return round(mean(times, high, start, stop) * (stop - start) / period)
+
+
+def steering_changes(times, q, threshold, start, stop):
+    """Times at which q crosses its threshold either way between two times."""
+    both = edges(times, q, threshold) + edges(times, q, threshold, rising=False)
+    return sorted(when for when in both if start < when < stop)
+
+
+def largest_swing(times, values, moments, before, after):
+    """Largest peak-to-peak excursion within a window around each moment."""
+    if not moments:
+        raise MeasureError("no moments to look around")
+    worst = 0.0
+    for moment in moments:
+        window = [value_at(times, values, moment - before), value_at(times, values, moment + after)]
+        window += [v for t, v in zip(times, values) if moment - before < t < moment + after]
+        worst = max(worst, max(window) - min(window))
+    return worst
+
+
+def report_integrator(folder):
+    """Charge each steering change puts into int, from two spans of equal high time, and the irev swing."""
+    names = ["first", "middle", "last", "reference", "probe", "charge"]
+    inputs = read_columns(os.path.join(folder, "integrator_inputs.txt"), names)
+    samples = [inputs[name][0] for name in names[:5]]
+    charge = inputs["charge"][0]
+    if any(later <= earlier for earlier, later in zip(samples, samples[1:])):
+        raise MeasureError("integrator_inputs.txt: sample times out of order")
+    if not 1e-14 < charge < 1e-11:
+        raise MeasureError(f"integrator_inputs.txt: probe charge {charge:g} C")
+    data = read_columns(os.path.join(folder, "integrator.txt"), ["int", "irev", "q"])
+    times = data["x"]
+    threshold = max(data["q"]) / 2
+    if threshold < 0.3:
+        raise MeasureError("q never rises")
+
+    # count high periods and changes in each span
+    spans = list(zip(samples, samples[1:]))
+    highs = [high_periods(times, data["q"], threshold, start, stop, CLOCK_PERIOD) for start, stop in spans]
+    changes = [steering_changes(times, data["q"], threshold, start, stop) for start, stop in spans]
+    counts = [len(found) for found in changes]
+    if highs[0] != highs[1] or highs[0] == 0:
+        raise MeasureError(f"spans A and B hold {highs[0]} and {highs[1]} high periods")
+    if counts[0] == counts[1]:
+        raise MeasureError(f"spans A and B both make {counts[0]} changes")
+    if highs[2] != highs[3] or counts[2] != counts[3]:
+        raise MeasureError("the reference and probe spans differ in their decisions")
+    steps = [value_at(times, data["int"], stop) - value_at(times, data["int"], start) for start, stop in spans]
+
+    # capacitance at int from the probe charge
+    if steps[3] - steps[2] <= 0:
+        raise MeasureError("the probe charge did not raise int")
+    capacitance = charge / (steps[3] - steps[2])
+    if not 1e-12 < capacitance < 1e-10:
+        raise MeasureError(f"capacitance at int {capacitance:g} F")
+
+    per_change = capacitance * (steps[1] - steps[0]) / (counts[1] - counts[0])
+    swing = largest_swing(times, data["irev"], changes[0] + changes[1], SWING_BEFORE, SWING_AFTER)
+    return {
+        "charge_per_change_fc": 1e15 * per_change,
+        "irev_swing_mv": 1e3 * swing,
+        "changes_a": counts[0],
+        "changes_b": counts[1],
+        "c_int_pf": 1e12 * capacitance,
+    }
+
+
 REPORTS = {
     "transfer": report_transfer,
     "stability": report_stability,
@@ -461,6 +536,7 @@ REPORTS = {
     "conversion": report_conversion,
     "startup": report_startup,
     "comparator": report_comparator,
+    "integrator": report_integrator,
 }
 
 
