@@ -679,3 +679,122 @@ a reset of 15 us or more. The residual then moves the code at 0.01 V by about
 0.1 at ff_hot. The code_range row holds the range with the input changed 75
 ns into a 15 us reset (the conversion bench's rearm_low), and the datasheet
 will give the same rule.
+
+Charge that each steering change took from int
+----------------------------------------------
+
+The steering pair's common node, irev, sits one switch drop below int while q
+is high and one drop below dump while q is low. Each rise of q recharges the
+node from dump's level to int's from int, and each fall returns it to dump's
+level from dump. The node therefore carries C (V_int - V_dump) from int to dump
+once per run of ones, as a switched capacitor would (review case CR3). The 4/2
+pair made most of that capacitance with its own channels in triode. With the
+stronger dump pull-up and the vth decoupling in place, int still lost 0.43 to
+1.25 fC at each change, so the 256 changes of a conversion at 0.15 V cost up to
+0.6 LSB.
+
+The integrator bench measures the charge from two spans of equal high time with
+18 and 64 changes, and takes the capacitance at int from a known probe charge.
+The pair is now 1/0.5 um, a sixteenth of the old channel area, at a length
+whose threshold still suits ss_cold. At -40 C on the ss models, with its source
+at 0.53 V and its gate at 1.14 V, a 1/0.5 device drops 47 mV at 5 uA, while a
+0.6/0.3 device does not reach 5 uA within 0.3 V (one-off DC sweep). In the
+bench the pair drops 43 to 59 mV at ss_cold and leaves the reversal mirror's
+cascode at least 158 mV. The figures below come from `signoff sim
+signoff/iglootelemetry.toml integrator --corner CORNER --samples 0` on
+2026-12-24, before and after the change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Charge per change, 4/2 pair (fC)
+     - Charge per change, 1/0.5 pair (fC)
+     - irev swing, 4/2 pair (mV)
+     - irev swing, 1/0.5 pair (mV)
+   * - tt
+     - -0.76
+     - -0.26
+     - 111
+     - 31
+   * - ss_cold
+     - -1.25
+     - -0.54
+     - 68
+     - 30
+   * - ff_hot
+     - -0.43
+     - -0.07
+     - 172
+     - 37
+
+The project row charge_per_change allows 0.2 fC either way, so that 256 changes
+move a code by a tenth of an LSB (0.05 pC). It is met at ff_hot and missed at
+tt and ss_cold. Two parts remain, both outside the pair.
+
+The switched node still holds about 54 fF (one-off runs with dump offset by
+plus and minus 10 mV from an ideal source), of which 40 fF is the estimated
+wire on irev, 20 fF in the reversal mirror and 20 fF in the integrator. A rise
+of q only ever follows a decision that found int above vth, so int sits above
+dump at every rise, by 13 mV at tt and 22 mV at ss_cold in the bench (int 12
+and 15 mV above vth, dump 1 and 7 mV below it). With dump's switch fed from an
+ideal copy of int, the bench reads -0.072 fC at tt and -0.162 fC at ss_cold
+(one-off). With ideal switches as well it reads -0.054 and -0.134 fC. That last
+part is the comparator's timing. At tt, q and qb cross 624 ps after the clock
+edge when q rises and 643 ps after it when q falls, so int feeds the reference
+current 19 ps longer in every run of ones. Local gate buffers in the integrator
+gained only 0.04 fC (one-off) and were left out.
+
+The wire can leave the switched node in two ways. If the pair is placed at the
+reversal mirror's output when the core is drawn, the long route carries int and
+dump, which do not jump. A cascode between the mirror and the pair would do the
+same in the schematic, but it does not fit at ss_cold, where int sits at
+0.586 V and the output stack's drain at 0.374 V. The 0.21 V between them must
+hold the mirror's own cascode and a second one, each near 80 mV in weak
+inversion at -40 C (estimate), the switch and int's ripple. Its gate would also
+need a bias that tracks the stack's threshold, and the integrator has no port
+for one.
+
+Supply step through the integrating capacitor
+---------------------------------------------
+
+vth is vdd/2 from a divider, while all four units of C_int returned to vss. A
+supply step within a conversion moved vth by half the step and left int where
+it was, so the loop had to move C_int by half the step with reference charge,
+about one code for every 50 mV (review case CR4). Two of the four units (C3 and
+C4) now return to vdd and two to vss, so int follows vdd/2 through the
+capacitors alone and no charge is needed. This does not depend on vth being
+stiff. A vth that lags the step only delays decisions until it settles.
+
+The conversion bench steps vdd from 1.26 V to 1.14 V in 200 ns halfway through
+a third conversion at 0.15 V and prints the code change against the second,
+`signoff sim signoff/iglootelemetry.toml conversion --corner tt --samples 0
+--at vin=0.15 --at supply_step=1` (2026-12-24, with vth decoupled to both
+rails).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Integrator
+     - Second code (1.26 V)
+     - step_change_code
+   * - 4/2 pair, C_int to vss
+     - 127
+     - 4
+   * - 1/0.5 pair, C_int to vss (netlist edited for the run, before the
+       converter's stacked follower)
+     - 127
+     - 3
+   * - 1/0.5 pair, C_int split between vdd and vss
+     - 127
+     - 1
+
+The split removes two codes, close to the 2.4 that a 60 mV move of vth
+predicts, and the row (at most one code) is met with nothing to spare. Both
+codes are whole counts, so the difference carries up to one code of
+quantization. No cause of the remaining code was looked for.
+
+The split does not move int's level in steady state, which the loop holds at
+vth. At ff models, 105 C and 1.14 V, the integrator bench with both changes
+shows irev at least 200 mV above the output stack's drain (0.317 V), and the
+pair drops 33 to 41 mV (one-off run with vdd set to 1.14 V).
