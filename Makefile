@@ -49,7 +49,8 @@ test: all
 # one transistor-level conversion at the typical corner
 VIN ?= 0.15
 convert: all
-	signoff sim signoff/iglootelemetry.toml conversion --corner tt --at vin=$(VIN)
+	signoff sim signoff/iglootelemetry.toml conversion --corner tt --samples 0 \
+	    --at vin=$(VIN) --at rearm_low=5e-7 --at supply_step=0
 
 clean:
 	rm -rf $(BUILD)

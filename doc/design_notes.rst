@@ -755,6 +755,17 @@ inversion at -40 C (estimate), the switch and int's ripple. Its gate would also
 need a bias that tracks the stack's threshold, and the integrator has no port
 for one.
 
+The row stays on the pending list with its best figures, -0.26 fC at tt and
+-0.54 fC at ss_cold. Three attempts are on record above: the 1/0.5 pair (built,
+the figures of the table), local gate buffers in the integrator (one-off run,
+0.04 fC gained, left out), and a cascode between the mirror and the pair
+(worked through by its headroom at ss_cold only, not simulated, since 0.21 V
+cannot hold it). The one-off run with dump's switch fed from an ideal copy of
+int met the row at every corner it was run at (tt and ss_cold), so the next
+attempt is a dump driver that follows int rather than vth. That changes what
+drives dump and needs its own review. Placing the pair at the mirror's output
+in the drawn core takes the estimated wire off the switched node as well.
+
 Supply step through the integrating capacitor
 ---------------------------------------------
 

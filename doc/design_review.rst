@@ -24,23 +24,28 @@ Findings of the first review
        the ff, 105 C, 1.14 V crossing.
      - Blocks
      - Overdrives sized at 105 C, long-channel switches and reset gate.
-     - code_corners at ff_hot in CI. The crossing runs come with the corner
-       closure (to come).
+     - code_corners at ff_hot in CI, and code_fullscale at 0.29 V at every
+       corner (met). The crossing runs, with ff at 1.14 V and 105 C, are in
+       doc/crossings.rst (`make crossings`, outside CI).
    * - DR2
      - The reversal mirror's input cascode drops out hot.
      - Margin
-     - Cascode overdrive at most 0.1 V at 105 C, vcn from a replica in bias.
-     - transfer prints mirror_error_pct at every corner; gain_ratio and the
-       code rows.
+     - The vcn replica could not serve at ff_hot (CR1). The input side is now
+       two diodes in series and the output cascode takes its gate from the
+       input node, so no bias is needed.
+     - Project rows fullscale_static (transfer) and code_fullscale
+       (conversion at 0.29 V) at every corner (met). transfer prints
+       mirror_error_pct.
    * - DR3
      - dump tied to vdd makes the steering node jump, and the charge it dumps
        bows the transfer by up to a code.
      - Blocks
      - dump held at vth by its own follower, steering gates that make before
        they break.
-     - code_typical and code_corners. The integrator bench that prints the
-       charge per change comes with the model (to come, pending key
-       charge_per_change).
+     - The integrator bench prints the charge per change at every corner.
+       Project row charge_per_change, at most 0.2 fC either way: met at
+       ff_hot, missed at tt and ss_cold (open, listed with its figures and
+       three attempts, CR3).
    * - DR4
      - A long-channel follower puts the OTA output near 0.08 V at ff_hot, and
        the second stage leaves saturation.
@@ -49,7 +54,9 @@ Findings of the first review
        The second stage was widened so that it stays saturated with the OTA
        output at 0.2 V at ff_hot (design notes).
      - linearity_input and stability_input at ff_hot; transfer prints
-       gate_low_v and gate_high_v.
+       gate_low_v and gate_high_v. The follower is now three stacked
+       0.13 um devices (CR6), which lifts the OTA output at 0.29 V to 0.82 V
+       at ff_hot and leaves it 0.15 V below vdd at ss_cold.
    * - DR5
      - The first code after reset has no bounded start.
      - Blocks
@@ -84,9 +91,10 @@ Findings of the first review
      - Low clamp on the OTA output, placed where the follower carries under
        10 nA (second review, case 3).
      - Recorded run of -0.05 V then 0.15 V at tt, the step 0.5 us before a
-       conversion starts: 0 then 113, 15 codes low (open, listed as
+       conversion starts (README, records; open, listed as
        records_negative_step). The PMOS mirror's gates recover slowly from
-       zero current (design notes).
+       zero current, and more slowly since their area doubled (design notes,
+       channel change at low input).
    * - DR9
      - The CI time budget left out faults and the drawn core.
      - Margin
@@ -95,8 +103,13 @@ Findings of the first review
    * - DR10
      - Thirty samples cannot show 0.2 % at a 0.2 % design.
      - Stretch
-     - Matching budget of 0.2 % now and 0.15 % when mismatch is closed.
-     - gain_ratio and gain_ratio_stretch.
+     - Matching budget of 0.2 % now and 0.15 % when mismatch is closed. The
+       mirrors were the largest contributors. PMOS mirrors of four 100/7
+       devices, reversal mirror stacks of seven 44/8.4 devices and 3 um
+       resistor units brought the sigma from 0.215 % to 0.134 % (design notes,
+       gain ratio).
+     - gain_ratio and gain_ratio_stretch (met on the schematic, README
+       results).
    * - DR11
      - Minimum-length switches have a 0.6 V threshold at ss_cold.
      - Minor
@@ -181,7 +194,76 @@ Cases of the second review
      - Margin
      - The clamp replica sits where the follower carries under 10 nA, and the
        second stage can pull the gate that low (0.09 V at ff_hot).
-     - transfer prints iin_zero_na; project row input_zero_current: 2.2 and
-       0.4 nA at tt and ss_cold, 26 nA at ff_hot in the signoff run of the README
-       (open, listed). The follower carries 22 nA of it with the OTA output
-       at its 86 mV floor (one-off operating point).
+     - transfer prints iin_zero_na; project row input_zero_current at every
+       corner (met, CR6) and at the crossings (doc/crossings.rst).
+
+Findings of the review of the first circuit
+-------------------------------------------
+
+The first transistor circuit was reviewed on a clean clone with the
+project's own benches and netlists. Each finding below was shown by a run,
+except where its figure is marked as an estimate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - CR1
+     - The reversal mirror sinks 126 to 151 nA more than it receives at
+       ff_hot, a gain error of about -2.4 %. A conversion at 0.29 V reads 243
+       against 247.47.
+     - Blocks
+     - The vcn diode left the input cascode in triode at ff_hot. The input
+       side is two diodes in series and the output cascode takes its gate
+       from the input node (design notes, reversal mirror).
+     - Project rows fullscale_static and code_fullscale at every corner
+       (met).
+   * - CR2
+     - The comparator kicks vth by 54 to 87 mV at each clock edge, so int is
+       held below vth and codes read up to 1.6 high.
+     - Blocks
+     - 5.4 pF of MIM from vth to each rail, and a dump pull-up of twice the
+       width (design notes, comparator kick).
+     - The comparator bench prints the kick on each input and the decision
+       time at 1 mV overdrive at every corner. Project rows comparator_kick
+       (at most 5 mV) and decision_time (at most 10 ns), and code_range at
+       five inputs at tt (met).
+   * - CR3
+     - Every steering change swings irev by up to 212 mV, and its
+       capacitance is recharged from int or dump.
+     - Margin
+     - Steering pair of 1/0.5 um in place of 4/2 um (design notes, charge
+       per steering change).
+     - The integrator bench prints charge_per_change_fc and irev_swing_mv at
+       every corner. Project row charge_per_change: met at ff_hot, missed at
+       tt and ss_cold (open, listed with three attempts).
+   * - CR4
+     - vth follows vdd/2 while C_int returns to vss, so a supply step costs
+       about one code for 50 mV (estimate).
+     - Blocks
+     - Two of the four C_int units return to vdd and two to vss (design
+       notes, supply step).
+     - Project row supply_step, a 1.26 to 1.14 V step within a conversion at
+       tt, at most one code (met).
+   * - CR5
+     - The phase margin at 0.29 V is 60.9 deg at ff_hot, little room for
+       extraction.
+     - Margin
+     - Nulling resistor doubled, which puts its zero near the second-stage
+       pole (design notes, phase margin room). The loop-gain method agrees
+       with a Tian probe within 0.22 deg (`make tian`, design notes).
+     - Project row phase_margin_room, at least 60 deg at both inputs and
+       every corner (met), and the stability bench at the crossings
+       (doc/crossings.rst).
+   * - CR6
+     - input_zero_current is 26 nA at ff_hot (at most 10).
+     - Margin
+     - Three stacked 0.13 um follower devices, and an off PMOS that sinks
+       the output's junction leakage (design notes, current at 0 V input).
+     - Project row input_zero_current at every corner (met), and the
+       transfer bench at the crossings (doc/crossings.rst).

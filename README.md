@@ -79,6 +79,8 @@ project's sign-off command. Two commands do everything from a fresh clone:
 |---|---|
 | `make convert` | Builds the netlists and the decimator model, then runs one transistor-level conversion at the typical corner and prints the code. Set the input with `make convert VIN=0.2` (default 0.15 V). |
 | `make test` | Builds everything, runs the measurement tests, then `signoff run` on signoff/iglootelemetry.toml. This is what CI runs, through .ci/run. |
+| `make crossings` | Runs the shortest bench of each block at the crossings of doc/crossings.rst, outside CI (`make -j2 crossings` takes about 4 minutes). |
+| `make tian` | Checks the stability bench's loop gain against a Tian probe at the three corners, outside CI (design notes). |
 
 `make convert` first converts 0.075 V after a reset, then VIN after a second
 reset, and prints code_low and code for the two. One such run of 61.4 us took
@@ -96,7 +98,7 @@ minutes, an estimate from the CPU time that was not measured.
 | vin | adc_analog | in | 0 to 0.3 V, from a source of about 1 kOhm or less |
 | vref | adc_analog | in | 0.3 V reference |
 | clk | adc_analog, decimator | in | 10 MHz, from one kit buffer to both |
-| rst_n | decimator | in | active low; hold low at least 5 us after vdd is steady |
+| rst_n | decimator | in | active low; hold low at least 5 us after vdd is steady, and at least 15 us after the input changes |
 | code[7:0] | decimator | out | count of ones over 256 clocks, held at 255 for 256 |
 | done | decimator | out | high for one clock when a new code is loaded |
 
@@ -108,6 +110,11 @@ Polarity at each inverter:
 | rstb (adc_analog in, kit inverter from int_reset) | reset gate open, the loop runs |
 | rst (inside adc_analog, kit inverter from rstb) | reset gate NMOS on |
 | q (adc_analog out, kit inverter from the comparator's qb) | the reference current was taken from int this period; counted as a one |
+
+Change the input (a new channel) only with rst_n low, and keep rst_n low for
+at least 15 us after the change. The PMOS mirrors settle slowly at low input:
+a step from 0.075 V to 0.01 V leaves 417 nA of error 2.4 us later and 12.5 nA
+after 15 us at tt (design notes, channel change at low input).
 
 After rst_n rises, the loop runs free for 4 clocks and conversions of 256
 clocks follow back to back. A conversion that counts 256 ones repeats the
@@ -142,8 +149,10 @@ PMOS (w times 0.34 um), and as = 12.7 pm2, ad = 9.1 pm2 for the four-finger
 | xschem/ | leaf cells: vi_conv, rev_mirror, integrator, comparator, bias |
 | spice/ | vi_core (the matched core) and adc_analog, which join the leaf cells |
 | rtl/ | decimator and its d_cosim wrapper |
-| benches/ | ngspice decks: transfer, stability, startup, conversion |
+| benches/ | ngspice decks: transfer, stability, startup, comparator, integrator, conversion, and tian (outside CI) |
 | tools/measure.py | the figures that the benches' post scripts print |
 | tests/ | tests of the measurements, and the planted fault |
-| signoff/ | the locked limits, the sign-off configuration and the pending list |
-| doc/ | design review table and design notes |
+| signoff/ | the locked limits, the sign-off configuration, the cells and benches that it shares with the crossings (blocks.toml), and the pending list |
+| crossings/ | corners beyond the signed-off three, for `make crossings` |
+| mk/ | make fragments: the decimator model and the crossings |
+| doc/ | design review table, design notes and the crossing runs |
