@@ -50,7 +50,7 @@ test: all
 VIN ?= 0.15
 convert: all
 	signoff sim signoff/iglootelemetry.toml conversion --corner tt --samples 0 \
-	    --at vin=$(VIN) --at rearm_low=5e-7 --at supply_step=0
+	    --at vin=$(VIN) --at supply_step=0
 
 clean:
 	rm -rf $(BUILD)

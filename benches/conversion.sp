@@ -7,7 +7,7 @@
 .param rearm=1
 .param tstep=33.1u
 .param supply_step=0
-.param rearm_low=0.5u
+.param rearm_low=15u
 .param shift={rearm_low - 0.5u}
 
 * run length: a third conversion at vin follows when the supply steps
@@ -26,7 +26,8 @@ Rclock clock_source clock_in 1k
 xclock clk clock_in vdd 0 sg13g2_buf_1
 
 * rst_n low for 5 us, then for rearm_low between the two conversions unless
-* rearm is 0; the input changes 75 ns into that second reset
+* rearm is 0. The input changes 75 ns into that second reset, which must last
+* 15 us for a channel change.
 Vrst rst_source 0 pwl(0 0 5.025u 0 5.0251u {vdd} 33.025u {vdd} 33.0251u {vdd*(1-rearm)} {33.025u + rearm_low} {vdd*(1-rearm)} {33.0251u + rearm_low} {vdd})
 Rrst rst_source rst_n 1k
 

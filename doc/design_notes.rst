@@ -165,8 +165,10 @@ voltage that the stack needs, at every current. The input side is now two
 diodes in series, cascode over stack, and the output cascode takes its gate
 from the input node, so both stacks sit at the same drain voltage at every
 current and corner. vcn and its replica are gone from the bias cell. The input
-node rises to 0.65 V at ss_cold, which the reference converter's cascode still
-reaches with 0.29 V to spare. The static full-scale error became +0.03, +0.11
+node rose to 0.65 V at ss_cold in the first runs. With the later changes it
+is 0.716 V at 4.56 uA, and the reference converter's cascode keeps 0.224 V
+across it (0.178 V at 5.58 uA at the ss_bcs crossing), from a DC sweep of the
+reference input in the architecture review (architecture review, AR3). The static full-scale error became +0.03, +0.11
 and -0.43 codes at tt, ss_cold and ff_hot (`signoff sim` of the transfer bench
 at each corner, before the matching change of the next note). Below about
 1 uA the mirror still gives up to 100 nA too much at ff_hot, where the diode
@@ -676,9 +678,21 @@ that drives the gates would set the time constant by its own bias, but the
 same helper on the reversal mirror oscillated (see the note on the reversal
 mirror). The mirror therefore stays, and a channel change must be made under
 a reset of 15 us or more. The residual then moves the code at 0.01 V by about
-0.1 at ff_hot. The code_range row holds the range with the input changed 75
-ns into a 15 us reset (the conversion bench's rearm_low), and the datasheet
-will give the same rule.
+0.1 at ff_hot. The conversion bench follows the same rule: it changes its
+input 75 ns into a second reset of 15 us (its rearm_low), so every code row
+reads a settled input, and the datasheet will give the rule. With a second
+reset of 0.5 us, the code at 0.15 V read 127 and the code at 0.29 V read 246
+at tt (the CI run of commit 1b8440e, 2026-12-24), a code low in each, because
+a step up is still settling 2.4 us after it.
+
+A step down at higher currents settles faster but still counts. The overload
+record steps the input from 0.36 V to 0.15 V during the repeated reset, 1.45
+us before the next conversion. It read 131, where it read 129 before the PMOS
+mirrors' area doubled. A one-off transient of both converters at tt with that step
+shows a time constant of about 1 us and 0.95 pC, 1.9 codes, still to come
+after 1.45 us. A copy of the record's deck that saved int and vth showed them
+within 0.2 mV of each other as the repeated reset ended, so the reset itself
+recovers the integrator.
 
 Charge that each steering change took from int
 ----------------------------------------------
@@ -774,8 +788,11 @@ supply step within a conversion moved vth by half the step and left int where
 it was, so the loop had to move C_int by half the step with reference charge,
 about one code for every 50 mV (review case CR4). Two of the four units (C3 and
 C4) now return to vdd and two to vss, so int follows vdd/2 through the
-capacitors alone and no charge is needed. This does not depend on vth being
-stiff. A vth that lags the step only delays decisions until it settles.
+capacitors alone and no charge is needed for the divider's share. A vth that
+lags the step only delays decisions until it settles. vth is not exactly
+vdd/2, though. The follower's offset grows as vdd falls, by 6.8 mV at ss_cold
+for 1.26 to 1.14 V, and the loop must move int by that much with reference
+charge, about 0.3 of a code (architecture review, AR1).
 
 The conversion bench steps vdd from 1.26 V to 1.14 V in 200 ns halfway through
 a third conversion at 0.15 V and prints the code change against the second,

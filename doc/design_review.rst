@@ -83,8 +83,11 @@ Findings of the first review
      - Margin
      - The control repeats the reset after a 256-count conversion; a stopped
        clock needs rst_n.
-     - Recorded run of 0.36 V then 0.15 V at tt: 255 then 129 (met). The
-       logic bench case comes with the model (to come).
+     - Recorded run of 0.36 V then 0.15 V at tt: 255 then 131 (README,
+       records). The repeated reset restores int to vth. The three codes come
+       from the input's step 1.45 us before the conversion, without the 15 us
+       reset that a channel change needs. The logic bench case comes with the
+       model (to come).
    * - DR8
      - A negative input opens the converter loop and the next code reads low.
      - Margin
@@ -267,3 +270,63 @@ except where its figure is marked as an estimate.
        the output's junction leakage (design notes, current at 0 V input).
      - Project row input_zero_current at every corner (met), and the
        transfer bench at the crossings (doc/crossings.rst).
+
+Review of the architecture changes
+----------------------------------
+
+The changes that closed CR1 to CR4 alter where the mirror's cascodes get
+their bias, how vth is held, where C_int returns and the steering pair. They
+were reviewed in the same way as the plan, given the specification, the plan
+and the changed schematics. The review ran the project's benches and its own
+one-off decks, among them a free-running loop without the decimator that
+counts ones over 100 clocks and corrects for int's start and end, so that
+charge errors of a hundredth of a count show.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - AR1
+     - vth is vdd/2 plus the follower's offset, which grows as vdd falls (by
+       6.8 mV at ss_cold, 3.5 mV at tt, 2.2 mV at ff_hot for 1.26 to
+       1.14 V). A 200 ns step then costs 0.31 of a count at ss_cold in the
+       loop deck, and a conversion with the step at ss_cold reads a change of
+       exactly one code.
+     - Margin
+     - None yet. A follower offset that does not depend on vdd, or a vth
+       that takes int's split, would remove it.
+     - Project row supply_step, now at every corner (see the README's
+       results).
+   * - AR2
+     - The pending entry for the charge per change said the bench was not
+       built, while the bench runs and the row misses at tt and ss_cold.
+     - Minor
+     - Entry rewritten with the measured figures.
+     - signoff/pending.
+   * - AR3
+     - The design notes gave the reversal mirror's input node at ss_cold as
+       0.65 V with 0.29 V to spare. It is 0.716 V, with 0.224 V across the
+       reference converter's cascode (0.178 V at ss_bcs).
+     - Minor
+     - Notes corrected. The circuit still complies (mirror error -0.044 %
+       at ss_cold, -0.049 % at ss_bcs).
+     - Review DC sweep of the reference input; transfer bench's
+       fullscale_static at every corner.
+
+Cases the review worked through without a fault: the reversal mirror from 0
+to 5.5 uA at every corner and crossing (error at most -0.24 % at rated
+current), start-up of bias, converters, mirror and integrator from a 10 us
+ramp at ss_cold, tt and ff_hot (every current within 0.3 % by 15 us), vth
+through the ramp, the reset after int was forced to 1.1 V or 0.05 V (at most
+0.05 of a count), 10 mV of 1 MHz supply ripple at tt (0.001 of a count at
+0.15 V and 0.03 V), dump against vth through a supply step, the steering
+pair's drop (58 mV at 5.58 uA at ss_bcs) and the leakage dummy at cold
+(0.085 nA at 0 V input at ss_cold). It ran no mismatch samples, no ripple at
+ss_cold or at other frequencies, no supply step conversion at ff_hot or the
+crossings, and did not estimate the leakage of the dummy's own n-well at
+105 C.

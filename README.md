@@ -123,18 +123,27 @@ reset sequence before the next one. A stopped clock needs rst_n again.
 ## Records
 
 These transistor runs at the typical corner are kept outside CI. Each ran
-`signoff sim signoff/iglootelemetry.toml conversion --corner tt` with the
-parameters shown (one `--at` each), on 2026-12-24 from 03:40 to 03:48 UTC, on
-the sources of this commit.
+`signoff sim signoff/iglootelemetry.toml conversion --corner tt --samples 0
+--at vin=0.15 --at rearm_low=5e-7 --at supply_step=0` with the parameters
+shown (one `--at` each), on 2026-12-24 from 07:59 to 08:05 UTC, on the
+sources of commit 1b8440e. None of them has the 15 us reset that a channel
+change needs: the input steps during the repeated reset or without one.
 
 | Run | Parameters | First code | Second code | Expected |
 |---|---|---|---|---|
-| First against second code after reset | vlow=0.15 rearm=0 | 129 | 128 | 128 |
-| Overload, then the repeated reset | vlow=0.36 rearm=0 | 255 | 129 | 255, then 128 |
-| Negative input, then a step 0.5 us before the second conversion | vlow=-0.05 rearm=0 tstep=32.5u | 0 | 113 | 0, then 128 |
+| First against second code after reset | vlow=0.15 rearm=0 | 128 | 128 | 128 |
+| Overload, then the repeated reset | vlow=0.36 rearm=0 | 255 | 131 | 255, then 128 |
+| Negative input, then a step 0.5 us before the second conversion | vlow=-0.05 rearm=0 tstep=32.5u | 0 | 102 | 0, then 128 |
 
-The negative step misses by 15 codes and is listed in signoff/pending. The
-design notes give its cause.
+After the overload, the repeated reset brings int back to vth: at the end of
+it int and vth were within 0.2 mV (a copy of the run's deck that also saved
+int and vth, to 40 us). The three extra codes come from the input, which
+steps from 0.36 V to 0.15 V 1.45 us before the second conversion starts. The
+input converter's current then settles with a time constant of about 1 us
+and carries 0.95 pC, 1.9 codes, into that conversion (a one-off transient of
+both converters at tt). Before the PMOS mirrors' area doubled, this run read
+129. The negative step misses by 26 codes and is listed in signoff/pending.
+The design notes give both causes.
 
 The kit's MOS wrappers compute junction areas from w, l and ng when a
 schematic gives none. A one-off ngspice deck of two devices through the
