@@ -74,15 +74,18 @@ def inl_percent(xs, ys, full_scale):
 
 # loop gain
 
-def phase_margin(frequencies, gain_real, gain_imag):
-    """Phase margin in degrees at the first unity crossing of the loop gain."""
+def loop_magnitudes(frequencies, gain_real, gain_imag):
+    """Magnitudes of a loop gain that starts above one, after checking its columns."""
     if not (len(frequencies) == len(gain_real) == len(gain_imag)) or len(frequencies) < 2:
         raise MeasureError("loop gain needs matching frequency, real and imaginary columns")
     magnitudes = [math.hypot(re, im) for re, im in zip(gain_real, gain_imag)]
     if magnitudes[0] <= 1:
         raise MeasureError("loop gain is below one at the lowest frequency")
+    return magnitudes
 
-    # unwrap the phase point by point
+
+def unwrapped_phases(gain_real, gain_imag):
+    """Loop-gain phase in degrees, unwrapped point by point."""
     phases = [math.degrees(math.atan2(gain_imag[0], gain_real[0]))]
     for re, im in zip(gain_real[1:], gain_imag[1:]):
         phase = math.degrees(math.atan2(im, re))
@@ -91,6 +94,13 @@ def phase_margin(frequencies, gain_real, gain_imag):
         while phase - phases[-1] < -180:
             phase += 360
         phases.append(phase)
+    return phases
+
+
+def phase_margin(frequencies, gain_real, gain_imag):
+    """Phase margin in degrees at the first unity crossing of the loop gain."""
+    magnitudes = loop_magnitudes(frequencies, gain_real, gain_imag)
+    phases = unwrapped_phases(gain_real, gain_imag)
 
     for index in range(1, len(frequencies)):
         low, high = magnitudes[index - 1], magnitudes[index]
@@ -103,11 +113,7 @@ def phase_margin(frequencies, gain_real, gain_imag):
 
 def crossover_frequency(frequencies, gain_real, gain_imag):
     """Frequency of the first unity crossing of the loop gain, interpolated on log scales."""
-    if not (len(frequencies) == len(gain_real) == len(gain_imag)) or len(frequencies) < 2:
-        raise MeasureError("loop gain needs matching frequency, real and imaginary columns")
-    magnitudes = [math.hypot(re, im) for re, im in zip(gain_real, gain_imag)]
-    if magnitudes[0] <= 1:
-        raise MeasureError("loop gain is below one at the lowest frequency")
+    magnitudes = loop_magnitudes(frequencies, gain_real, gain_imag)
     for index in range(1, len(frequencies)):
         low, high = magnitudes[index - 1], magnitudes[index]
         if high <= 1 < low:
@@ -123,14 +129,7 @@ def gain_margin(frequencies, gain_real, gain_imag):
     """Gain margin in dB where the unwrapped phase first falls through -180 degrees."""
     if not (len(frequencies) == len(gain_real) == len(gain_imag)) or len(frequencies) < 2:
         raise MeasureError("loop gain needs matching frequency, real and imaginary columns")
-    phases = [math.degrees(math.atan2(gain_imag[0], gain_real[0]))]
-    for re, im in zip(gain_real[1:], gain_imag[1:]):
-        phase = math.degrees(math.atan2(im, re))
-        while phase - phases[-1] > 180:
-            phase -= 360
-        while phase - phases[-1] < -180:
-            phase += 360
-        phases.append(phase)
+    phases = unwrapped_phases(gain_real, gain_imag)
     for index in range(1, len(frequencies)):
         before, after = phases[index - 1], phases[index]
         if before > -180 >= after:
