@@ -252,7 +252,7 @@ except where its figure is marked as an estimate.
      - Two of the four C_int units return to vdd and two to vss (design
        notes, supply step).
      - Project row supply_step, a 1.26 to 1.14 V step within a conversion at
-       tt, at most one code (met).
+       every corner, at most one code (met, AR1).
    * - CR5
      - The phase margin at 0.29 V is 60.9 deg at ff_hot, little room for
        extraction.

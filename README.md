@@ -35,24 +35,26 @@ dump followers.
 ## Results
 
 The table below is spec/table.md from the `signoff run
-signoff/iglootelemetry.toml` that .ci/run made on a clean clone of this
-commit's sources on 2026-12-24, 03:48 to 03:55 UTC. Every figure comes from
-the schematic netlists, with estimated wire loads and the kit's junction areas. No block is drawn yet, so the rows
-that the specification wants after extraction are met on the schematic only.
-The last three rows are the project's own.
+signoff/iglootelemetry.toml` that .ci/run made on a clean clone of commit
+0b6281e with an empty HOME, on 2026-12-24 from 09:13 to 09:29 UTC. Every
+figure comes from the schematic netlists, with estimated wire loads and the
+kit's junction areas. No block is drawn yet, so the rows that the
+specification wants after extraction are met on the schematic only. The rows
+after the decimator's are the project's own. The conversion bench changes its
+input under a 15 us reset, as a channel change must (see Interface).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain ratio: sigma of input over reference slope, through the reversal mirror | at most 0.003 | 0.0021509 |  | tt, sigma/mean of 30 samples | 0.0021509 | 0.0021509 | met on the schematic |
-| Gain ratio, stretch goal | at most 0.002 | 0.0021509 |  | tt, sigma/mean of 30 samples | 0.0021509 | 0.0021509 | missed on the schematic (stretch) |
-| Input converter offset sigma | at most 1.5 | 0.65709 | mV | tt, sigma of 30 samples | 0.65709 | 0.65709 | met on the schematic |
+| Gain ratio: sigma of input over reference slope, through the reversal mirror | at most 0.003 | 0.0013068 |  | tt, sigma/mean of 30 samples | 0.0013068 | 0.0013068 | met on the schematic |
+| Gain ratio, stretch goal | at most 0.002 | 0.0013068 |  | tt, sigma/mean of 30 samples | 0.0013068 | 0.0013068 | met on the schematic (stretch) |
+| Input converter offset sigma | at most 1.5 | 0.8792 | mV | tt, sigma of 30 samples | 0.8792 | 0.8792 | met on the schematic |
 | Code of a 256-clock conversion at 0.15 V, typical | at least 127, at most 129 | 128 |  | tt | 128 | 128 | met on the schematic |
-| Code of a 256-clock conversion at 0.15 V, every corner | at least 125, at most 131 | 127 |  | ff_hot | 127 | 128 | met on the schematic |
-| Input converter current from its best-fit line | at most 0.2 | 0.08016 | % | ss_cold | 0.019846 | 0.08016 | met on the schematic |
-| Reference converter current from its best-fit line | at most 0.2 | 0.079447 | % | ss_cold | 0.019221 | 0.079447 | met on the schematic |
-| Input converter phase margin | at least 55 | 60.885 | deg | ff_hot vin=0.29 | 60.885 | 83.081 | met on the schematic |
-| Reference converter phase margin | at least 55 | 60.885 | deg | ff_hot vin=0.29 | 60.885 | 83.081 | met on the schematic |
-| Supply current at full-scale input, typical | at most 120 | 56.859 | uA | tt vin=0.3 | 56.859 | 56.859 | met on the schematic |
+| Code of a 256-clock conversion at 0.15 V, every corner | at least 125, at most 131 | 128 |  | tt | 128 | 128 | met on the schematic |
+| Input converter current from its best-fit line | at most 0.2 | 0.086328 | % | ss_cold | 0.013534 | 0.086328 | met on the schematic |
+| Reference converter current from its best-fit line | at most 0.2 | 0.088724 | % | ss_cold | 0.02499 | 0.088724 | met on the schematic |
+| Input converter phase margin | at least 55 | 70.526 | deg | ff_hot vin=0.29 | 70.526 | 86.707 | met on the schematic |
+| Reference converter phase margin | at least 55 | 70.526 | deg | ff_hot vin=0.29 | 70.526 | 86.707 | met on the schematic |
+| Supply current at full-scale input, typical | at most 120 | 57.381 | uA | tt vin=0.3 | 57.381 | 57.381 | met on the schematic |
 | Bias current 20 us after a 10 us supply ramp, over its operating-point value | at least 0.95, at most 1.05 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Model code minus transistor code at 0.15 V, same corner | at least -2, at most 2 |  |  |  |  |  | not measured |
 | Model INL over a 64-point ramp | at most 0.5 |  | LSB |  |  |  | not measured (stretch) |
@@ -61,9 +63,21 @@ The last three rows are the project's own.
 | Routing violations of the decimator | at most 0 |  |  |  |  |  | not measured |
 | Decimator setup slack, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | Decimator hold slack, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| Code of the first conversion after reset at 0.075 V; catches an inverted reset gate or bit | at least 61, at most 67 | 65 |  | ss_cold | 64 | 65 | met on the schematic |
-| Input converter current at 0 V input, under half an LSB | at most 10 | 26.254 | nA | ff_hot | 0.43082 | 26.254 | missed on the schematic |
-| Start-up device current 20 us after the supply ramp, in percent of the bias current | at most 1 | 0.051143 | % | ff_hot | 1.4994e-07 | 0.051143 | met on the schematic |
+| Code of the first conversion after reset at 0.075 V; catches an inverted reset gate or bit | at least 61, at most 67 | 64 |  | tt | 64 | 64 | met on the schematic |
+| Code minus 256 vin/vref across the range, typical, after a channel change under a 15 us reset | at least -1, at most 1 | -0.66667 |  | tt vin=0.125 | -0.66667 | 0.53333 | met on the schematic |
+| Code minus 247.47 at 0.29 V, every corner, the tolerance the corners have at 0.15 V | at least -3, at most 3 | 0.53333 |  | tt vin=0.29 | 0.53333 | 0.53333 | met on the schematic |
+| Static code error at 0.29 V, 256 Iin(0.29 V) over Irev(0.3 V), less 247.47 | at least -1, at most 1 | 0.48166 |  | ff_hot | 0.15014 | 0.48166 | met on the schematic |
+| Code change from a 1.26 to 1.14 V supply step halfway through a conversion at 0.15 V | at least -1, at most 1 | 0 |  | tt supply_step=1 | 0 | 0 | met on the schematic |
+| Peak excursion of vth in a clock period after a rising edge; 5 mV between int and dump moves a code by at most 0.2 | at most 5 | 2.249 | mV | ff_hot | 1.0144 | 2.249 | met on the schematic |
+| Rising clock edge to decision at 1 mV overdrive, slower polarity; a fifth of the 50 ns half period | at most 10 | 0.92623 | ns | ss_cold | 0.62261 | 0.92623 | met on the schematic |
+| Input converter phase margin, 5 degrees over the specification's 55 kept for the drawn core's wiring | at least 60 | 70.526 | deg | ff_hot vin=0.29 | 70.526 | 86.707 | met on the schematic |
+| Charge each steering change puts into int; the 256 changes of a conversion at 0.15 V then move the code by a tenth of an LSB | at least -0.2, at most 0.2 | -0.53763 | fC | ss_cold | -0.53763 | -0.068284 | missed on the schematic |
+| Input converter current at 0 V input, under half an LSB | at most 10 | 7.6391 | nA | ff_hot | 0.084834 | 7.6391 | met on the schematic |
+| Start-up device current 20 us after the supply ramp, in percent of the bias current | at most 1 | 0.05114 | % | ff_hot | 1.4994e-07 | 0.05114 | met on the schematic |
+
+The one missed row, the charge per steering change, stands in
+signoff/pending with its figures. Its three attempts are in the design notes.
+The crossings, which CI does not run, are in doc/crossings.rst.
 
 Only a last line of SIGNOFF PASS means signed off. The run ends in SIGNOFF
 OPEN while rows stand in signoff/pending, which lists every row not yet met and
@@ -73,7 +87,7 @@ every part of the specification not yet built.
 
 You need the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk), ngspice 45,
 xschem, Verilator, GNU make, Python 3 with pytest, and `signoff`, the
-project's sign-off command. Two commands do everything from a fresh clone:
+project's sign-off command. These commands work from a fresh clone:
 
 | Command | What it does |
 |---|---|
@@ -83,12 +97,21 @@ project's sign-off command. Two commands do everything from a fresh clone:
 | `make tian` | Checks the stability bench's loop gain against a Tian probe at the three corners, outside CI (design notes). |
 
 `make convert` first converts 0.075 V after a reset, then VIN after a second
-reset, and prints code_low and code for the two. One such run of 61.4 us took
-5 min 50 s on one core (`make convert`, 2026-12-24, before the last change to
-the vcp replica). CI (.ci/run on a clean clone, with an empty HOME) took
-6 min 32 s of wall time and 24 CPU-minutes on 8 cores on 2026-12-24, four
-conversions being the longest part. On 2 cores it should take about 13 to 15
-minutes, an estimate from the CPU time that was not measured.
+reset of 15 us, and prints code_low and code for the two. In the CI run of the
+Results, each bench's runs took the CPU time below. Each run has one thread,
+and its time is read from the times of its files.
+
+| Bench | Runs | CPU time |
+|---|---|---|
+| conversion | 14 | 93 min, about 6.7 min a run |
+| integrator | 3 | 3.8 min |
+| comparator | 3 | 1.4 min |
+| transfer | 33, 30 of them mismatch samples | under 1 min |
+| startup | 3 | under 1 min |
+| stability | 6 | under 1 min |
+
+CI took 15 min 51 s of wall time and 99 CPU-minutes on 8 cores, with the
+conversions as the longest part.
 
 ## Interface
 
