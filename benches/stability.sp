@@ -15,14 +15,14 @@ Rref source_b vref 1k
 xcore vdd 0 vin vref hold iref iref irev ibias_a ibias_b vcp vi_core
 xint vdd 0 hold irev dump q qb rst rstb vth integrator
 
-* steering from int, reset gate open
+* steering from int, reset gate closed
 Rq vdd q 1k
 Rqb qb 0 1k
-Rrst rst 0 1k
-Rrstb vdd rstb 1k
+Rrst vdd rst 1k
+Rrstb rstb 0 1k
 
-* int held at vth, where the running loop keeps it
-Ehold hold 0 vth 0 1
+* The closed reset gate holds int at vth, where the running loop keeps it on
+* average, and the vth follower takes the difference of the two currents.
 
 .control
 ac dec 40 100 1g

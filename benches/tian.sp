@@ -20,14 +20,14 @@ xint vdd 0 hold irev dump q qb rst rstb vth integrator
 Vprobe src fb dc 0 ac 1
 Iprobe 0 src dc 0 ac 0
 
-* steering from int, reset gate open
+* steering from int, reset gate closed
 Rq vdd q 1k
 Rqb qb 0 1k
-Rrst rst 0 1k
-Rrstb vdd rstb 1k
+Rrst vdd rst 1k
+Rrstb rstb 0 1k
 
-* int held at vth, where the running loop keeps it
-Ehold hold 0 vth 0 1
+* The closed reset gate holds int at vth, where the running loop keeps it on
+* average, and the vth follower takes the difference of the two currents.
 
 .control
 * voltage injection
