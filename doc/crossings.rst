@@ -53,6 +53,11 @@ Results
 The figures below are from `make -j2 crossings` on 2026-12-24 from 07:59 to 08:03 UTC,
 on the sources of the commit that added this file. The limit column gives
 the sign-off row that holds the same figure at the three corners.
+These runs held int at vth with an ideal source in the transfer and stability
+benches. Those benches now hold it through the integrator's closed reset gate.
+At ff_hot and ss_cold the change moved the transfer figures by under 0.01 of
+their units and left the phase margins as they were (`signoff sim` of both
+benches, 2026-12-24, 09:35 UTC), so the crossings were not run again.
 
 .. list-table::
    :header-rows: 1
