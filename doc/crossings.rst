@@ -55,9 +55,10 @@ on the sources of the commit that added this file. The limit column gives
 the sign-off row that holds the same figure at the three corners.
 These runs held int at vth with an ideal source in the transfer and stability
 benches. Those benches now hold it through the integrator's closed reset gate.
-At ff_hot and ss_cold the change moved the transfer figures by under 0.01 of
-their units and left the phase margins as they were (`signoff sim` of both
-benches, 2026-12-24, 09:35 UTC), so the crossings were not run again.
+The change moved the transfer figures at ff_hot and ss_cold by under 0.01 of
+their units and left the phase margins at ff_hot as they were (`signoff sim`
+of transfer at both corners and of stability at ff_hot, 2026-12-24, 09:35
+UTC), so the crossings were not run again.
 
 .. list-table::
    :header-rows: 1
