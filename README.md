@@ -36,7 +36,7 @@ dump followers.
 
 The table below is spec/table.md from the `signoff run
 signoff/iglootelemetry.toml` that .ci/run made on a clean clone of commit
-0b6281e with an empty HOME, on 2026-12-24 from 09:13 to 09:29 UTC. Every
+8f071f7 with an empty HOME, on 2026-12-24 from 09:36 to 09:52 UTC. Every
 figure comes from the schematic netlists, with estimated wire loads and the
 kit's junction areas. No block is drawn yet, so the rows that the
 specification wants after extraction are met on the schematic only. The rows
@@ -50,8 +50,8 @@ input under a 15 us reset, as a channel change must (see Interface).
 | Input converter offset sigma | at most 1.5 | 0.8792 | mV | tt, sigma of 30 samples | 0.8792 | 0.8792 | met on the schematic |
 | Code of a 256-clock conversion at 0.15 V, typical | at least 127, at most 129 | 128 |  | tt | 128 | 128 | met on the schematic |
 | Code of a 256-clock conversion at 0.15 V, every corner | at least 125, at most 131 | 128 |  | tt | 128 | 128 | met on the schematic |
-| Input converter current from its best-fit line | at most 0.2 | 0.086328 | % | ss_cold | 0.013534 | 0.086328 | met on the schematic |
-| Reference converter current from its best-fit line | at most 0.2 | 0.088724 | % | ss_cold | 0.02499 | 0.088724 | met on the schematic |
+| Input converter current from its best-fit line | at most 0.2 | 0.086322 | % | ss_cold | 0.013547 | 0.086322 | met on the schematic |
+| Reference converter current from its best-fit line | at most 0.2 | 0.088726 | % | ss_cold | 0.024993 | 0.088726 | met on the schematic |
 | Input converter phase margin | at least 55 | 70.526 | deg | ff_hot vin=0.29 | 70.526 | 86.707 | met on the schematic |
 | Reference converter phase margin | at least 55 | 70.526 | deg | ff_hot vin=0.29 | 70.526 | 86.707 | met on the schematic |
 | Supply current at full-scale input, typical | at most 120 | 57.381 | uA | tt vin=0.3 | 57.381 | 57.381 | met on the schematic |
@@ -66,13 +66,13 @@ input under a 15 us reset, as a channel change must (see Interface).
 | Code of the first conversion after reset at 0.075 V; catches an inverted reset gate or bit | at least 61, at most 67 | 64 |  | tt | 64 | 64 | met on the schematic |
 | Code minus 256 vin/vref across the range, typical, after a channel change under a 15 us reset | at least -1, at most 1 | -0.66667 |  | tt vin=0.125 | -0.66667 | 0.53333 | met on the schematic |
 | Code minus 247.47 at 0.29 V, every corner, the tolerance the corners have at 0.15 V | at least -3, at most 3 | 0.53333 |  | tt vin=0.29 | 0.53333 | 0.53333 | met on the schematic |
-| Static code error at 0.29 V, 256 Iin(0.29 V) over Irev(0.3 V), less 247.47 | at least -1, at most 1 | 0.48166 |  | ff_hot | 0.15014 | 0.48166 | met on the schematic |
+| Static code error at 0.29 V, 256 Iin(0.29 V) over Irev(0.3 V), less 247.47 | at least -1, at most 1 | 0.48161 |  | ff_hot | 0.14899 | 0.48161 | met on the schematic |
 | Code change from a 1.26 to 1.14 V supply step halfway through a conversion at 0.15 V | at least -1, at most 1 | 0 |  | tt supply_step=1 | 0 | 0 | met on the schematic |
 | Peak excursion of vth in a clock period after a rising edge; 5 mV between int and dump moves a code by at most 0.2 | at most 5 | 2.249 | mV | ff_hot | 1.0144 | 2.249 | met on the schematic |
 | Rising clock edge to decision at 1 mV overdrive, slower polarity; a fifth of the 50 ns half period | at most 10 | 0.92623 | ns | ss_cold | 0.62261 | 0.92623 | met on the schematic |
 | Input converter phase margin, 5 degrees over the specification's 55 kept for the drawn core's wiring | at least 60 | 70.526 | deg | ff_hot vin=0.29 | 70.526 | 86.707 | met on the schematic |
 | Charge each steering change puts into int; the 256 changes of a conversion at 0.15 V then move the code by a tenth of an LSB | at least -0.2, at most 0.2 | -0.53763 | fC | ss_cold | -0.53763 | -0.068284 | missed on the schematic |
-| Input converter current at 0 V input, under half an LSB | at most 10 | 7.6391 | nA | ff_hot | 0.084834 | 7.6391 | met on the schematic |
+| Input converter current at 0 V input, under half an LSB | at most 10 | 7.6425 | nA | ff_hot | 0.085232 | 7.6425 | met on the schematic |
 | Start-up device current 20 us after the supply ramp, in percent of the bias current | at most 1 | 0.05114 | % | ff_hot | 1.4994e-07 | 0.05114 | met on the schematic |
 
 The one missed row, the charge per steering change, stands in
@@ -104,13 +104,13 @@ and its time is read from the times of its files.
 | Bench | Runs | CPU time |
 |---|---|---|
 | conversion | 14 | 93 min, about 6.7 min a run |
-| integrator | 3 | 3.8 min |
+| integrator | 3 | 3.5 min |
 | comparator | 3 | 1.4 min |
 | transfer | 33, 30 of them mismatch samples | under 1 min |
 | startup | 3 | under 1 min |
 | stability | 6 | under 1 min |
 
-CI took 15 min 51 s of wall time and 99 CPU-minutes on 8 cores, with the
+CI took 15 min 54 s of wall time and 97 CPU-minutes on 8 cores, with the
 conversions as the longest part.
 
 ## Interface
