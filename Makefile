@@ -8,9 +8,37 @@ CELLS = vi_conv rev_mirror integrator comparator bias
 
 NETLISTS = $(CELLS:%=$(BUILD)/netlist/%.spice)
 
-.PHONY: all netlists test convert tian clean
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON = $(or $(PYTHON_EXE),python3)
+LAYOUT_GDS = $(BUILD)/layout/vi_core.gds
+PEX = $(BUILD)/layout/vi_core_pex.spice
 
-all: netlists logic
+.PHONY: all netlists layout pex layout-png test convert tian clean
+
+all: netlists logic layout pex
+
+# vi_core drawn by its Magic script, then the EXTBlock marker that Magic
+# leaves out of the rppd resistors
+layout: $(LAYOUT_GDS)
+$(LAYOUT_GDS): layout/vi_core.tcl layout/extblock.py
+	@mkdir -p $(@D)
+	rm -f $@
+	VI_CORE_GDS=$(abspath $@) magic -dnull -noconsole -rcfile $(MAGICRC) layout/vi_core.tcl > $(@D)/magic.log 2>&1 || true
+	@test -s $@ || { tail -20 $(@D)/magic.log; echo "$@: Magic wrote no layout"; exit 1; }
+	$(KLAYOUT_PYTHON) layout/extblock.py $@
+
+# the extraction that the benches simulate: signoff's match and Magic's
+# netlist, with the junction areas that Magic overstates left to the kit's
+# MOS wrapper (layout/junctions.py)
+pex: $(PEX)
+$(PEX): $(LAYOUT_GDS) $(NETLISTS) spice/vi_core.spice layout/junctions.py
+	signoff extract -D pex= signoff/iglootelemetry.toml vi_core
+	python3 layout/junctions.py $(BUILD)/extracted/vi_core.spice $@
+
+# the picture of the layout in the README, from KLayout
+layout-png: doc/vi_core_layout.png
+doc/vi_core_layout.png: $(LAYOUT_GDS) layout/render.py
+	$(KLAYOUT_PYTHON) layout/render.py $< vi_core $@
 
 netlists: $(NETLISTS)
 
@@ -21,16 +49,16 @@ $(BUILD)/netlist/%.spice: xschem/%.sch
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $(@D)/$*.raw.spice > $@
 	rm -f $(@D)/$*.raw.spice
 
-# vi_core with converter A's feedback gate (M2) on a port of its own, fb, so
+# vi_core with converter A's feedback gates (M2a, M2b) on a port of its own, fb, so
 # that the Tian probe can sit between src and fb
 TIAN_NETLIST = $(BUILD)/netlist/vi_core_tian.spice
 $(TIAN_NETLIST): $(BUILD)/netlist/vi_conv.spice $(BUILD)/netlist/rev_mirror.spice spice/vi_core.spice
 	{ sed -e '/^\.end$$/d' $(BUILD)/netlist/vi_conv.spice $(BUILD)/netlist/rev_mirror.spice; \
 	  sed -e '/^\.end$$/d' -e 's/^\.subckt vi_conv vdd vss inp out ibias vcp$$/.subckt vi_conv_tian vdd vss inp out ibias vcp src fb/' \
-	      -e 's/^XM2 x2 src tail /XM2 x2 fb tail /' $(BUILD)/netlist/vi_conv.spice; \
+	      -e 's/^XM2\([ab]\) x2 src tail /XM2\1 x2 fb tail /' $(BUILD)/netlist/vi_conv.spice; \
 	  sed -e '/^\.include /d' -e 's/^\(\.subckt vi_core .* vcp\)$$/\1 src fb/' -e 's/^\.subckt vi_core /.subckt vi_core_tian /' \
 	      -e 's/^xa \(.* vcp\) vi_conv$$/xa \1 src fb vi_conv_tian/' spice/vi_core.spice; } > $@
-	grep -q '^\.subckt vi_conv_tian .* src fb$$' $@ && grep -q '^XM2 x2 fb tail ' $@ \
+	grep -q '^\.subckt vi_conv_tian .* src fb$$' $@ && grep -q '^XM2a x2 fb tail ' $@ && grep -q '^XM2b x2 fb tail ' $@ \
 	    && grep -q '^\.subckt vi_core_tian .* vcp src fb$$' $@ && grep -q '^xa .* src fb vi_conv_tian$$' $@ \
 	    || { rm -f $@; echo "$@: probe not placed"; exit 1; }
 

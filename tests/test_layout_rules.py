@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 
 import pytest
 
@@ -13,15 +14,14 @@ CASES = os.path.join(HERE, "cases", "layout_rules")
 # resolution of nplus_tie_um at the 1 nm database unit of the cases
 RESOLUTION = 0.02
 
-FIGURE = re.compile(r"^layout_rules\.(\w+) = (\S+)$")
+FIGURE = re.compile(r"^(nplus_tie_um|wide_spacing_violations) = (\S+)$")
 RULE = re.compile(r"^(\w+ wide [\d.]+): (\d+)$")
 
 
 def python():
-    executable = os.environ.get("PYTHON_EXE")
-    if not executable:
-        pytest.fail("PYTHON_EXE is not set; the script needs KLayout's Python module")
-    return executable
+    # the kit's Python with KLayout's module, else this one; without the module
+    # the script fails and so does every test
+    return os.environ.get("PYTHON_EXE") or sys.executable
 
 
 @pytest.fixture(scope="module")
@@ -154,4 +154,40 @@ def test_unmeasurable_layout_fails(cases, name, top, message):
     result = run(os.path.join(cases, name), top)
     assert result.returncode != 0
     assert message in result.stderr
-    assert "layout_rules." not in result.stdout
+    assert " = " not in result.stdout
+
+
+# the extracted netlist beside the layout
+
+def run_with_netlist(cases, tmp_path, text):
+    netlist = tmp_path / "extracted.spice"
+    netlist.write_text(text)
+    result = subprocess.run([python(), SCRIPT, os.path.join(cases, "clean.gds"), "top",
+                             "--netlist", str(netlist)], capture_output=True, text=True)
+    print(result.stdout, result.stderr, end="")
+    return result
+
+
+def test_netlist_of_the_same_cell_is_read(cases, tmp_path):
+    result = run_with_netlist(cases, tmp_path, "* extracted\n.subckt top a b\nX0 a b a b sg13_lv_nmos w=1u l=1u\nC0 a b 1f\n.ends\n")
+    assert result.returncode == 0, result.stderr
+    assert ".subckt top with 2 devices" in result.stdout
+    assert "wide_spacing_violations = 0" in result.stdout
+
+
+@pytest.mark.parametrize("text, message", [
+    (".subckt other a b\nX0 a b a b sg13_lv_nmos w=1u l=1u\n.ends\n", "no .subckt top"),
+    ("", "no .subckt top"),
+])
+def test_netlist_of_another_cell_fails(cases, tmp_path, text, message):
+    result = run_with_netlist(cases, tmp_path, text)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert " = " not in result.stdout
+
+
+def test_missing_netlist_fails(cases):
+    result = subprocess.run([python(), SCRIPT, os.path.join(cases, "clean.gds"), "top",
+                             "--netlist", os.path.join(cases, "missing.spice")], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "no such file" in result.stderr

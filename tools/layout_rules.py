@@ -1,5 +1,10 @@
 #!/usr/bin/env python3
-"""Layout rule measurements"""
+"""Layout rule measurements: the kit's LU.b and the specification's wide-metal spacing.
+
+Usage: layout_rules.py GDS TOPCELL [--netlist EXTRACTED.spice]
+With --netlist, the extracted netlist that is signed off must hold a .subckt
+of the same top cell, so that the figures belong to the circuit simulated.
+"""
 
 import math
 import os
@@ -93,7 +98,8 @@ def farthest_from_ties(nplus, ties, step, arc_error):
             high = middle
         else:
             low = middle
-            spot = uncovered.bbox().center()
+            # one of the last uncovered pieces (the bbox of several could lie between them)
+            spot = next(uncovered.each()).bbox().center()
     return high, spot
 
 
@@ -162,16 +168,41 @@ def measure(path, top_name):
         print(f"{name} wide {space:g}: {len(found)}")
         total += len(found)
 
-    print(f"layout_rules.nplus_tie_um = {distance:.3f}")
-    print(f"layout_rules.wide_spacing_violations = {total}")
+    print(f"nplus_tie_um = {distance:.3f}")
+    print(f"wide_spacing_violations = {total}")
+
+
+def check_netlist(path, top_name):
+    """The extracted netlist must be the drawn cell's: its .subckt is the top cell."""
+    if not os.path.isfile(path):
+        raise RuleError(f"{path}: no such file")
+    devices = 0
+    found = False
+    with open(path, errors="replace") as handle:
+        for line in handle:
+            words = line.split()
+            if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == top_name:
+                found = True
+            elif found and words and words[0][0].upper() in "XMRCD":
+                devices += 1
+    if not found:
+        raise RuleError(f"{path}: no .subckt {top_name}")
+    print(f"netlist {path}: .subckt {top_name} with {devices} devices")
 
 
 def main(argv):
-    if len(argv) != 3:
-        print("usage: layout_rules.py GDS TOPCELL", file=sys.stderr)
+    args = argv[1:]
+    netlist = None
+    if len(args) == 4 and args[2] == "--netlist":
+        netlist = args[3]
+        args = args[:2]
+    if len(args) != 2:
+        print("usage: layout_rules.py GDS TOPCELL [--netlist EXTRACTED.spice]", file=sys.stderr)
         return 2
     try:
-        measure(argv[1], argv[2])
+        if netlist is not None:
+            check_netlist(netlist, args[1])
+        measure(args[0], args[1])
     except RuleError as error:
         print(f"layout_rules: {error}", file=sys.stderr)
         return 1

@@ -125,7 +125,3 @@ C {lab_pin.sym} 380 800 0 0 {name=l153 lab=a5}
 C {lab_pin.sym} 420 830 0 0 {name=l154 lab=vss}
 C {lab_pin.sym} 420 800 0 0 {name=l155 lab=vss}
 
-T {wire load, out runs to the integrator} 860 -640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 -600 0 0 {name=Cw1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 800 -630 0 0 {name=l49 lab=out}
-C {lab_pin.sym} 800 -570 0 0 {name=l50 lab=vss}

@@ -30,15 +30,15 @@ C {lab_pin.sym} 280 -900 0 0 {name=l6 lab=ibias}
 C {lab_pin.sym} 320 -870 0 0 {name=l7 lab=tail}
 C {lab_pin.sym} 320 -900 0 0 {name=l8 lab=vdd}
 
-T {input pair, WL 20 um2 each for 0.7 mV offset sigma} 660 -940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -900 0 0 {name=M1 l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {input pair, M1a and M1b: two 5/2 halves, drawn M1a M2a M2b M1b in common-centroid order; WL 20 um2 a side for 0.7 mV offset sigma} 660 -940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -900 0 0 {name=M1a l=2u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -930 0 0 {name=l9 lab=tail}
 C {lab_pin.sym} 580 -900 0 0 {name=l10 lab=inp}
 C {lab_pin.sym} 620 -870 0 0 {name=l11 lab=x1}
 C {lab_pin.sym} 620 -900 0 0 {name=l12 lab=vdd}
 
-T {feedback input from the resistor top} 960 -940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -900 0 0 {name=M2 l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {feedback input from the resistor top, M2a and M2b as M1a and M1b} 960 -940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -900 0 0 {name=M2a l=2u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -930 0 0 {name=l13 lab=tail}
 C {lab_pin.sym} 880 -900 0 0 {name=l14 lab=src}
 C {lab_pin.sym} 920 -870 0 0 {name=l15 lab=x2}
@@ -93,8 +93,8 @@ C {lab_pin.sym} 1180 -600 0 0 {name=l42 lab=nl}
 C {lab_pin.sym} 1220 -570 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 1220 -600 0 0 {name=l44 lab=vss}
 
-T {Miller capacitor, 2.4 pF for about 1 MHz crossover} 1560 -640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1500 -600 0 0 {name=Cc model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+T {Miller capacitor, 2.4 pF for about 1 MHz crossover, as four 20 um units Cc1 to Cc4 (the kit cell is 30 um a side at most)} 1560 -640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 -600 0 0 {name=Cc1 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 -630 0 0 {name=l45 lab=x1}
 C {lab_pin.sym} 1500 -570 0 0 {name=l46 lab=zc}
 
@@ -222,15 +222,7 @@ C {lab_pin.sym} 880 -100 0 0 {name=l86 lab=vcp}
 C {lab_pin.sym} 920 -70 0 0 {name=l87 lab=out}
 C {lab_pin.sym} 920 -100 0 0 {name=l88 lab=vdd}
 
-T {wire load, out runs to the integrator} 1260 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 -100 0 0 {name=Cw1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1200 -130 0 0 {name=l89 lab=out}
-C {lab_pin.sym} 1200 -70 0 0 {name=l90 lab=vss}
 
-T {wire load, resistor array top} 1560 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 -100 0 0 {name=Cw2 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 1500 -130 0 0 {name=l91 lab=src}
-C {lab_pin.sym} 1500 -70 0 0 {name=l92 lab=vss}
 
 T {R = 8 units of 7.5 kOhm, each 3 um by 86.4 um for 0.05 % pair sigma; separate units for a common-centroid array} 0 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 250 0 0 {name=R1 w=3e-6 l=86.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -257,3 +249,25 @@ C {lab_pin.sym} 900 280 0 0 {name=l106 lab=r7}
 C {sg13g2_pr/rppd.sym} 1050 250 0 0 {name=R8 w=3e-6 l=86.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1050 220 0 0 {name=l107 lab=r7}
 C {lab_pin.sym} 1050 280 0 0 {name=l108 lab=vss}
+
+T {input pair halves M1b and M2b} 3060 -940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -900 0 0 {name=M1b l=2u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 -930 0 0 {name=l201 lab=tail}
+C {lab_pin.sym} 2980 -900 0 0 {name=l202 lab=inp}
+C {lab_pin.sym} 3020 -870 0 0 {name=l203 lab=x1}
+C {lab_pin.sym} 3020 -900 0 0 {name=l204 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -900 0 0 {name=M2b l=2u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3320 -930 0 0 {name=l205 lab=tail}
+C {lab_pin.sym} 3280 -900 0 0 {name=l206 lab=src}
+C {lab_pin.sym} 3320 -870 0 0 {name=l207 lab=x2}
+C {lab_pin.sym} 3320 -900 0 0 {name=l208 lab=vdd}
+T {Miller capacitor units 2 to 4, as Cc1} 3060 -640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3000 -600 0 0 {name=Cc2 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3000 -630 0 0 {name=l214 lab=x1}
+C {lab_pin.sym} 3000 -570 0 0 {name=l215 lab=zc}
+C {sg13g2_pr/cap_cmim.sym} 3300 -600 0 0 {name=Cc3 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3300 -630 0 0 {name=l216 lab=x1}
+C {lab_pin.sym} 3300 -570 0 0 {name=l217 lab=zc}
+C {sg13g2_pr/cap_cmim.sym} 3600 -600 0 0 {name=Cc4 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3600 -630 0 0 {name=l218 lab=x1}
+C {lab_pin.sym} 3600 -570 0 0 {name=l219 lab=zc}
