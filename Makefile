@@ -28,12 +28,13 @@ $(LAYOUT_GDS): layout/vi_core.tcl layout/extblock.py
 	$(KLAYOUT_PYTHON) layout/extblock.py $@
 
 # the extraction that the benches simulate: signoff's match and Magic's
-# netlist, with the junction areas that Magic overstates left to the kit's
-# MOS wrapper (layout/junctions.py)
+# netlist, with each device's fingers merged as the schematic writes them and
+# the junction areas that Magic overstates left to the kit's MOS wrapper
+# (layout/pex.py)
 pex: $(PEX)
-$(PEX): $(LAYOUT_GDS) $(NETLISTS) spice/vi_core.spice layout/junctions.py
+$(PEX): $(LAYOUT_GDS) $(NETLISTS) spice/vi_core.spice layout/pex.py
 	signoff extract -D pex= signoff/iglootelemetry.toml vi_core
-	python3 layout/junctions.py $(BUILD)/extracted/vi_core.spice $@
+	python3 layout/pex.py $(BUILD)/extracted/vi_core.spice $@
 
 # the picture of the layout in the README, from KLayout
 layout-png: doc/vi_core_layout.png
@@ -69,10 +70,12 @@ tian: netlists $(TIAN_NETLIST)
 	        --out $(BUILD)/signoff/tian_$$corner || exit 1; \
 	done
 
-# measurement tests, then the whole sign-off
+# measurement and layout-rule tests, then both sign-offs, each timed
+test: SHELL = /bin/bash
 test: all
 	python3 -m pytest -q tests
-	signoff run signoff/iglootelemetry.toml
+	time signoff run signoff/vi_core.toml
+	time signoff run signoff/iglootelemetry.toml
 
 # one transistor-level conversion at the typical corner
 VIN ?= 0.15

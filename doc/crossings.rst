@@ -59,6 +59,9 @@ The change moved the transfer figures at ff_hot and ss_cold by under 0.01 of
 their units and left the phase margins at ff_hot as they were (`signoff sim`
 of transfer at both corners and of stability at ff_hot, 2026-12-24, 09:35
 UTC), so the crossings were not run again.
+All of these runs simulated vi_core's schematic with its estimated wire loads.
+`make crossings` now simulates the drawn core's extraction, as the sign-off
+does, and has not been run on it yet.
 
 .. list-table::
    :header-rows: 1

@@ -826,3 +826,78 @@ The split does not move int's level in steady state, which the loop holds at
 vth. At ff models, 105 C and 1.14 V, the integrator bench with both changes
 shows irev at least 200 mV above the output stack's drain (0.317 V), and the
 pair drops 33 to 41 mV (one-off run with vdd set to 1.14 V).
+
+Drawing vi_core
+---------------
+
+The notes below were met while drawing the core (layout/vi_core.tcl) on
+2026-12-24. Each block was drawn alone first and checked with the kit's
+KLayout DRC deck and a flat Magic extraction matched by netgen against a
+hand-written netlist of that block (one-off checks, not kept); the whole core
+is then checked by signoff/vi_core.toml.
+
+Miller capacitor over the kit cell's size
+    The kit's cap_cmim generator draws at most 30 um a side, and Cc was one
+    40 um square. Cc is now four 20 um units (Cc1 to Cc4) in the schematic
+    and the layout, the same 1600 um2. The input pairs were split the same way
+    (M1a, M1b, M2a, M2b, 5/2 um each) so that the layout's common-centroid
+    order M1a M2a M2b M1b is device for device the schematic.
+
+Tie strips failed Cnt.c at their ends
+    Magic places a tie's contacts on a fixed 0.34 um grid with no border, so
+    a strip ending off that grid had a contact 0.04 um from the end of its
+    Activ (Cnt.c asks 0.07 um). Every tie strip now has its diffusion drawn
+    0.1 um round the contact strip.
+
+Two nets shorted by a tie's riser
+    The first extraction of the amplifier shorted the follower gate (gate) to
+    vss and the cascode gate (vcp) to vdd. Each tie strip took its connection
+    up at its right end, 0.1 um from the riser of the row's last gate contact.
+    The strips now run 1.5 um past the last device, so their risers have a
+    column of their own.
+
+Stack nodes split between bands
+    The PMOS mirror and the reversal mirror have two bands of tracks each, and
+    a stack node such as pd2 or sa4 runs in both. The first extraction left
+    each band's piece a net of its own. Such nets now leave both bands at the
+    block's edge and meet on a metal4 riser (proc joins).
+
+Resistors missing from the extraction
+    Magic writes rppd without the EXTBlock marker, and reading its own GDS
+    back it then sees plain poly: LVS found no rppd. layout/extblock.py adds
+    EXTBlock over each rppd cell's SalBlock before anything reads the GDS.
+
+Leak device given every tie's area
+    Magic gives a node's whole p-type diffusion, the substrate ties included,
+    to the first PMOS terminal on that node. The only PMOS with a terminal at
+    vss is the leak device Mlk, so one finger of converter A's Mlk came out
+    with as = 817 um2 and ps = 6.5 mm at iin, some twenty times the
+    junction it stands for. layout/pex.py sets any source or drain area that
+    passes what the device's own stripes could hold (its width times 2 um) to
+    0, which the kit's MOS wrapper replaces with its own value from w, l and
+    ng; in vi_core this changes Mlk of converter A only (make pex prints it).
+    The sign-off simulates this netlist through the configuration's extracted
+    key, and signoff checks that it matches the schematic and keeps Magic's
+    capacitance.
+
+Conversions slower on the extraction
+    Magic writes every finger as a device of its own: 352 MOS instances in
+    vi_core against 72 in the schematic, 16 of them shorted dummies. One
+    conversion at tt took CONVFINGERS on that netlist against 6.7 min on the
+    schematic, which would have taken CI past 20 minutes. layout/pex.py now
+    merges each device's fingers (same gate, bulk, length and source-drain
+    pair) into one device of the summed width with ng fingers and their
+    junctions summed, as the schematic writes it, and drops the shorted
+    dummies, as LVS does; the capacitors stay as Magic extracted them. The
+    same conversion then took CONVMERGED. Mismatch is drawn once for a merged
+    device, from its whole area, as for the schematic's.
+
+Linearity of the core alone at ss_cold
+    signoff/vi_core.toml first fed the core with the bias cell's typical
+    outputs (1 uA, cascode gate at 0.5 V) at every corner, and the input
+    converter's linearity read 0.277 % at ss_cold, over the 0.2 % limit. At
+    ss_cold the bias cell gives 0.72 uA and 0.466 V: a 0.5 V cascode gate
+    there starves the mirror's output at the top of the range. The bench now
+    takes each corner's bias values from an operating point of the transfer
+    bench with the bias cell in place, and reads 0.086 % at ss_cold, as the
+    full transfer bench does.

@@ -140,7 +140,10 @@ Findings of the first review
      - Mirror lengths exceed the measured 10 um.
      - Minor
      - Series stacks of separate devices.
-     - rev_mirror and vi_conv schematics.
+     - rev_mirror and vi_conv schematics, and the drawn core: every stack
+       level is a device of its own (7 um and 8.4 um long), matched device
+       by device by the lvs check of signoff/vi_core.toml in the CI run of
+       the README (met).
    * - DR16
      - Saturation at 255 breaks exact averaging of successive codes.
      - Minor
@@ -190,7 +193,13 @@ Cases of the second review
        mismatch samples) and stability (both inputs, three corners) on the
        extracted netlist, holding gain ratio, both linearities and both phase
        margins.
-     - Pending key vi_core_layout until the core is drawn (to come).
+     - The core is drawn (layout/vi_core.tcl). signoff/iglootelemetry.toml
+       simulates its extraction in transfer (three corners and 30 mismatch
+       samples) and stability (both inputs, three corners), holding
+       gain_ratio, linearity_input, linearity_reference, stability_input and
+       stability_reference; signoff/vi_core.toml runs DRC, LVS, the
+       extraction and linearity_input on the core alone at three corners.
+       Both in the CI run of the README (met).
    * - C3
      - A clamp a little below the follower's gate at 0.01 V leaves about 78 nA
        (4 LSB) flowing at 0 V input.

@@ -32,6 +32,35 @@ ones over 256 clocks, so the code is 256 vin/vref. A bias cell (beta
 multiplier with start-up) feeds both converters, their cascodes and the vth and
 dump followers.
 
+## Layout
+
+![vi_core layout](doc/vi_core_layout.png)
+
+vi_core, the matched core, is drawn by layout/vi_core.tcl with the kit's own
+device generators in Magic (`make layout`, then `make layout-png` for the
+picture above). It measures 463.2 by 321.0 um, 0.149 mm2 (signoff's
+vi_core.area_um2, 148,710 um2, counts the drawn shapes). The 16 rppd units of both converters and a dummy at
+each end lie in one row in common-centroid order, in one guard ring, with the
+array's axis as the core's axis of symmetry. The amplifiers sit on either side
+of the array, converter B's the mirror image of converter A's, each with its
+input pair in the order M1a M2a M2b M1b. Above them, each converter's PMOS
+mirror has its diode and output stacks in crossed places in every pair of
+rows, so that both stacks share the block's centre; the two mirrors are again
+mirror images. The reversal mirror below has each level's input and output
+device side by side, in alternating order from row to row, with a dummy at
+both ends of every row and substrate ties along both sides of every row.
+Every port is labelled on metal in the top cell.
+
+signoff/vi_core.toml signs the drawn core off alone: the kit's KLayout DRC
+deck, LVS against spice/vi_core.spice, the extraction with capacitance, the
+input converter's linearity on the core by itself at the three corners, and
+the project's rule script (tools/layout_rules.py) for the kit's latch-up rule
+LU.b and the specification's wide-metal spacing. signoff/iglootelemetry.toml
+simulates the same extraction wherever vi_core appears. The extraction that
+both simulate is Magic's with each device's fingers merged, its shorted
+dummies dropped and one junction area corrected (make pex; design notes,
+Drawing vi_core).
+
 ## Results
 
 The table below is spec/table.md from the `signoff run
@@ -92,7 +121,8 @@ project's sign-off command. These commands work from a fresh clone:
 | Command | What it does |
 |---|---|
 | `make convert` | Builds the netlists and the decimator model, then runs one transistor-level conversion at the typical corner and prints the code. Set the input with `make convert VIN=0.2` (default 0.15 V). |
-| `make test` | Builds everything, runs the measurement tests, then `signoff run` on signoff/iglootelemetry.toml. This is what CI runs, through .ci/run. |
+| `make test` | Builds everything (netlists, decimator model, layout and extraction), runs the measurement and layout-rule tests, then `signoff run` on signoff/vi_core.toml and on signoff/iglootelemetry.toml. This is what CI runs, through .ci/run. |
+| `make layout` | Draws vi_core with Magic into build/layout/vi_core.gds (a few seconds). `make pex` then writes the extraction that the benches simulate, and `make layout-png` the picture above. |
 | `make crossings` | Runs the shortest bench of each block at the crossings of doc/crossings.rst, outside CI (`make -j2 crossings` takes about 4 minutes). |
 | `make tian` | Checks the stability bench's loop gain against a Tian probe at the three corners, outside CI (design notes). |
 
@@ -181,10 +211,12 @@ PMOS (w times 0.34 um), and as = 12.7 pm2, ad = 9.1 pm2 for the four-finger
 | xschem/ | leaf cells: vi_conv, rev_mirror, integrator, comparator, bias |
 | spice/ | vi_core (the matched core) and adc_analog, which join the leaf cells |
 | rtl/ | decimator and its d_cosim wrapper |
-| benches/ | ngspice decks: transfer, stability, startup, comparator, integrator, conversion, and tian (outside CI) |
+| benches/ | ngspice decks: transfer, stability, startup, comparator, integrator, conversion, core_transfer (vi_core alone), and tian (outside CI) |
+| layout/ | vi_core.tcl, the Magic script that draws vi_core; extblock.py (EXTBlock on rppd), pex.py (the extraction that the benches simulate) and render.py (the picture) |
 | tools/measure.py | the figures that the benches' post scripts print |
-| tests/ | tests of the measurements, and the planted fault |
-| signoff/ | the locked limits, the sign-off configuration, the cells and benches that it shares with the crossings (blocks.toml), and the pending list |
+| tools/layout_rules.py | LU.b and wide-metal spacing measured on the drawn core |
+| tests/ | tests of the measurements and of the layout rules (their GDS cases are written by tests/cases/layout_rules/make_cases.py), and the planted faults |
+| signoff/ | the locked limits, the sign-off configuration, the cells and benches that it shares with the crossings (blocks.toml), vi_core.toml for the drawn core alone, and the pending list |
 | crossings/ | corners beyond the signed-off three, for `make crossings` |
 | mk/ | make fragments: the decimator model and the crossings |
 | doc/ | design review table, design notes and the crossing runs |
