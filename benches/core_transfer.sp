@@ -1,26 +1,32 @@
-* core_transfer: vi_core alone, both converters and the reversal mirror swept together
+* core_transfer: vi_core alone in the sign-off of the drawn core, fed and
+* loaded as in the transfer bench: the bias cell and the integrator are
+* their schematics, included here since vi_core is this configuration's
+* only cell
 
-* supplies, and the bias cell's outputs as ideal sources at the values of
-* each corner (the corner's params): the current out of each converter's bias
-* diode and the cascode gate
+.include $ROOT/build/netlist/bias.spice
+.include $ROOT/build/netlist/integrator.spice
+
+* supplies and bias
 Vdd vdd 0 {vdd}
-Iba ibias_a 0 {ibias}
-Ibb ibias_b 0 {ibias}
-Vcp vcp 0 {vcp}
+xbias vdd 0 ibias_a ibias_b vcp vth dump bias
 
 * both inputs through 1 kOhm from one sweep
 Vin source 0 0.15
 Rin source vin 1k
 Rref source vref 1k
 
-* the outputs held at the integrator's levels, through ammeters: int at
-* vhold, the steered reference current at vsteer
+* converters into the integrator, with ammeters
 xcore vdd 0 vin vref iin iref irev_in irev ibias_a ibias_b vcp vi_core
 Viin iin hold 0
-Vhold hold 0 {vhold}
 Viref iref irev_in 0
 Virev steer irev 0
-Vsteer steer 0 {vsteer}
+xint vdd 0 hold steer dump q qb rst rstb vth integrator
+
+* steering from int, reset gate closed
+Rq vdd q 1k
+Rqb qb 0 1k
+Rrst vdd rst 1k
+Rrstb rstb 0 1k
 
 .control
 dc Vin 0 0.3 0.01

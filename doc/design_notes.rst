@@ -893,11 +893,13 @@ Conversions slower on the extraction
     device, from its whole area, as for the schematic's.
 
 Linearity of the core alone at ss_cold
-    signoff/vi_core.toml first fed the core with the bias cell's typical
-    outputs (1 uA, cascode gate at 0.5 V) at every corner, and the input
-    converter's linearity read 0.277 % at ss_cold, over the 0.2 % limit. At
-    ss_cold the bias cell gives 0.72 uA and 0.466 V: a 0.5 V cascode gate
-    there starves the mirror's output at the top of the range. The bench now
-    takes each corner's bias values from an operating point of the transfer
-    bench with the bias cell in place, and reads 0.086 % at ss_cold, as the
-    full transfer bench does.
+    signoff/vi_core.toml first fed the core from ideal sources at the bias
+    cell's typical outputs (1 uA, cascode gate at 0.5 V) at every corner, and
+    the input converter's linearity read 0.277 % at ss_cold, over the 0.2 %
+    limit. At ss_cold the bias cell gives 0.72 uA and 0.466 V (one-off
+    operating point of the transfer bench): a 0.5 V cascode gate there starves
+    the mirror's output at the top of the range. Ideal sources between the
+    IP's blocks are what the specification rules out in any case, so the
+    bench (benches/core_transfer.sp) now includes the bias cell's and the
+    integrator's schematics and feeds and loads the core as the transfer bench
+    does. It reads 0.086 % at ss_cold, as the transfer bench does.

@@ -52,7 +52,8 @@ proc device {inst generator x y args} {
     return [dict create bounds $bounds ports $ports]
 }
 
-# Record a pin of a net for the block's track band
+# Record a pin of a net for the block's track band; from 4 is a pin already on
+# metal4, which needs only its riser to the track
 proc pin {net x y {from 1}} {
     lappend ::pins [list $net $x $y $from]
 }
@@ -304,6 +305,8 @@ proc row {x y toward devices} {
 # order (M1a M2a M2b M1b), the output stage and its current limit, the clamp,
 # the source followers, the leak device, the cascode and the compensation.
 # NMOS below the track band, PMOS above, Rz and the four Cc units at the right.
+# Sizes are the schematic's (xschem/vi_conv.sch, whose comments give the
+# reasons), with w per finger here.
 proc amplifier {name} {
     block $name
     set nmos {
