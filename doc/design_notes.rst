@@ -883,14 +883,19 @@ Leak device given every tie's area
 Conversions slower on the extraction
     Magic writes every finger as a device of its own: 352 MOS instances in
     vi_core against 72 in the schematic, 16 of them shorted dummies. One
-    conversion at tt took CONVFINGERS on that netlist against 6.7 min on the
-    schematic, which would have taken CI past 20 minutes. layout/pex.py now
-    merges each device's fingers (same gate, bulk, length and source-drain
-    pair) into one device of the summed width with ng fingers and their
-    junctions summed, as the schematic writes it, and drops the shorted
-    dummies, as LVS does; the capacitors stay as Magic extracted them. The
-    same conversion then took CONVMERGED. Mismatch is drawn once for a merged
-    device, from its whole area, as for the schematic's.
+    conversion at tt (`signoff sim ... conversion --corner tt --samples 0
+    --at vin=0.15 --at supply_step=0`) on that netlist had not finished after
+    25 minutes and was stopped. layout/pex.py now merges each device's
+    fingers (same gate, bulk, length and source-drain pair) into one device
+    of the summed width with ng fingers and their junctions summed, as the
+    schematic writes it, and drops the shorted dummies, as LVS does; the
+    capacitors stay as Magic extracted them. The same conversion then took
+    10.2 min, against 9.1 min for the schematic's (`--schematic`), each run
+    with three to five other ngspice runs on the 8 cores, on 2026-12-24
+    between 15:35 and 15:57 UTC. Mismatch is drawn once for a merged device,
+    from its whole area, as for the schematic's. Lumping the 349 coupling
+    capacitors under 1 fF to vss as well gained nothing (9.3 min beside the
+    schematic's 9.1 min) and was left out.
 
 Linearity of the core alone at ss_cold
     signoff/vi_core.toml first fed the core from ideal sources at the bias
