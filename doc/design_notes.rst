@@ -780,6 +780,12 @@ attempt is a dump driver that follows int rather than vth. That changes what
 drives dump and needs its own review. Placing the pair at the mirror's output
 in the drawn core takes the estimated wire off the switched node as well.
 
+With vi_core drawn, the reversal mirror's estimated 20 fF on irev is gone and
+its extraction stands in; the integrator, where the pair sits, is still a
+schematic with its own estimated wire. The CI run of 9659245 read -0.30 fC at
+tt, -0.58 fC at ss_cold and -0.10 fC at ff_hot, a little further from the
+limit than on the schematic. The row stays open.
+
 Supply step through the integrating capacitor
 ---------------------------------------------
 

@@ -63,54 +63,85 @@ Drawing vi_core).
 
 ## Results
 
-The table below is spec/table.md from the `signoff run
-signoff/iglootelemetry.toml` that .ci/run made on a clean clone of commit
-8f071f7 with an empty HOME, on 2026-12-24 from 09:36 to 09:52 UTC. Every
-figure comes from the schematic netlists, with estimated wire loads and the
-kit's junction areas. No block is drawn yet, so the rows that the
-specification wants after extraction are met on the schematic only. The rows
-after the decimator's are the project's own. The conversion bench changes its
-input under a 15 us reset, as a channel change must (see Interface).
+The tables below are spec/table.md from the `signoff run` of each
+configuration that .ci/run made on a clean clone of commit 9659245 with an
+empty HOME, on 2026-12-24 from 16:04 to 16:30 UTC. vi_core is drawn: every
+bench simulates its extraction (make pex), with the capacitance that Magic
+extracted, and the other blocks from their schematics with estimated wire
+loads and the kit's junction areas. signoff's Status column reads "met on the
+schematic" for these rows, whose benches all hold schematic cells as well; the
+Netlists column gives what each run used (its cells.spice). The rows after the
+decimator's are the project's own. The conversion bench changes its input
+under a 15 us reset, as a channel change must (see Interface).
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Gain ratio: sigma of input over reference slope, through the reversal mirror | at most 0.003 | 0.0013068 |  | tt, sigma/mean of 30 samples | 0.0013068 | 0.0013068 | met on the schematic |
-| Gain ratio, stretch goal | at most 0.002 | 0.0013068 |  | tt, sigma/mean of 30 samples | 0.0013068 | 0.0013068 | met on the schematic (stretch) |
-| Input converter offset sigma | at most 1.5 | 0.8792 | mV | tt, sigma of 30 samples | 0.8792 | 0.8792 | met on the schematic |
-| Code of a 256-clock conversion at 0.15 V, typical | at least 127, at most 129 | 128 |  | tt | 128 | 128 | met on the schematic |
-| Code of a 256-clock conversion at 0.15 V, every corner | at least 125, at most 131 | 128 |  | tt | 128 | 128 | met on the schematic |
-| Input converter current from its best-fit line | at most 0.2 | 0.086322 | % | ss_cold | 0.013547 | 0.086322 | met on the schematic |
-| Reference converter current from its best-fit line | at most 0.2 | 0.088726 | % | ss_cold | 0.024993 | 0.088726 | met on the schematic |
-| Input converter phase margin | at least 55 | 70.526 | deg | ff_hot vin=0.29 | 70.526 | 86.707 | met on the schematic |
-| Reference converter phase margin | at least 55 | 70.526 | deg | ff_hot vin=0.29 | 70.526 | 86.707 | met on the schematic |
-| Supply current at full-scale input, typical | at most 120 | 57.381 | uA | tt vin=0.3 | 57.381 | 57.381 | met on the schematic |
-| Bias current 20 us after a 10 us supply ramp, over its operating-point value | at least 0.95, at most 1.05 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Model code minus transistor code at 0.15 V, same corner | at least -2, at most 2 |  |  |  |  |  | not measured |
-| Model INL over a 64-point ramp | at most 0.5 |  | LSB |  |  |  | not measured (stretch) |
-| Decimator self-checking bench failures | at most 0 |  |  |  |  |  | not measured |
-| Outputs unknown after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
-| Routing violations of the decimator | at most 0 |  |  |  |  |  | not measured |
-| Decimator setup slack, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| Decimator hold slack, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| Code of the first conversion after reset at 0.075 V; catches an inverted reset gate or bit | at least 61, at most 67 | 64 |  | tt | 64 | 64 | met on the schematic |
-| Code minus 256 vin/vref across the range, typical, after a channel change under a 15 us reset | at least -1, at most 1 | -0.66667 |  | tt vin=0.125 | -0.66667 | 0.53333 | met on the schematic |
-| Code minus 247.47 at 0.29 V, every corner, the tolerance the corners have at 0.15 V | at least -3, at most 3 | 0.53333 |  | tt vin=0.29 | 0.53333 | 0.53333 | met on the schematic |
-| Static code error at 0.29 V, 256 Iin(0.29 V) over Irev(0.3 V), less 247.47 | at least -1, at most 1 | 0.48161 |  | ff_hot | 0.14899 | 0.48161 | met on the schematic |
-| Code change from a 1.26 to 1.14 V supply step halfway through a conversion at 0.15 V | at least -1, at most 1 | 0 |  | tt supply_step=1 | 0 | 0 | met on the schematic |
-| Peak excursion of vth in a clock period after a rising edge; 5 mV between int and dump moves a code by at most 0.2 | at most 5 | 2.249 | mV | ff_hot | 1.0144 | 2.249 | met on the schematic |
-| Rising clock edge to decision at 1 mV overdrive, slower polarity; a fifth of the 50 ns half period | at most 10 | 0.92623 | ns | ss_cold | 0.62261 | 0.92623 | met on the schematic |
-| Input converter phase margin, 5 degrees over the specification's 55 kept for the drawn core's wiring | at least 60 | 70.526 | deg | ff_hot vin=0.29 | 70.526 | 86.707 | met on the schematic |
-| Charge each steering change puts into int; the 256 changes of a conversion at 0.15 V then move the code by a tenth of an LSB | at least -0.2, at most 0.2 | -0.53763 | fC | ss_cold | -0.53763 | -0.068284 | missed on the schematic |
-| Input converter current at 0 V input, under half an LSB | at most 10 | 7.6425 | nA | ff_hot | 0.085232 | 7.6425 | met on the schematic |
-| Start-up device current 20 us after the supply ramp, in percent of the bias current | at most 1 | 0.05114 | % | ff_hot | 1.4994e-07 | 0.05114 | met on the schematic |
+signoff/iglootelemetry.toml ended in SIGNOFF OPEN:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlists |
+|---|---|---|---|---|---|---|---|---|
+| Gain ratio: sigma of input over reference slope, through the reversal mirror | at most 0.003 | 0.0016519 |  | tt, sigma/mean of 30 samples | 0.0016519 | 0.0016519 | met on the schematic | vi_core extracted; bias, integrator schematic |
+| Gain ratio, stretch goal | at most 0.002 | 0.0016519 |  | tt, sigma/mean of 30 samples | 0.0016519 | 0.0016519 | met on the schematic (stretch) | vi_core extracted; bias, integrator schematic |
+| Input converter offset sigma | at most 1.5 | 0.88766 | mV | tt, sigma of 30 samples | 0.88766 | 0.88766 | met on the schematic | vi_core extracted; bias, integrator schematic |
+| Code of a 256-clock conversion at 0.15 V, typical | at least 127, at most 129 | 128 |  | tt | 128 | 128 | met on the schematic | vi_core extracted; other blocks and kit cells schematic |
+| Code of a 256-clock conversion at 0.15 V, every corner | at least 125, at most 131 | 128 |  | tt | 128 | 128 | met on the schematic | vi_core extracted; other blocks and kit cells schematic |
+| Input converter current from its best-fit line | at most 0.2 | 0.086324 | % | ss_cold | 0.012882 | 0.086324 | met on the schematic | vi_core extracted; bias, integrator schematic |
+| Reference converter current from its best-fit line | at most 0.2 | 0.088738 | % | ss_cold | 0.023069 | 0.088738 | met on the schematic | vi_core extracted; bias, integrator schematic |
+| Input converter phase margin | at least 55 | 69.597 | deg | ff_hot vin=0.29 | 69.597 | 86.45 | met on the schematic | vi_core extracted; bias, integrator schematic |
+| Reference converter phase margin | at least 55 | 69.587 | deg | ff_hot vin=0.29 | 69.587 | 86.44 | met on the schematic | vi_core extracted; bias, integrator schematic |
+| Supply current at full-scale input, typical | at most 120 | 57.382 | uA | tt vin=0.3 | 57.382 | 57.382 | met on the schematic | vi_core extracted; other blocks and kit cells schematic |
+| Bias current 20 us after a 10 us supply ramp, over its operating-point value | at least 0.95, at most 1.05 | 1 |  | tt | 1 | 1 | met on the schematic | vi_core extracted; bias, integrator, comparator schematic |
+| Model code minus transistor code at 0.15 V, same corner | at least -2, at most 2 |  |  |  |  |  | not measured |  |
+| Model INL over a 64-point ramp | at most 0.5 |  | LSB |  |  |  | not measured (stretch) |  |
+| Decimator self-checking bench failures | at most 0 |  |  |  |  |  | not measured |  |
+| Outputs unknown after reset, Icarus | at most 0 |  |  |  |  |  | not measured |  |
+| Routing violations of the decimator | at most 0 |  |  |  |  |  | not measured |  |
+| Decimator setup slack, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |  |
+| Decimator hold slack, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |  |
+| Code of the first conversion after reset at 0.075 V; catches an inverted reset gate or bit | at least 61, at most 67 | 64 |  | tt | 64 | 64 | met on the schematic | vi_core extracted; other blocks and kit cells schematic |
+| Code minus 256 vin/vref across the range, typical, after a channel change under a 15 us reset | at least -1, at most 1 | 0.53333 |  | tt vin=0.29 | -0.2 | 0.53333 | met on the schematic | vi_core extracted; other blocks and kit cells schematic |
+| Code minus 247.47 at 0.29 V, every corner, the tolerance the corners have at 0.15 V | at least -3, at most 3 | 0.53333 |  | tt vin=0.29 | -0.46667 | 0.53333 | met on the schematic | vi_core extracted; other blocks and kit cells schematic |
+| Static code error at 0.29 V, 256 Iin(0.29 V) over Irev(0.3 V), less 247.47 | at least -1, at most 1 | 0.48399 |  | ff_hot | 0.14917 | 0.48399 | met on the schematic | vi_core extracted; bias, integrator schematic |
+| Code change from a 1.26 to 1.14 V supply step halfway through a conversion at 0.15 V | at least -1, at most 1 | 0 |  | tt supply_step=1 | 0 | 0 | met on the schematic | vi_core extracted; other blocks and kit cells schematic |
+| Peak excursion of vth in a clock period after a rising edge; 5 mV between int and dump moves a code by at most 0.2 | at most 5 | 2.2504 | mV | ff_hot | 1.0148 | 2.2504 | met on the schematic | vi_core extracted; bias, integrator, comparator schematic |
+| Rising clock edge to decision at 1 mV overdrive, slower polarity; a fifth of the 50 ns half period | at most 10 | 0.9263 | ns | ss_cold | 0.62261 | 0.9263 | met on the schematic | vi_core extracted; bias, integrator, comparator schematic |
+| Input converter phase margin, 5 degrees over the specification's 55 kept for the drawn core's wiring | at least 60 | 69.597 | deg | ff_hot vin=0.29 | 69.597 | 86.45 | met on the schematic | vi_core extracted; bias, integrator schematic |
+| Charge each steering change puts into int; the 256 changes of a conversion at 0.15 V then move the code by a tenth of an LSB | at least -0.2, at most 0.2 | -0.58034 | fC | ss_cold | -0.58034 | -0.095892 | missed on the schematic | vi_core extracted; bias, integrator, comparator schematic |
+| Input converter current at 0 V input, under half an LSB | at most 10 | 7.7342 | nA | ff_hot | 0.091236 | 7.7342 | met on the schematic | vi_core extracted; bias, integrator schematic |
+| Start-up device current 20 us after the supply ramp, in percent of the bias current | at most 1 | 0.05114 | % | ff_hot | 1.4994e-07 | 0.05114 | met on the schematic | vi_core extracted; bias, integrator, comparator schematic |
 
 The one missed row, the charge per steering change, stands in
 signoff/pending with its figures. Its three attempts are in the design notes.
-The crossings, which CI does not run, are in doc/crossings.rst.
+The crossings, which CI does not run, are in doc/crossings.rst; they were run
+on the schematic before the core was drawn.
 
-Only a last line of SIGNOFF PASS means signed off. The run ends in SIGNOFF
-OPEN while rows stand in signoff/pending, which lists every row not yet met and
-every part of the specification not yet built.
+signoff/vi_core.toml, the drawn core alone, ended in SIGNOFF PASS: zero
+errors in the kit's KLayout DRC deck, LVS matched, the extraction written,
+the planted layout fault (tests/faults/resistor_unit_crossed.patch) caught by
+lvs, and these rows met on the extraction:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Input converter current from its best-fit line, 0.01 to 0.29 V, the specification's limit, on the drawn core with the bias cell and integrator schematics | at most 0.2 | 0.086324 | % | ss_cold | 0.012882 | 0.086324 | met |
+| Largest distance from any N+ outside a well to a substrate tie (the kit's LU.b) | at most 20 | 17.622 | um | tt | 17.622 | 17.622 | met |
+| Spacings beside wide lines below the specification's rules, Metal1 to TopMetal2 | at most 0 | 0 |  | tt | 0 | 0 | met |
+
+Only a last line of SIGNOFF PASS means signed off. The models configuration
+ends in SIGNOFF OPEN while rows stand in signoff/pending, which lists every
+row not yet met and every part of the specification not yet built.
+
+Each configuration took, in that CI run (bash's time around `signoff run`):
+
+| Configuration | Wall time | CPU time |
+|---|---|---|
+| signoff/vi_core.toml | 17 s | 44 s |
+| signoff/iglootelemetry.toml | 24 min 23 s | 153 min |
+
+CI as a whole took 25 min 12 s of wall time on 8 cores, over the 20 minutes
+that the drawn-core issue asks for; signoff/pending lists it (ci_wall_time).
+The 14 transistor conversions are most of it: 8 to 10 min each, 13 to 15 min
+with the supply step, against 6.7 min in the CI run of the previous issue.
+The schematic's conversion took 9.1 min and the extraction's 10.2 min beside
+it on this machine (design notes, Drawing vi_core), so most of the rise is
+the machine.
 
 ## Using it
 
@@ -133,15 +164,13 @@ and its time is read from the times of its files.
 
 | Bench | Runs | CPU time |
 |---|---|---|
-| conversion | 14 | 93 min, about 6.7 min a run |
-| integrator | 3 | 3.5 min |
-| comparator | 3 | 1.4 min |
+| conversion | 14 | 143 min, 8 to 10 min a run, 13 to 15 min with the supply step |
+| integrator | 3 | 6 min |
+| comparator | 3 | 2.7 min |
 | transfer | 33, 30 of them mismatch samples | under 1 min |
 | startup | 3 | under 1 min |
 | stability | 6 | under 1 min |
-
-CI took 15 min 54 s of wall time and 97 CPU-minutes on 8 cores, with the
-conversions as the longest part.
+| core_transfer, layout_rules (vi_core.toml) | 3 and 1 | under 1 min |
 
 ## Interface
 
