@@ -50,18 +50,16 @@ into build/crossings/summary.txt. One run is, for example::
 Results
 -------
 
-The figures below are from `make -j2 crossings` on 2026-12-24 from 07:59 to 08:03 UTC,
-on the sources of the commit that added this file. The limit column gives
-the sign-off row that holds the same figure at the three corners.
-These runs held int at vth with an ideal source in the transfer and stability
-benches. Those benches now hold it through the integrator's closed reset gate.
-The change moved the transfer figures at ff_hot and ss_cold by under 0.01 of
-their units and left the phase margins at ff_hot as they were (`signoff sim`
-of transfer at both corners and of stability at ff_hot, 2026-12-24, 09:35
-UTC), so the crossings were not run again.
-All of these runs simulated vi_core's schematic with its estimated wire loads.
-`make crossings` now simulates the drawn core's extraction, as the sign-off
-does, and has not been run on it yet.
+The figures below are from `make -j2 crossings` on 2026-12-24 from 16:36 to
+16:41 UTC, on the sources of commit 3a6b8c3, which simulate the drawn core's
+extraction (make pex) with the other blocks from their schematics, as the
+sign-off does. In brackets stand the figures of the earlier run on vi_core's
+schematic with its estimated wire loads (`make -j2 crossings` on 2026-12-24
+from 07:59 to 08:03 UTC, on the sources of the commit that added this file;
+the transfer and stability benches then held int at vth with an ideal source,
+which moved their figures by under 0.01 of their units, see the history of
+this file). The limit column gives the sign-off row that holds the same
+figure at the three corners.
 
 .. list-table::
    :header-rows: 1
@@ -73,73 +71,76 @@ does, and has not been run on it yet.
      - ff_wcs
    * - Static full-scale error (codes)
      - within 1
-     - +0.58
-     - +0.21
-     - +0.31
+     - +0.58 (+0.58)
+     - +0.21 (+0.21)
+     - +0.32 (+0.31)
    * - Input converter current from its best-fit line (%)
      - at most 0.2
-     - 0.020
-     - 0.076
-     - 0.022
+     - 0.020 (0.020)
+     - 0.076 (0.076)
+     - 0.020 (0.022)
    * - Reference converter current from its best-fit line (%)
      - at most 0.2
-     - 0.023
-     - 0.078
-     - 0.035
+     - 0.021 (0.023)
+     - 0.078 (0.078)
+     - 0.033 (0.035)
    * - Input converter current at 0 V (nA)
      - at most 10
-     - 7.6
-     - 0.14
-     - 6.5
+     - 7.7 (7.6)
+     - 0.15 (0.14)
+     - 6.6 (6.5)
    * - Phase margin at 0.01 V (deg)
      - at least 60
-     - 84.9
-     - 84.4
-     - 87.1
+     - 84.6 (84.9)
+     - 84.1 (84.4)
+     - 86.9 (87.1)
    * - Phase margin at 0.29 V (deg)
      - at least 60
-     - 70.4
-     - 75.5
-     - 77.6
+     - 69.6 (70.4)
+     - 74.8 (75.5)
+     - 76.9 (77.6)
    * - Bias current 20 us after the supply ramp, over its operating point
      - 0.95 to 1.05
-     - 1.000
-     - 1.000
-     - 1.000
+     - 1.000 (1.000)
+     - 1.000 (1.000)
+     - 1.000 (1.000)
    * - Start-up device current, share of the bias current (%)
      - at most 1
-     - 0.048
-     - 0.000
-     - 0.068
+     - 0.048 (0.048)
+     - 0.000 (0.000)
+     - 0.068 (0.068)
    * - Comparator kick on vth (mV)
      - at most 5
-     - 1.97
-     - 1.24
-     - 1.85
+     - 1.97 (1.97)
+     - 1.25 (1.24)
+     - 1.85 (1.85)
    * - Comparator decision time at 1 mV overdrive (ns)
      - at most 10
-     - 0.71
-     - 0.92
-     - 0.62
+     - 0.71 (0.71)
+     - 0.92 (0.92)
+     - 0.62 (0.62)
    * - Charge per steering change (fC)
      - within 0.2
-     - -0.15
-     - -0.51
-     - -0.05
+     - -0.19 (-0.15)
+     - -0.57 (-0.51)
+     - -0.06 (-0.05)
 
 Every figure is within its limit except the charge per steering change at
-ss_bcs, which misses as it does at ss_cold (-0.54 fC) and is on the pending
-list with it. The reversal mirror's fitted error, mirror_error_pct, reads
--0.64 % at ff_low and -0.71 % at ff_wcs. It comes from the mirror's low
-currents, where it never runs (see the design notes on the reversal mirror),
-and the static full-scale error above is the figure that counts.
+ss_bcs, -0.57 fC on the extraction, which misses as it does at ss_cold
+(-0.58 fC in the CI run of the README) and is on the pending list with it.
+The extraction costs 0.7 to 0.8 degrees of phase margin at 0.29 V. The
+reversal mirror's fitted error, mirror_error_pct, reads -0.64 % at ff_low and
+-0.71 % at ff_wcs. It comes from the mirror's low currents, where it never
+runs (see the design notes on the reversal mirror), and the static full-scale
+error above is the figure that counts.
 
 Conversions
 -----------
 
 Two transistor conversions at 0.29 V were run at crossings, with
 `signoff sim crossings/crossings.toml conversion --corner CORNER --at vin=0.29`
-on 2026-12-24, 08:04 to 08:10 UTC. Both are within three codes of 247.47, the tolerance
+on 2026-12-24, 08:04 to 08:10 UTC, on vi_core's schematic (they have not
+been run on the extraction). Both are within three codes of 247.47, the tolerance
 that the specification gives the corners at 0.15 V.
 
 .. list-table::

@@ -862,6 +862,13 @@ Two nets shorted by a tie's riser
     The strips now run 1.5 um past the last device, so their risers have a
     column of their own.
 
+Port irev off its track
+    The first top cell put the irev label at the reversal mirror's right
+    edge, which is the riser of another net (the joins of the next note), and
+    the one-off match named the output net xrev.out with no port. Both rev
+    ports are now labelled at the block's left edge, where the in and out
+    tracks end.
+
 Stack nodes split between bands
     The PMOS mirror and the reversal mirror have two bands of tracks each, and
     a stack node such as pd2 or sa4 runs in both. The first extraction left
@@ -878,7 +885,8 @@ Leak device given every tie's area
     to the first PMOS terminal on that node. The only PMOS with a terminal at
     vss is the leak device Mlk, so one finger of converter A's Mlk came out
     with as = 817 um2 and ps = 6.5 mm at iin, some twenty times the
-    junction it stands for. layout/pex.py sets any source or drain area that
+    junction it stands for (`signoff extract` of the drawn core, 2026-12-24,
+    15:03 UTC; make pex prints the same line). layout/pex.py sets any source or drain area that
     passes what the device's own stripes could hold (its width times 2 um) to
     0, which the kit's MOS wrapper replaces with its own value from w, l and
     ng; in vi_core this changes Mlk of converter A only (make pex prints it).
@@ -907,10 +915,11 @@ Linearity of the core alone at ss_cold
     signoff/vi_core.toml first fed the core from ideal sources at the bias
     cell's typical outputs (1 uA, cascode gate at 0.5 V) at every corner, and
     the input converter's linearity read 0.277 % at ss_cold, over the 0.2 %
-    limit. At ss_cold the bias cell gives 0.72 uA and 0.466 V (one-off
+    limit (`signoff run signoff/vi_core.toml`, 2026-12-24, 15:09 UTC). At ss_cold the bias cell gives 0.72 uA and 0.466 V (one-off
     operating point of the transfer bench): a 0.5 V cascode gate there starves
     the mirror's output at the top of the range. Ideal sources between the
     IP's blocks are what the specification rules out in any case, so the
     bench (benches/core_transfer.sp) now includes the bias cell's and the
     integrator's schematics and feeds and loads the core as the transfer bench
-    does. It reads 0.086 % at ss_cold, as the transfer bench does.
+    does. It reads 0.086 % at ss_cold, as the transfer bench does (CI run of
+    9659245, README).

@@ -44,8 +44,8 @@ Findings of the first review
        they break.
      - The integrator bench prints the charge per change at every corner.
        Project row charge_per_change, at most 0.2 fC either way: met at
-       ff_hot, missed at tt and ss_cold (open, listed with its figures and
-       three attempts, CR3).
+       ff_hot, missed at tt and ss_cold on the extracted core in the CI run of
+       the README (open, listed with its figures and three attempts, CR3).
    * - DR4
      - A long-channel follower puts the OTA output near 0.08 V at ff_hot, and
        the second stage leaves saturation.
@@ -102,7 +102,10 @@ Findings of the first review
      - The CI time budget left out faults and the drawn core.
      - Margin
      - Faults aimed at short rows; conversion time measured.
-     - Conversion run time and CI wall time in the README.
+     - Conversion run time and CI wall time in the README. With the drawn
+       core in CI, the clean-clone run of 9659245 took 25 min 12 s on 8
+       cores, over the drawn-core issue's 20 minutes (open, listed as
+       ci_wall_time).
    * - DR10
      - Thirty samples cannot show 0.2 % at a 0.2 % design.
      - Stretch
@@ -158,7 +161,9 @@ Findings of the first review
      - At ss_cold full scale the follower nears triode.
      - Minor
      - Lower PMOS overdrive leaves about 0.25 V.
-     - The 0.29 V stability point at the crossing, outside CI (to come).
+     - The 0.29 V stability point at the ss_bcs crossing, outside CI:
+       74.8 deg on the extracted core, linearity 0.076 % (`make -j2
+       crossings`, 2026-12-24 16:36 UTC, doc/crossings.rst; met).
    * - DR19
      - The reference converter's offset is a gain error that no row holds.
      - Minor
@@ -253,7 +258,8 @@ except where its figure is marked as an estimate.
        per steering change).
      - The integrator bench prints charge_per_change_fc and irev_swing_mv at
        every corner. Project row charge_per_change: met at ff_hot, missed at
-       tt and ss_cold (open, listed with three attempts).
+       tt and ss_cold, on the extracted core in the CI run of the README
+       (open, listed with three attempts).
    * - CR4
      - vth follows vdd/2 while C_int returns to vss, so a supply step costs
        about one code for 50 mV (estimate).
@@ -270,7 +276,8 @@ except where its figure is marked as an estimate.
        pole (design notes, phase margin room). The loop-gain method agrees
        with a Tian probe within 0.22 deg (`make tian`, design notes).
      - Project row phase_margin_room, at least 60 deg at both inputs and
-       every corner (met), and the stability bench at the crossings
+       every corner, 69.6 deg worst on the extracted core in the CI run of
+       the README (met), and the stability bench at the crossings
        (doc/crossings.rst).
    * - CR6
      - input_zero_current is 26 nA at ff_hot (at most 10).

@@ -240,7 +240,8 @@ proc resistor_array {} {
 
 # PMOS mirror of one converter: the diode stack (pd) and the output stack (po),
 # four 100/7 devices each, in two bands. The two stacks take crossed places in
-# every pair of rows, so each stack's centroid is the block's centre.
+# every pair of rows, so each stack's centroid is the block's centre. Sizes are
+# the schematic's (xschem/vi_conv.sch), 100/7 as ten 10 um fingers.
 proc pmos_mirror {name} {
     block $name
     set plan {
@@ -389,7 +390,10 @@ proc amplifier {name} {
 # (Mo1 ... Mo7 under Moc), 44/8.4 in two 22 um fingers. Each level's two
 # devices sit side by side, in alternating order from row to row, with a
 # dummy at both ends of every row. Substrate ties run along both sides of every
-# row, so no N+ is far from a tie.
+# row, so no N+ is far from a tie. Sizes are the schematic's
+# (xschem/rev_mirror.sch, whose comments give the reasons); each dummy is a
+# 44/8.4 stack device with every terminal at vss, so that the end devices of a
+# row see the same neighbours as the rest.
 proc reversal_mirror {name} {
     block $name
     set plan {
@@ -402,29 +406,31 @@ proc reversal_mirror {name} {
     foreach pair $plan {
         set y0 [expr {$y + 2.0}]
         ties p 0 130 [expr {$y + 0.8}] vss
-        set ytop 0
-        set x 0.0
-        foreach device [dict get $pair below] {
-            set d [reversal_device $device [incr k] $x $y0 up]
-            set x [expr {[dict get $d right] + 1.0}]
-            set ytop [expr {max($ytop, [lindex [dict get $d bounds] 3])}]
-        }
+        set ytop [reversal_row [dict get $pair below] k $y0 up]
         ties p 0 130 [expr {$ytop + 0.9}] vss
         set above [band [expr {$ytop + 1.6}] $nets]
-        set ya [expr {$above + 1.8}]
         ties p 0 130 [expr {$above + 0.6}] vss
-        set x 0.0
-        foreach device [dict get $pair above] {
-            set d [reversal_device $device [incr k] $x $ya down]
-            set x [expr {[dict get $d right] + 1.0}]
-            set ytop [expr {max($ytop, [lindex [dict get $d bounds] 3])}]
-        }
+        set ytop [reversal_row [dict get $pair above] k [expr {$above + 1.8}] down]
         ties p 0 130 [expr {$ytop + 1.2}] vss
         drops
         tracks {vss in out a5 sa4 sb4} -2 132
         set y [expr {$ytop + 1.4}]
     }
     joins {vss in out a5 sa4 sb4} 132
+}
+
+# One row of the reversal mirror from x = 0 with its bottom at y; counter names
+# the caller's device count, for the dummies' names. Returns the row's top.
+proc reversal_row {devices counter y toward} {
+    upvar $counter k
+    set x 0.0
+    set top $y
+    foreach device $devices {
+        set d [reversal_device $device [incr k] $x $y $toward]
+        set x [expr {[dict get $d right] + 1.0}]
+        set top [expr {max($top, [lindex [dict get $d bounds] 3])}]
+    }
+    return $top
 }
 
 # One device of the reversal mirror: X a dummy (every terminal at vss), iN or

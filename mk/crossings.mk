@@ -17,7 +17,7 @@ crossings: $(CROSSING_RUNS)
 	cat $(CROSSING_DIR)/summary.txt
 
 # one bench at one crossing, named BENCH_CORNER
-$(CROSSING_DIR)/%.log: netlists
+$(CROSSING_DIR)/%.log: netlists pex
 	@mkdir -p $(@D)
 	signoff sim crossings/crossings.toml $(firstword $(subst _, ,$*)) \
 	    --corner $(patsubst $(firstword $(subst _, ,$*))_%,%,$*) \

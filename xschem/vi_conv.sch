@@ -250,7 +250,7 @@ C {sg13g2_pr/rppd.sym} 1050 250 0 0 {name=R8 w=3e-6 l=86.4e-6 model=rppd body=vs
 C {lab_pin.sym} 1050 220 0 0 {name=l107 lab=r7}
 C {lab_pin.sym} 1050 280 0 0 {name=l108 lab=vss}
 
-T {input pair halves M1b and M2b} 3060 -940 0 0 0.2 0.2 {}
+T {input pair halves M1b and M2b, 5/2 as M1a and M2a so that the pair draws in common-centroid order} 3060 -940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -900 0 0 {name=M1b l=2u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 -930 0 0 {name=l201 lab=tail}
 C {lab_pin.sym} 2980 -900 0 0 {name=l202 lab=inp}
@@ -261,7 +261,7 @@ C {lab_pin.sym} 3320 -930 0 0 {name=l205 lab=tail}
 C {lab_pin.sym} 3280 -900 0 0 {name=l206 lab=src}
 C {lab_pin.sym} 3320 -870 0 0 {name=l207 lab=x2}
 C {lab_pin.sym} 3320 -900 0 0 {name=l208 lab=vdd}
-T {Miller capacitor units 2 to 4, as Cc1} 3060 -640 0 0 0.2 0.2 {}
+T {Miller capacitor units 2 to 4, 20 um as Cc1: four units make the 40 um square, over the kit cell's 30 um} 3060 -640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3000 -600 0 0 {name=Cc2 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3000 -630 0 0 {name=l214 lab=x1}
 C {lab_pin.sym} 3000 -570 0 0 {name=l215 lab=zc}

@@ -38,8 +38,9 @@ dump followers.
 
 vi_core, the matched core, is drawn by layout/vi_core.tcl with the kit's own
 device generators in Magic (`make layout`, then `make layout-png` for the
-picture above). It measures 463.2 by 321.0 um, 0.149 mm2 (signoff's
-vi_core.area_um2, 148,710 um2, counts the drawn shapes). The 16 rppd units of both converters and a dummy at
+picture above). It measures 463.2 by 321.0 um (`make layout-png` prints the
+size), 0.149 mm2; signoff's figure vi_core.area_um2 read 1.4871e5 um2 in
+the CI run of the Results. The 16 rppd units of both converters and a dummy at
 each end lie in one row in common-centroid order, in one guard ring, with the
 array's axis as the core's axis of symmetry. The amplifiers sit on either side
 of the array, converter B's the mirror image of converter A's, each with its
@@ -110,8 +111,10 @@ signoff/iglootelemetry.toml ended in SIGNOFF OPEN:
 
 The one missed row, the charge per steering change, stands in
 signoff/pending with its figures. Its three attempts are in the design notes.
-The crossings, which CI does not run, are in doc/crossings.rst; they were run
-on the schematic before the core was drawn.
+The crossings, which CI does not run, are in doc/crossings.rst: the benches
+of each block on the extraction (`make -j2 crossings`, 2026-12-24, 16:36 to
+16:41 UTC, within every limit but the charge per change at ss_bcs), and two
+conversions still on the schematic.
 
 signoff/vi_core.toml, the drawn core alone, ended in SIGNOFF PASS: zero
 errors in the kit's KLayout DRC deck, LVS matched, the extraction written,
@@ -154,7 +157,7 @@ project's sign-off command. These commands work from a fresh clone:
 | `make convert` | Builds the netlists and the decimator model, then runs one transistor-level conversion at the typical corner and prints the code. Set the input with `make convert VIN=0.2` (default 0.15 V). |
 | `make test` | Builds everything (netlists, decimator model, layout and extraction), runs the measurement and layout-rule tests, then `signoff run` on signoff/vi_core.toml and on signoff/iglootelemetry.toml. This is what CI runs, through .ci/run. |
 | `make layout` | Draws vi_core with Magic into build/layout/vi_core.gds (a few seconds). `make pex` then writes the extraction that the benches simulate, and `make layout-png` the picture above. |
-| `make crossings` | Runs the shortest bench of each block at the crossings of doc/crossings.rst, outside CI (`make -j2 crossings` takes about 4 minutes). |
+| `make crossings` | Runs the shortest bench of each block at the crossings of doc/crossings.rst, outside CI (`make -j2 crossings` took 5 minutes on 2026-12-24). |
 | `make tian` | Checks the stability bench's loop gain against a Tian probe at the three corners, outside CI (design notes). |
 
 `make convert` first converts 0.075 V after a reset, then VIN after a second
