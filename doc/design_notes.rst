@@ -782,9 +782,9 @@ in the drawn core takes the estimated wire off the switched node as well.
 
 With vi_core drawn, the reversal mirror's estimated 20 fF on irev is gone and
 its extraction stands in; the integrator, where the pair sits, is still a
-schematic with its own estimated wire. The CI run of 9659245 read -0.30 fC at
-tt, -0.58 fC at ss_cold and -0.10 fC at ff_hot, a little further from the
-limit than on the schematic. The row stays open.
+schematic with its own estimated wire. The CI runs of 9659245 and ed5d7ad read
+-0.30 fC at tt, -0.58 fC at ss_cold and -0.10 fC at ff_hot, a little further
+from the limit than on the schematic. The row stays open.
 
 Supply step through the integrating capacitor
 ---------------------------------------------
@@ -921,5 +921,5 @@ Linearity of the core alone at ss_cold
     IP's blocks are what the specification rules out in any case, so the
     bench (benches/core_transfer.sp) now includes the bias cell's and the
     integrator's schematics and feeds and loads the core as the transfer bench
-    does. It reads 0.086 % at ss_cold, as the transfer bench does (CI run of
-    9659245, README).
+    does. It reads 0.086 % at ss_cold, as the transfer bench does (CI runs of
+    9659245 and ed5d7ad, README).

@@ -103,9 +103,9 @@ Findings of the first review
      - Margin
      - Faults aimed at short rows; conversion time measured.
      - Conversion run time and CI wall time in the README. With the drawn
-       core in CI, the clean-clone run of 9659245 took 25 min 12 s on 8
-       cores, over the drawn-core issue's 20 minutes (open, listed as
-       ci_wall_time).
+       core in CI, the clean-clone runs of 9659245 and ed5d7ad took 25 min
+       12 s and 24 min 38 s on 8 cores, over the drawn-core issue's 20
+       minutes (open, listed as ci_wall_time).
    * - DR10
      - Thirty samples cannot show 0.2 % at a 0.2 % design.
      - Stretch

@@ -65,8 +65,8 @@ Drawing vi_core).
 ## Results
 
 The tables below are spec/table.md from the `signoff run` of each
-configuration that .ci/run made on a clean clone of commit 9659245 with an
-empty HOME, on 2026-12-24 from 16:04 to 16:30 UTC. vi_core is drawn: every
+configuration that .ci/run made on a clean clone of commit ed5d7ad with an
+empty HOME, on 2026-12-24 from 16:47 to 17:12 UTC. vi_core is drawn: every
 bench simulates its extraction (make pex), with the capacitance that Magic
 extracted, and the other blocks from their schematics with estimated wire
 loads and the kit's junction areas. signoff's Status column reads "met on the
@@ -135,10 +135,10 @@ Each configuration took, in that CI run (bash's time around `signoff run`):
 
 | Configuration | Wall time | CPU time |
 |---|---|---|
-| signoff/vi_core.toml | 17 s | 44 s |
-| signoff/iglootelemetry.toml | 24 min 23 s | 153 min |
+| signoff/vi_core.toml | 16 s | 41 s |
+| signoff/iglootelemetry.toml | 23 min 53 s | 154 min |
 
-CI as a whole took 25 min 12 s of wall time on 8 cores, over the 20 minutes
+CI as a whole took 24 min 38 s of wall time on 8 cores, over the 20 minutes
 that the drawn-core issue asks for; signoff/pending lists it (ci_wall_time).
 The 14 transistor conversions are most of it: 8 to 10 min each, 13 to 15 min
 with the supply step, against 6.7 min in the CI run of the previous issue.
@@ -168,7 +168,7 @@ and its time is read from the times of its files.
 | Bench | Runs | CPU time |
 |---|---|---|
 | conversion | 14 | 143 min, 8 to 10 min a run, 13 to 15 min with the supply step |
-| integrator | 3 | 6 min |
+| integrator | 3 | 6.6 min |
 | comparator | 3 | 2.7 min |
 | transfer | 33, 30 of them mismatch samples | under 1 min |
 | startup | 3 | under 1 min |
