@@ -13,7 +13,7 @@ KLAYOUT_PYTHON = $(or $(PYTHON_EXE),python3)
 LAYOUT_GDS = $(BUILD)/layout/vi_core.gds
 PEX = $(BUILD)/layout/vi_core_pex.spice
 
-.PHONY: all netlists layout pex layout-png test convert tian clean
+.PHONY: all netlists layout pex layout-png test convert tian model flow datasheet clean
 
 all: netlists logic layout pex
 
@@ -83,8 +83,23 @@ convert: all
 	signoff sim signoff/iglootelemetry.toml conversion --corner tt --samples 0 \
 	    --at vin=$(VIN) --at supply_step=0
 
+# the model bench at the typical corner: block benches, one transistor
+# conversion and the model, at 0.15 V
+model: all
+	signoff sim signoff/iglootelemetry.toml model --corner tt --samples 0 --at vin=0.15 \
+	    --out $(BUILD)/signoff/model
+
+# the decimator through the stock OpenROAD flow, into build/flow
+flow:
+	bash flow/run.sh
+
+# the datasheet's plots, from the last whole sign-off run and its model runs
+datasheet:
+	python3 tools/datasheet.py $(BUILD)/signoff/iglootelemetry/spec doc
+
 clean:
 	rm -rf $(BUILD)
 
 include mk/logic.mk
+include mk/benches.mk
 include mk/crossings.mk

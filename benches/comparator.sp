@@ -1,7 +1,9 @@
 * comparator: decision time and kickback on int and vth
 
 .param overdrive=1m
+.param sweep=0
 .csparam supply={vdd}
+.csparam stop={sweep ? 4.6u : 3.1u}
 .csparam overdrive_value={overdrive}
 
 Vdd vdd 0 {vdd}
@@ -38,7 +40,11 @@ Vod drive base pwl(0 {overdrive} 565n {overdrive} 566n {-overdrive}
 + 2465n {-overdrive} 2466n {overdrive} 2565n {overdrive} 2566n {-overdrive}
 + 2665n {-overdrive} 2666n {overdrive} 2765n {overdrive} 2766n {-overdrive}
 + 2865n {-overdrive} 2866n {overdrive})
-Rdrive drive int 1k
+
+* With sweep 1 (and overdrive 0) int rises 4 mV across vth from edge 5 to
+* edge 45 instead, for the model bench's offset
+Vsweep ramp drive pwl(0 {-2m*sweep} 450n {-2m*sweep} 4450n {2m*sweep})
+Rdrive ramp int 1k
 
 .control
 * Take vth from a clocked run with int at vth, just before edge 6, since the
@@ -58,7 +64,7 @@ alter Vbase dc = $&vth_edge
 
 * decisions and kicks
 save v(clk) v(int) v(vth) v(qs) v(qsb)
-tran 10p 3.1u 0 200p
+tran 10p $&stop 0 200p
 wrdata comparator.txt v(clk) v(int) v(vth) v(qs) v(qsb)
 
 setplot new

@@ -9,9 +9,11 @@
 .param supply_step=0
 .param rearm_low=15u
 .param shift={rearm_low - 0.5u}
+.param single=0
 
-* run length: a third conversion at vin follows when the supply steps
-.csparam tstop={61.4u + shift + supply_step*25.6u}
+* run length: a third conversion at vin follows when the supply steps, and
+* single stops after the first (the model bench sets vlow to vin)
+.csparam tstop={single ? 33.2u : 61.4u + shift + supply_step*25.6u}
 .csparam vin_value={vin}
 .csparam vref_value={vref}
 .csparam step_value={supply_step}

@@ -923,3 +923,33 @@ Linearity of the core alone at ss_cold
     integrator's schematics and feeds and loads the core as the transfer bench
     does. It reads 0.086 % at ss_cold, as the transfer bench does (CI runs of
     9659245 and ed5d7ad, README).
+
+The model and its bench
+-----------------------
+
+Probes of the extracted core in the model bench
+    tools/model.py composes each block bench into a deck of its own around
+    signoff's header and cells. Its first transfer run stopped at
+    ``no such vector xcore.xa.gate`` (`signoff sim ... model --corner tt`,
+    2026-12-24, 18:12 UTC): on the extraction the core is flat, and signoff
+    rewrites such probes for the decks that it runs itself but not for a
+    command's. The bench now rewrites ``xcore.xa.NET`` as ``xcore.xa_NET``
+    whenever the cells it is given hold no vi_conv, which is how signoff names
+    them.
+
+Comparator offset from a sweep that flips back
+    The offset is taken from a 4 mV sweep of int across vth at 0.1 mV an edge
+    (benches/comparator.sp with sweep 1). At tt the decisions went high at
+    -0.35 mV, low once more at -0.25 mV and high from -0.15 mV on
+    (2026-12-24, 18:21 UTC), because the kick of one decision is still on the
+    inputs at the next edge. The first version wanted exactly one change and
+    failed. The offset is now the mean of the differences at the first high
+    and the last low decision, and the sweep fails only when they lie more
+    than four edges apart: -0.30 mV at tt.
+
+Fine ramp that did not reach code 255
+    With the planted fault reversal_output_short the model's gain falls by
+    4.6 %, and a ramp that stopped at 0.3 V ended at code 244, so the
+    transition levels could not be taken and the whole bench failed instead
+    of its row (`signoff sim` of a patched copy, 2026-12-24, 18:53 UTC). The
+    fine ramp now runs on to 0.33 V at the same step, 4506 points.

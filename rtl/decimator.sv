@@ -3,8 +3,7 @@
 module decimator (
   input  logic       clk,
   input  logic       rst_n,
-  // bit is a keyword, so the port name is escaped
-  input  logic       \bit ,
+  input  logic       decision,
   output logic [7:0] code,
   output logic       done,
   output logic       int_reset
@@ -24,7 +23,7 @@ module decimator (
   // in which it steers the reference current.
   always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) sample <= 1'b0;
-    else        sample <= \bit ;
+    else        sample <= decision;
 
   assign total = ones + {8'd0, sample};
 

@@ -9,7 +9,7 @@ module decimator_cosim (
   decimator core (
     .clk       (in[0]),
     .rst_n     (in[1]),
-    .\bit      (in[2]),
+    .decision  (in[2]),
     .code      (out[7:0]),
     .done      (out[8]),
     .int_reset (out[9])

@@ -725,3 +725,143 @@ def test_integrator_missing_or_garbled_input_fails(tmp_path):
         handle.write("1.6e-05 0.6 1.6e-05 0.57 1.6e-05\n")
     with pytest.raises(MeasureError):
         measure.report_integrator(str(tmp_path))
+
+
+# noise
+
+NOISE_CASES = os.path.join(CASES, "noise")
+SWEEP = [10 ** (k / 20) for k in range(161)]
+CONVERSION_TIME = 25.6e-6
+
+
+def write_noise(folder, input_density, reference_density, vin=0.15, vref=0.3, irev=5e-6, resistance=60e3,
+                kelvin=300.15, devices="devices.txt"):
+    """Operating point, both densities over 1 Hz to 100 MHz, and a device listing from the cases."""
+    write_columns(os.path.join(folder, "noise_op.txt"),
+                  [(1.2, [vin, vref, vin / resistance, irev, resistance, kelvin])])
+    write_columns(os.path.join(folder, "noise.txt"),
+                  [(f, [input_density(f), reference_density(f)]) for f in SWEEP])
+    with open(os.path.join(NOISE_CASES, devices)) as source:
+        text = source.read()
+    with open(os.path.join(folder, "noise_devices.txt"), "w") as handle:
+        handle.write(text)
+
+
+def white(level):
+    return lambda f: level
+
+
+def test_sinc_weight_known_points():
+    # compare ratios, since approx's absolute tolerance would pass any value near T^2
+    def weight(cycles):
+        return measure.sinc_weight(cycles / CONVERSION_TIME, CONVERSION_TIME) / CONVERSION_TIME ** 2
+
+    assert weight(0) == pytest.approx(1, rel=1e-9)
+    assert weight(1) == pytest.approx(0, abs=1e-12)
+    assert weight(0.5) == pytest.approx((2 / math.pi) ** 2, rel=1e-9)
+
+
+@pytest.mark.parametrize("level", [1e-24, 3.7e-22])
+def test_white_noise_charge_is_sqrt_of_s_t_over_2(level):
+    # one-sided white density S over T: sigma_Q^2 = S T / 2, so 1 % catches a factor of 2 in the variance
+    variance = measure.charge_variance(SWEEP, [level] * len(SWEEP), CONVERSION_TIME)
+    assert math.sqrt(variance / (level * CONVERSION_TIME / 2)) == pytest.approx(1, rel=0.01)
+
+
+def test_charge_variance_of_slow_noise_is_t_squared():
+    # a density that falls off far below 1/T integrates with the weight T^2
+    density = [1e-20 / (1 + (f / 100) ** 4) for f in SWEEP]
+    band = sum(measure.power_law_area(f0, f1, s0, s1)
+               for f0, f1, s0, s1 in zip(SWEEP, SWEEP[1:], density, density[1:]))
+    variance = measure.charge_variance(SWEEP, density, CONVERSION_TIME)
+    assert variance / (band * CONVERSION_TIME ** 2) == pytest.approx(1, rel=0.01)
+
+
+def test_charge_variance_rejects_bad_densities():
+    with pytest.raises(MeasureError):
+        measure.charge_variance(SWEEP, [1e-24] * (len(SWEEP) - 1), CONVERSION_TIME)
+    with pytest.raises(MeasureError):
+        measure.charge_variance(SWEEP, [1e-24] * 80 + [0.0] + [1e-24] * 80, CONVERSION_TIME)
+    with pytest.raises(MeasureError):
+        measure.charge_variance(SWEEP[::-1], [1e-24] * len(SWEEP), CONVERSION_TIME)
+
+
+def test_noise_report_known_answer(tmp_path):
+    write_noise(tmp_path, white(4e-24), white(6e-24))
+    figures = measure.report_noise(str(tmp_path))
+    step = 5e-6 * 100e-9
+    expected = math.sqrt((4e-24 + 0.5 * 6e-24) * CONVERSION_TIME / 2) / step
+    assert figures["code_noise_lsb"] == pytest.approx(expected, rel=0.01)
+    assert figures["code_noise_input_lsb"] == pytest.approx(math.sqrt(4e-24 * CONVERSION_TIME / 2) / step, rel=0.01)
+    assert figures["input_white_pa"] == pytest.approx(2.0, rel=1e-6)
+    assert figures["reference_white_pa"] == pytest.approx(math.sqrt(6), rel=1e-6)
+    thermal = 4 * 1.380649e-23 * 300.15 / 60e3
+    assert figures["resistor_thermal_pa"] == pytest.approx(1e12 * math.sqrt(thermal), rel=1e-6)
+    assert figures["resistor_share"] == pytest.approx(thermal / 4e-24, rel=1e-6)
+    # eight core resistors of 2.5e-26 against 2e-24; the bias cell's resistor and the generators are left out
+    assert figures["resistor_device_share"] == pytest.approx(0.1, rel=1e-9)
+
+
+@pytest.mark.parametrize("vin", [0.075, 0.15, 0.3])
+def test_noise_report_weights_the_reference_by_its_duty(tmp_path, vin):
+    write_noise(tmp_path, white(1e-24), white(8e-24), vin=vin)
+    figures = measure.report_noise(str(tmp_path))
+    step = 5e-6 * 100e-9
+    duty = vin / 0.3
+    assert figures["duty"] == pytest.approx(duty)
+    assert figures["code_noise_reference_lsb"] == pytest.approx(
+        math.sqrt(duty * 8e-24 * CONVERSION_TIME / 2) / step, rel=0.01)
+    assert figures["code_noise_lsb"] ** 2 == pytest.approx(
+        figures["code_noise_input_lsb"] ** 2 + figures["code_noise_reference_lsb"] ** 2, rel=1e-9)
+
+
+def test_noise_report_scales_with_the_reversed_current(tmp_path):
+    write_noise(tmp_path, white(4e-24), white(6e-24), irev=5e-6)
+    first = measure.report_noise(str(tmp_path))["code_noise_lsb"]
+    write_noise(tmp_path, white(4e-24), white(6e-24), irev=10e-6)
+    assert measure.report_noise(str(tmp_path))["code_noise_lsb"] == pytest.approx(first / 2, rel=1e-9)
+
+
+@pytest.mark.parametrize("name", ["noise_op.txt", "noise.txt", "noise_devices.txt"])
+def test_noise_report_missing_file_fails(tmp_path, name):
+    write_noise(tmp_path, white(4e-24), white(6e-24))
+    os.remove(os.path.join(tmp_path, name))
+    with pytest.raises(MeasureError):
+        measure.report_noise(str(tmp_path))
+
+
+def test_noise_report_garbled_spectrum_fails(tmp_path):
+    write_noise(tmp_path, white(4e-24), white(6e-24))
+    with open(os.path.join(NOISE_CASES, "garbled_noise.txt")) as source:
+        text = source.read()
+    with open(os.path.join(tmp_path, "noise.txt"), "w") as handle:
+        handle.write(text)
+    with pytest.raises(MeasureError):
+        measure.report_noise(str(tmp_path))
+
+
+@pytest.mark.parametrize("devices", ["devices_garbled.txt", "devices_without_resistors.txt"])
+def test_noise_report_garbled_device_listing_fails(tmp_path, devices):
+    write_noise(tmp_path, white(4e-24), white(6e-24), devices=devices)
+    with pytest.raises(MeasureError):
+        measure.report_noise(str(tmp_path))
+
+
+@pytest.mark.parametrize("settings", [{"kelvin": 27.0}, {"vin": 0.4}, {"irev": 0.0}, {"resistance": -60e3}])
+def test_noise_report_rejects_a_wrong_operating_point(tmp_path, settings):
+    write_noise(tmp_path, white(4e-24), white(6e-24), **settings)
+    with pytest.raises(MeasureError):
+        measure.report_noise(str(tmp_path))
+
+
+def test_noise_report_needs_the_conversion_band(tmp_path):
+    write_noise(tmp_path, white(4e-24), white(6e-24))
+    rows = [(f, [4e-24, 6e-24]) for f in SWEEP if 1e3 <= f <= 1e6]
+    write_columns(tmp_path / "noise.txt", rows)
+    with pytest.raises(MeasureError):
+        measure.report_noise(str(tmp_path))
+
+
+def test_noise_report_main_fails_without_data(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["noise"]) == 1

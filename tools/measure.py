@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 """Bench measurements"""
 
+import bisect
 import math
 import os
+import re
 import sys
 
 
@@ -528,6 +530,145 @@ def report_integrator(folder):
     }
 
 
+BOLTZMANN = 1.380649e-23
+CONVERSION_TIME = CONVERSION_CLOCKS * CLOCK_PERIOD
+NOISE_FREQUENCY = 100e3
+SINC_LOBES = 64
+POINTS_PER_LOBE = 32
+
+
+def log_interpolate(frequencies, values, frequency):
+    """Value at one frequency, interpolated on log scales between positive points."""
+    if not frequencies[0] <= frequency <= frequencies[-1]:
+        raise MeasureError(f"{frequency:g} Hz lies outside the sweep")
+    index = bisect.bisect_left(frequencies, frequency)
+    if frequencies[index] == frequency:
+        return values[index]
+    low, high = index - 1, index
+    share = math.log(frequency / frequencies[low]) / math.log(frequencies[high] / frequencies[low])
+    return values[low] * (values[high] / values[low]) ** share
+
+
+def power_law_area(f0, f1, y0, y1):
+    """Area under a straight line on log scales between two positive points."""
+    exponent = math.log(y1 / y0) / math.log(f1 / f0)
+    if abs(exponent + 1) < 1e-9:
+        return y0 * f0 * math.log(f1 / f0)
+    return y0 * f0 / (exponent + 1) * ((f1 / f0) ** (exponent + 1) - 1)
+
+
+def sinc_weight(frequency, period):
+    """|T sinc(f T)|^2, the power gain from a current to the charge it leaves over T."""
+    if frequency == 0:
+        return period ** 2
+    return (math.sin(math.pi * frequency * period) / (math.pi * frequency)) ** 2
+
+
+def charge_variance(frequencies, density, period):
+    """Variance of the charge that a current of one-sided density leaves over one period.
+
+    The integral starts at the sweep's first frequency, because flicker noise
+    slower than that drifts the offset between conversions rather than
+    scattering one conversion's code. Up to SINC_LOBES lobes
+    the weight is sampled POINTS_PER_LOBE times a lobe; beyond, the lobes are
+    too many to sample and are replaced by their mean, 1 / (2 pi^2 f^2).
+    """
+    if len(frequencies) != len(density) or len(frequencies) < 2:
+        raise MeasureError("a noise density needs matching frequency and density columns")
+    if frequencies[0] <= 0 or any(high <= low for low, high in zip(frequencies, frequencies[1:])):
+        raise MeasureError("noise frequencies must be positive and rising")
+    if any(value <= 0 for value in density):
+        raise MeasureError("a noise density is not positive")
+    split = min(SINC_LOBES / period, frequencies[-1])
+
+    # sampled lobes
+    step = 1 / (POINTS_PER_LOBE * period)
+    grid = [f for f in frequencies if f < split]
+    grid += [k * step for k in range(1, int(split / step) + 1) if frequencies[0] < k * step < split]
+    grid = sorted(set(grid + [split]))
+    values = [log_interpolate(frequencies, density, f) for f in grid]
+    weights = [sinc_weight(f, period) for f in grid]
+    variance = sum(power_law_area(f0, f1, s0, s1) * (w0 + w1) / 2
+                   for f0, f1, s0, s1, w0, w1 in zip(grid, grid[1:], values, values[1:], weights, weights[1:]))
+
+    # mean of the lobes above the split
+    tail = [split] + [f for f in frequencies if f > split]
+    averaged = [log_interpolate(frequencies, density, f) / (2 * (math.pi * f) ** 2) for f in tail]
+    variance += sum(power_law_area(f0, f1, y0, y1)
+                    for f0, f1, y0, y1 in zip(tail, tail[1:], averaged, averaged[1:]))
+    return variance
+
+
+def resistor_contributions(path):
+    """Output noise at one frequency and the converter core's rppd devices' share of it, from print all."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    values = {}
+    with open(path) as handle:
+        for line in handle:
+            name, equals, value = line.rpartition(" = ")
+            if not equals:
+                continue
+            try:
+                values[name.strip()] = float(value)
+            except ValueError:
+                raise MeasureError(f"{path}: not a number: {line.strip()}")
+    for name in ("frequency", "onoise_spectrum"):
+        if name not in values:
+            raise MeasureError(f"{path}: no {name}")
+    resistors = [value for name, value in values.items() if re.fullmatch(r"onoise_n\.xcore\.\S*\.nr1", name)]
+    if not resistors:
+        raise MeasureError(f"{path}: no rppd devices in the converter core")
+    total = values["onoise_spectrum"]
+    if not total > 0 or any(not math.isfinite(value) or value < 0 for value in resistors):
+        raise MeasureError(f"{path}: output noise {total:g} or a resistor's contribution is not usable")
+    return values["frequency"], total, sum(resistors)
+
+
+def report_noise(folder):
+    """Code noise of one conversion from the converters' current noise, and the resistors' share."""
+    names = ["vin", "vref", "iin", "irev", "resistance", "kelvin"]
+    point = {name: column[0] for name, column in read_columns(os.path.join(folder, "noise_op.txt"), names).items()}
+    if not 200 < point["kelvin"] < 450:
+        raise MeasureError(f"temperature of {point['kelvin']:g} K is not a corner's")
+    if not 0 <= point["vin"] <= point["vref"] or point["vref"] <= 0:
+        raise MeasureError(f"noise_op.txt: vin {point['vin']:g}, vref {point['vref']:g}")
+    if not 1e-7 < point["irev"] < 1e-4 or not 1e3 < point["resistance"] < 1e6:
+        raise MeasureError(f"noise_op.txt: irev {point['irev']:g} A, resistance {point['resistance']:g} Ohm")
+    data = read_columns(os.path.join(folder, "noise.txt"), ["input", "reference"])
+    frequencies = data["x"]
+    if frequencies[0] > 0.01 / CONVERSION_TIME or frequencies[-1] < 100 / CONVERSION_TIME:
+        raise MeasureError(f"the sweep from {frequencies[0]:g} to {frequencies[-1]:g} Hz misses the conversion's band")
+
+    # The reference current reaches int only while q is high, so its density is
+    # weighted by the duty vin/vref. That is exact for white noise and overstates
+    # noise slower than a conversion, whose variance goes nearer the duty squared.
+    duty = point["vin"] / point["vref"]
+    step = point["irev"] * CLOCK_PERIOD
+    input_variance = charge_variance(frequencies, data["input"], CONVERSION_TIME)
+    reference_variance = duty * charge_variance(frequencies, data["reference"], CONVERSION_TIME)
+
+    # resistor thermal noise against the input converter's density
+    input_density = log_interpolate(frequencies, data["input"], NOISE_FREQUENCY)
+    thermal = 4 * BOLTZMANN * point["kelvin"] / point["resistance"]
+    frequency, total, resistors = resistor_contributions(os.path.join(folder, "noise_devices.txt"))
+    if abs(frequency / NOISE_FREQUENCY - 1) > 1e-6:
+        raise MeasureError(f"noise_devices.txt is at {frequency:g} Hz, not {NOISE_FREQUENCY:g} Hz")
+    if resistors <= 0:
+        raise MeasureError("the rppd resistors make no noise in .noise, so the estimate leaves out their thermal noise")
+    return {
+        "code_noise_lsb": math.sqrt(input_variance + reference_variance) / step,
+        "code_noise_input_lsb": math.sqrt(input_variance) / step,
+        "code_noise_reference_lsb": math.sqrt(reference_variance) / step,
+        "input_white_pa": 1e12 * math.sqrt(input_density),
+        "reference_white_pa": 1e12 * math.sqrt(log_interpolate(frequencies, data["reference"], NOISE_FREQUENCY)),
+        "resistor_thermal_pa": 1e12 * math.sqrt(thermal),
+        "resistor_share": thermal / input_density,
+        "resistor_device_share": resistors / total,
+        "duty": duty,
+    }
+
+
 REPORTS = {
     "transfer": report_transfer,
     "stability": report_stability,
@@ -536,6 +677,7 @@ REPORTS = {
     "startup": report_startup,
     "comparator": report_comparator,
     "integrator": report_integrator,
+    "noise": report_noise,
 }
 
 

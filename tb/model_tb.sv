@@ -1,0 +1,71 @@
+// Model ramp
+
+`timescale 1ns / 1ps
+
+module model_tb #(
+  parameter real REFERENCE_SLOPE    = 1.0 / 60.0e3,
+  parameter real REFERENCE_OFFSET   = 0.0,
+  parameter real MIRROR_ERROR       = 0.0,
+  parameter real SLOPE_RATIO        = 1.0,
+  parameter real INPUT_OFFSET       = 0.0,
+  parameter real INPUT_ZERO_CURRENT = 0.0,
+  parameter real CAPACITANCE        = 20.0e-12,
+  parameter real CHARGE_PER_CHANGE  = 0.0,
+  parameter real WINDOW_LOW         = -0.25,
+  parameter real WINDOW_HIGH        = 0.27,
+  parameter real COMPARATOR_DELAY   = 1.0,
+  parameter real COMPARATOR_OFFSET  = 0.0,
+  parameter real COMPARATOR_KICK    = 0.0
+);
+
+  real        vin = 0.0;
+  real        vref = 0.3;
+  logic       clk = 1'b0;
+  logic       rst_n = 1'b0;
+  logic       q;
+  logic [7:0] code;
+  logic       done;
+  logic       int_reset;
+
+  adc_model #(
+    .REFERENCE_SLOPE(REFERENCE_SLOPE), .REFERENCE_OFFSET(REFERENCE_OFFSET),
+    .MIRROR_ERROR(MIRROR_ERROR), .SLOPE_RATIO(SLOPE_RATIO), .INPUT_OFFSET(INPUT_OFFSET),
+    .INPUT_ZERO_CURRENT(INPUT_ZERO_CURRENT), .CAPACITANCE(CAPACITANCE),
+    .CHARGE_PER_CHANGE(CHARGE_PER_CHANGE), .WINDOW_LOW(WINDOW_LOW), .WINDOW_HIGH(WINDOW_HIGH),
+    .COMPARATOR_DELAY(COMPARATOR_DELAY), .COMPARATOR_OFFSET(COMPARATOR_OFFSET),
+    .COMPARATOR_KICK(COMPARATOR_KICK)
+  ) modulator (
+    .vin(vin), .vref(vref), .clk(clk), .rstb(!int_reset), .q(q)
+  );
+
+  decimator control (
+    .clk(clk), .rst_n(rst_n), .decision(q), .code(code), .done(done), .int_reset(int_reset)
+  );
+
+  // 10 MHz, first rising edge at 50 ns as in the transistor benches
+  always #50 clk = !clk;
+
+  // Convert each input after its own reset: rst_n low 5.025 us, as in the
+  // transistor conversion, then the first code
+  initial begin
+    real low, high;
+    int  points;
+    if (!$value$plusargs("low=%f", low) || !$value$plusargs("high=%f", high)
+        || !$value$plusargs("points=%d", points) || points < 1) begin
+      $display("model_tb: give +low=V +high=V +points=N");
+      $fatal(1);
+    end
+    for (int index = 0; index < points; index++) begin
+      rst_n = 1'b0;
+      vin = points == 1 ? low : low + (high - low) * index / (points - 1);
+      #5025;
+      rst_n = 1'b1;
+      @(posedge done);
+      #1;
+      $display("conversion %0.12f %0d", vin, code);
+      @(negedge clk);
+    end
+    $finish;
+  end
+
+endmodule
