@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who worked concrete cases
 through it. The table keeps each finding, what was done about it, and the test
 or run that covers it in this project. Status is one of met (the test runs and
-passes), open (it runs and is on the pending list), or to come (the part that
-carries the test is not built yet, and the pending list names it).
+passes) or open (it runs and is on the pending list). Every part that carries
+a test is now built.
 
 Findings of the first review
 ----------------------------
@@ -64,8 +64,11 @@ Findings of the first review
        conversions from a rising edge, vth and dump followers of 6 uA.
      - code_typical, which is itself a code after reset (met), and the
        recorded run of the first against the second code at 0.15 V: 129 then
-       128 (README, records). The logic bench on the model comes later (to
-       come).
+       128 (README, records). The decimator's testbench checks int_reset for
+       16 clocks, the 4 free clocks and the first codes after reset on the
+       model, and the model bench compares the model's first code after
+       reset with the transistors' at every corner and across the range at
+       tt: 0 to 1 code apart (met, datasheet).
    * - DR6
      - The start-up figure passes a bias that never starts.
      - Blocks
@@ -86,8 +89,9 @@ Findings of the first review
      - Recorded run of 0.36 V then 0.15 V at tt: 255 then 131 (README,
        records). The repeated reset restores int to vth. The three codes come
        from the input's step 1.45 us before the conversion, without the 15 us
-       reset that a channel change needs. The logic bench case comes with the
-       model (to come).
+       reset that a channel change needs. The decimator's testbench runs an
+       overload at 0.36 V (255, the repeated reset, then 128) and a clock
+       stopped for 20 us followed by rst_n on the model (met, decimator_bench).
    * - DR8
      - A negative input opens the converter loop and the next code reads low.
      - Margin
@@ -131,9 +135,9 @@ Findings of the first review
    * - DR13
      - The integrator reset could end before the bias has started.
      - Minor
-     - rst_n held low 5 us with vdd steady; the datasheet will give the time
+     - rst_n held low 5 us with vdd steady; the datasheet gives the time
        after a supply ramp.
-     - conversion bench; datasheet (to come).
+     - conversion bench; datasheet, Using it (met).
    * - DR14
      - A common OTA offset moves the code by about 0.43 code per mV.
      - Minor
@@ -168,7 +172,8 @@ Findings of the first review
      - The reference converter's offset is a gain error that no row holds.
      - Minor
      - transfer prints offset_reference_mv; the model carries it.
-     - transfer; model and datasheet (to come).
+     - transfer; the model carries it as REFERENCE_OFFSET, and the datasheet
+       gives it with the mirror error (met).
 
 Cases of the second review
 --------------------------

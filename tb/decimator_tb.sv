@@ -191,6 +191,19 @@ module decimator_tb;
     check({name, "_ideal"}, near(first_code, voltage) && near(second_code, voltage), detail);
   endtask
 
+  // Check that the next two codes are right at 0.15 V
+  task automatic recovered(input string name, input string when);
+    int own, value;
+    bit ok;
+    ok = 1'b1;
+    for (int index = 0; index < 2; index++) begin
+      next_conversion(own, value);
+      $display("decimator_tb: %s, code %0d, own count %0d", when, value, own);
+      ok = ok && exact(value, own) && near(value, 0.15);
+    end
+    check(name, ok, {"two codes at 0.15 V ", when});
+  endtask
+
   real inputs [0:9] = '{0.0, 0.001, 0.01, 0.075, 0.123, 0.15, 0.2, 0.25, 0.29, 0.299};
 
   initial begin
@@ -310,13 +323,7 @@ module decimator_tb;
     end
     check("reset_midway_no_done", dones == 0,
           $sformatf("%0d done samples before the first expected load", dones));
-    ok = 1'b1;
-    for (int index = 0; index < 2; index++) begin
-      next_conversion(own, value);
-      $display("decimator_tb: after the reset, code %0d, own count %0d", value, own);
-      ok = ok && exact(value, own) && near(value, 0.15);
-    end
-    check("reset_midway_recovery", ok, "two codes at 0.15 V after release");
+    recovered("reset_midway_recovery", "after release");
 
     // Stop the clock for 20 us
     $display("decimator_tb: clock stopped for 20 us at 0.15 V");
@@ -334,13 +341,7 @@ module decimator_tb;
     check("stopped_clock_count", exact(value, own),
           $sformatf("code %0d after the stop, own count %0d", value, own));
     restart(0.15);
-    ok = 1'b1;
-    for (int index = 0; index < 2; index++) begin
-      next_conversion(own, value);
-      $display("decimator_tb: after rst_n, code %0d, own count %0d", value, own);
-      ok = ok && exact(value, own) && near(value, 0.15);
-    end
-    check("stopped_clock_recovery", ok, "two codes at 0.15 V after rst_n");
+    recovered("stopped_clock_recovery", "after rst_n");
 
     // Judge the whole run against the reference
     check("int_reset_timing", int_reset_errors == 0, $sformatf("%0d clocks wrong", int_reset_errors));

@@ -95,7 +95,7 @@ def model_plot(spec, path):
     right.plot(ks[:-1], dnl, linewidth=0.6, label="DNL")
     right.set_xlabel("code")
     right.set_ylabel("LSB")
-    right.set_title("INL and DNL, IEEE 1241 transition levels")
+    right.set_title("INL and DNL (IEEE 1241)")
     right.legend(fontsize=7)
     save(figure, path)
 

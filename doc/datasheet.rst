@@ -1,0 +1,685 @@
+iglootelemetry datasheet
+========================
+
+iglootelemetry is an 8-bit housekeeping ADC for a power-management chip on
+IHP SG13G2. It converts 0 to 0.3 V against a 0.3 V reference into a code
+every 256 clocks of a 10 MHz clock, or 39 kS/s, from a 1.14 to 1.26 V supply
+over -40 to 105 C. The modulator is a continuous-time, first-order,
+charge-balancing sigma-delta loop whose gain is the ratio of two identical
+voltage-to-current converters. Absolute resistor and capacitor values cancel,
+so the accuracy rests on matching: the resistors of both converters lie in one
+common-centroid array, and their mirrors are drawn as matched pairs.
+
+Block diagram
+-------------
+
+::
+
+               +---------+ iin                          int
+   vin  --R--->| vi_conv |-------------------------+------+---> comparator inp
+               +---------+                         |      |
+                                                 C_int    +--[reset gate]-- vth
+               +---------+ iref +------------+ irev|
+   vref --R--->| vi_conv |----->| rev_mirror |--->[steering pair]--------- dump
+               +---------+      +------------+     ^ q, qb
+                                                   |
+   clk ------> comparator (StrongARM, NAND SR latch)+--- q ---> decimator ---> code[7:0], done
+               inn = vth                                         |
+                                  reset gate <--- rstb <--- int_reset
+
+The input converter forces vin across its rppd resistor and sources vin/R
+into the integrator node int. The reference converter does the same with
+vref, and a cascoded NMOS mirror reverses its current. At each rising clock
+edge the comparator decides whether int is above vth. If it is, q is high for
+that clock period and the steering pair takes the reference current from
+int, otherwise from dump, which the bias cell holds at the level of vth. The
+decimator counts the ones over 256 clocks, so the code is 256 vin/vref
+within one code. A beta-multiplier bias cell with start-up feeds both
+converters and drives vth and dump.
+
+Pins
+----
+
+The IP is delivered as the analog macro adc_analog and the decimator, which
+the chip's logic instantiates beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Block
+     - Direction
+     - Description
+   * - vdd, vss
+     - adc_analog
+     - supply
+     - 1.14 to 1.26 V
+   * - vin
+     - adc_analog
+     - analog in
+     - 0 to 0.3 V input
+   * - vref
+     - adc_analog
+     - analog in
+     - 0.3 V reference
+   * - clk
+     - adc_analog, decimator
+     - in
+     - 10 MHz clock. Drive both from one buffer so that they see the same edge.
+   * - rstb
+     - adc_analog
+     - in
+     - integrator reset, active low. Drive it from int_reset through an
+       inverter (sg13g2_inv_1).
+   * - q
+     - adc_analog
+     - out
+     - decision, high when the reference current was taken from int in
+       that period. Connect it to the decimator's decision input.
+   * - rst_n
+     - decimator
+     - in
+     - reset, active low
+   * - decision
+     - decimator
+     - in
+     - q of adc_analog
+   * - code[7:0]
+     - decimator
+     - out
+     - count of ones over the last 256 clocks, 255 when it reaches 256
+   * - done
+     - decimator
+     - out
+     - high for one clock when a new code is loaded
+   * - int_reset
+     - decimator
+     - out
+     - high while rst_n is low and for 16 clocks after it rises
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply vdd
+     - 1.14
+     - 1.2
+     - 1.26
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 105
+     - C
+   * - Clock frequency
+     -
+     - 10
+     -
+     - MHz
+   * - Input vin
+     - 0
+     -
+     - 0.3
+     - V
+   * - Reference vref
+     -
+     - 0.3
+     -
+     - V
+   * - Source resistance of vin and vref
+     -
+     - 1
+     -
+     - kOhm
+
+Every figure below was simulated with a 1 kOhm source on vin and vref, the
+clock through a kit buffer with 100 ps edges, and the decimator's outputs
+through kit inverters.
+
+Electrical characteristics
+--------------------------
+
+The figures below come from the CI run of commit 4a23973 (.ci/run on a clean clone with an empty HOME, 2026-12-24, 19:09 to 19:56 UTC). The source column says what was
+simulated. Extracted means vi_core from its extracted layout (capacitance
+only, make pex) with the bias cell, integrator, comparator and kit cells from
+their schematics with estimated wire loads and the kit's junction areas.
+Model means rtl/adc_model.sv with the parameters of the block benches at the
+same corner, and RTL and flow mean the decimator's testbenches and its
+OpenROAD run. Each figure is the worst of tt, ss_cold (1.14 V, -40 C, slow
+process, worst-case passives) and ff_hot (1.26 V, 105 C, fast process,
+best-case passives) unless a corner is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 12 8 14
+
+   * - Parameter
+     - Condition
+     - Value
+     - Unit
+     - Source
+   * - Resolution
+     -
+     - 8
+     - bit
+     -
+   * - Conversion time
+     - 256 clocks of 10 MHz
+     - 25.6
+     - us
+     -
+   * - Code at 0.15 V
+     - tt
+     - 128
+     -
+     - extracted
+   * - Code at 0.15 V
+     - every corner
+     - 128
+     -
+     - extracted
+   * - Code minus 256 vin/vref
+     - 0.01 to 0.29 V, tt
+     - -0.2 to 0.53
+     - code
+     - extracted
+   * - Code minus 247.47 at 0.29 V
+     - every corner
+     - -0.47 to 0.53
+     - code
+     - extracted
+   * - Gain ratio sigma/mean
+     - tt, 30 mismatch samples
+     - 0.165
+     - %
+     - extracted
+   * - Input converter offset sigma
+     - tt, 30 mismatch samples
+     - 0.89
+     - mV
+     - extracted
+   * - Input converter linearity
+     - 0.01 to 0.29 V
+     - 0.086
+     - % FS
+     - extracted
+   * - Reference converter linearity
+     - 0.01 to 0.29 V
+     - 0.089
+     - % FS
+     - extracted
+   * - Reference converter offset (a gain error)
+     - no mismatch
+     - -0.19 to -0.05
+     - mV
+     - extracted
+   * - Reversal mirror error
+     - no mismatch
+     - -0.63 (ff_hot) to -0.05
+     - %
+     - extracted
+   * - Input converter current at 0 V
+     - ff_hot
+     - 7.7
+     - nA
+     - extracted
+   * - Phase margin of either converter loop
+     - 0.01 and 0.29 V
+     - 69.6
+     - deg
+     - extracted
+   * - Supply current
+     - vin = 0.3 V, tt
+     - 57.4
+     - uA
+     - extracted
+   * - Code change from a 1.26 to 1.14 V supply step
+     - mid-conversion, 0.15 V
+     - 0
+     - code
+     - extracted
+   * - Bias current 20 us after a 10 us supply ramp
+     - over its final value
+     - 1.00
+     -
+     - extracted
+   * - Comparator decision time
+     - 1 mV overdrive
+     - 0.93
+     - ns
+     - extracted
+   * - Comparator kick on vth
+     -
+     - 2.3
+     - mV
+     - extracted
+   * - Charge per steering change into int
+     - ss_cold (tt, ff_hot)
+     - -0.58 (-0.30, -0.10)
+     - fC
+     - extracted
+   * - Code noise, one conversion
+     - 0.15 V, estimate
+     - 0.032
+     - LSB rms
+     - extracted, .noise
+   * - Model code minus transistor code
+     - 0.15 V, every corner
+     - 0 to 1
+     - code
+     - model
+   * - Model code minus transistor code
+     - 0.01 to 0.29 V, tt
+     - -1 to 0
+     - code
+     - model
+   * - INL, best-fit line through 64 codes
+     - first codes after reset
+     - 1.05 to 1.16
+     - LSB
+     - model
+   * - INL from transition levels (IEEE 1241)
+     - first codes after reset
+     - 0.60 to 0.79
+     - LSB
+     - model
+   * - DNL from transition levels (IEEE 1241)
+     - first codes after reset
+     - 0.88 to 0.94
+     - LSB
+     - model
+   * - Offset
+     - IEEE 1241, independently based
+     - -0.37 to -0.28
+     - LSB
+     - model
+   * - Gain error
+     - IEEE 1241, independently based
+     - 0.08 to 0.73
+     - %
+     - model
+   * - Missing codes
+     -
+     - 0
+     -
+     - model
+   * - Decimator testbench failures
+     - 37 checks
+     - 0
+     -
+     - RTL
+   * - Outputs unknown after reset
+     - Icarus
+     - 0
+     - bits
+     - RTL
+   * - Routing violations, setup and hold slack
+     - slow and fast corners, 5 % derate
+     - 0, 28.9, 0.138
+     - , ns, ns
+     - flow
+
+The charge per steering change is outside the project's own limit of 0.2 fC
+at tt and ss_cold. At ss_cold the 256 changes of a conversion at 0.15 V move
+the code by about -0.3 of an LSB, which the code rows above include. The
+model's INL of 1.05 to 1.16 LSB misses the specification's stretch goal of
+0.5 LSB. It is the nature of the first code after reset, which the model and
+the transistors share: the count over 256 clocks is N vin/vref less the
+change of int's residue between the start and the end of the count, and each
+end can lie anywhere within one step, so the code error spans about one code
+either way and its pattern repeats across the range (model_codes.png). The
+transistor code agrees with the model at every input that was compared.
+
+Noise
+-----
+
+The code noise is an estimate from a small-signal ``.noise`` analysis,
+because ngspice has no periodic noise analysis and its devices make no noise
+in a transient. The noise bench (benches/noise.sp) holds int at vth through
+the closed reset gate, sets vin to 0.15 V through 1 kOhm, and takes the
+current noise densities S_in of the input converter and S_rev of the reversal
+mirror's output from 1 Hz to 100 MHz. The charge that one conversion of
+T = 25.6 us collects has the variance
+
+::
+
+   sigma_Q^2 = integral from 1 Hz of [S_in(f) + d S_rev(f)] |T sinc(fT)|^2 df
+
+where d = vin/vref is the share of time that the reference current flows into
+int. Weighting by d is exact for white noise and overstates slower noise. The
+code noise is sigma_Q over the charge of one LSB, Irev times 100 ns, with
+Irev taken from the operating point. The two converters are treated as
+uncorrelated, although they share the bias cell. Noise slower than 1 Hz is
+left out and counts as drift of the offset between conversions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+   * - Code noise, one conversion
+     - 0.030
+     - 0.028
+     - 0.032
+     - LSB rms
+   * - from the input converter
+     - 0.024
+     - 0.022
+     - 0.026
+     - LSB rms
+   * - from the reference path, weighted by d
+     - 0.018
+     - 0.017
+     - 0.020
+     - LSB rms
+   * - Input converter current noise at 100 kHz
+     - 1.44
+     - 1.32
+     - 1.58
+     - pA/sqrt(Hz)
+   * - Thermal noise of 60 kOhm, sqrt(4kT/R)
+     - 0.53
+     - 0.44
+     - 0.62
+     - pA/sqrt(Hz)
+   * - Share of the rppd resistors in S_in at 100 kHz (ngspice's own device listing)
+     - 0.088
+     - 0.079
+     - 0.095
+     -
+
+The bench fails unless the rppd resistors of the core show a noise
+contribution of their own in ngspice's device listing. At 1 and 10 kHz the
+eight resistors of the input converter add up to 4kT/R within 1 % at tt
+(figures of the helper run of the bench, not printed by it). Flicker noise
+of the OTA's input pair dominates below 1/T, so the code noise of about
+0.03 LSB is a tenth of the 0.29 LSB of quantisation noise. The figures come
+from the same CI run as the table above (extracted core).
+
+Typical curves
+--------------
+
+.. figure:: converters.png
+
+   Converter currents at tt, and each converter's distance from its
+   best-fit line at every corner (transfer bench, extracted core).
+
+.. figure:: model_codes.png
+
+   The first code after reset over a ramp of 4506 inputs from 0 to 0.33 V,
+   from the model with the parameters of the tt block benches, and INL and
+   DNL from its code transition levels.
+
+.. figure:: loop_gain.png
+
+   Loop gain and phase of the input converter at 0.01 and 0.29 V input, every
+   corner (stability bench, extracted core).
+
+.. figure:: vi_core_layout.png
+
+   The drawn core, vi_core: 463.2 by 321.0 um.
+
+`make datasheet` draws the first three plots (tools/datasheet.py) from the
+spec folder of the last `signoff run` of signoff/iglootelemetry.toml and the
+model's ramp that it keeps there. The plots above were drawn from the CI run
+of the table.
+
+Timing
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Clocks after rst_n rises
+     - Time at 10 MHz
+   * - int_reset falls, the loop runs free
+     - 16
+     - 1.6 us
+   * - counting starts
+     - 20
+     - 2.0 us
+   * - first code loaded, done high for one clock
+     - 276
+     - 27.6 us
+   * - each later code
+     - every 256
+     - 25.6 us
+
+The decimator samples q on the falling clock edge, halfway through the period
+in which that decision steers the reference current. Conversions follow each
+other without a reset, since the integrator's residue stays within one step
+of its trip level. code holds its value between loads, and reads 0 while
+rst_n is low.
+
+Using it
+--------
+
+Source impedance
+   Drive vin and vref from sources of about 1 kOhm or less. The converter's
+   input draws only the OTA's gate current, but a higher impedance slows the
+   settling after a change.
+
+Start-up
+   Hold rst_n low for at least 5 us after vdd is steady, so that the bias cell
+   has started before the integrator is released. After a 10 us supply ramp
+   the bias current is within 5 % of its final value 20 us after the ramp
+   starts.
+
+Changing the input
+   Change vin (a new channel) only while rst_n is low, and keep rst_n low for
+   at least 15 us after the change. The PMOS mirrors settle slowly at low
+   input. A step from 0.075 V to 0.01 V leaves 417 nA of error 2.4 us later
+   and 12.5 nA after 15 us at tt. Every code row of the table was simulated
+   with this reset.
+
+Overload
+   An input above vref counts 256 ones and reads 255. The decimator then
+   repeats the 16 + 4 clock reset before the next conversion, so the next
+   code starts from the trip level. Inputs within about one LSB of vref can
+   count 256 as well and take the same path.
+
+Stopped clock
+   With the clock stopped, int runs to the edge of its window. Assert rst_n
+   after the clock restarts. The decimator's testbench stops the clock for
+   20 us at 0.15 V and reads the next two codes right after rst_n.
+
+Supply step
+   A step of the supply from 1.26 to 1.14 V in 200 ns halfway through a
+   conversion at 0.15 V left that code unchanged at all three corners
+   (conversion bench with supply_step 1, in the CI run of the table).
+
+Negative input
+   The OTA output has a low clamp, so a negative input does not open the
+   converter loop. The input converter's current then falls to its leakage.
+   The PMOS mirror still recovers slowly from zero current, so after a
+   negative input treat the next conversion as a channel change and hold
+   rst_n low for 15 us. A step from -0.05 V to 0.15 V 0.5 us before a
+   conversion, without that reset, read 102 instead of 128 (README, Records).
+
+Real-number model
+-----------------
+
+rtl/adc_model.sv is a model of adc_analog for chip-level simulation. It has
+adc_analog's signal pins (real vin and vref, clk, rstb, q), leaves out the
+supplies, and runs around the same rtl/decimator.sv. Each clock period the
+integrator gains the input converter's charge and loses the reversed
+reference charge while q is high. The comparator decides against its
+offset, with its kick held at its peak as hysteresis, and its decision
+steers the current after its delay. Each change of q adds the charge that
+the integrator bench measures, and int is clamped at the edges of its window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Taken from
+   * - REFERENCE_SLOPE, REFERENCE_OFFSET
+     - reference converter, A/V and V
+     - transfer bench, least-squares line from 0.01 to 0.29 V
+   * - MIRROR_ERROR
+     - reversal mirror's slope over the reference converter's, less 1
+     - transfer bench
+   * - SLOPE_RATIO, INPUT_OFFSET
+     - input converter's slope over the reversed slope, and its offset
+     - transfer bench
+   * - INPUT_ZERO_CURRENT
+     - input converter's current at 0 V, the floor of its current
+     - transfer bench
+   * - CAPACITANCE, CHARGE_PER_CHANGE
+     - capacitance at int, charge that one steering change puts into int
+     - integrator bench
+   * - COMPARATOR_DELAY, COMPARATOR_OFFSET, COMPARATOR_KICK
+     - decision time at 1 mV (ns), offset, larger kick on int or vth
+     - comparator bench, and its 4 mV sweep for the offset
+   * - WINDOW_LOW, WINDOW_HIGH
+     - edges of int's window from the trip level, -0.25 and +0.27 V
+     - the integrator window of the plan (not measured)
+
+The model bench (tools/model.py, signoff bench model) runs the transfer,
+comparator, integrator and conversion decks through signoff's header and
+cells at one corner, builds the model with the parameters that they give,
+and prints the model's code minus the transistors' first code after reset.
+It also reports the model's linearity by two methods:
+
+* model.inl_lsb is the largest distance of a code from the least-squares
+  line through the first codes after reset at 64 inputs, 0.3 i/64 V for i = 0
+  to 63 (0.3 V itself is overload and reads 255).
+* From a fine ramp of 4506 inputs from 0 to 0.33 V, the code transition
+  levels T[k] are found by the histogram method, and offset, gain error, DNL
+  and INL follow from the least-squares line through T[k], the
+  independently based terms of IEEE Std 1241. Levels below the ramp's first
+  code (code 1 at 0 V at some corners) are left out.
+
+In the CI run of commit 4a23973 (.ci/run on a clean clone with an empty HOME, 2026-12-24, 19:09 to 19:56 UTC), the model bench gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Transistor code at 0.15 V, first after reset
+     - 128
+     - 128
+     - 128
+   * - Model code at 0.15 V
+     - 128
+     - 128
+     - 129
+   * - SLOPE_RATIO
+     - 1.00060
+     - 1.00052
+     - 1.00681
+   * - REFERENCE_SLOPE (uA/V)
+     - 16.63
+     - 15.21
+     - 18.16
+   * - COMPARATOR_OFFSET (mV)
+     - -0.30
+     - -0.21
+     - -0.41
+   * - COMPARATOR_DELAY (ns)
+     - 0.70
+     - 0.93
+     - 0.62
+   * - COMPARATOR_KICK (mV)
+     - 1.53
+     - 1.01
+     - 2.25
+   * - CHARGE_PER_CHANGE (fC)
+     - -0.30
+     - -0.58
+     - -0.10
+   * - CAPACITANCE (pF)
+     - 20.2
+     - 22.2
+     - 18.2
+
+At tt the model agrees with the transistors at 0.01, 0.07, 0.21 and 0.29 V
+(codes 8, 60, 179 and 248) and reads one code low at 0.125 V (106 against
+107). The kit's mismatch model has no gradients, so the common-centroid
+placement of the core improves silicon and not these simulated figures.
+
+Decimator
+---------
+
+flow/run.sh takes rtl/decimator.sv through the stock OpenROAD flow scripts on
+sg13g2_stdcell to a routed, filled layout in build/flow. In the CI run above it
+took 77 s. Synthesis gives 144 cells, 29 of them flip-flops. After clock tree
+and timing repair the block has 176 cells of 2,829 um2 in a core of 91.7 by
+90.7 um on a die of 127.2 by 127.2 um (figures of flow/run.sh's own runs,
+which gave the same slacks). Detailed routing ends with 0 violations. Timed
+on the routed extraction one corner at a time, with a 100 ns clock, 5 %
+early and late derates, 20 ns port budgets and 0.2 and 0.05 ns of clock
+uncertainty, the worst setup slack at the slow corner (1.08 V, 125 C) is
+28.9 ns. It is set by the half-period path into the falling-edge register
+that samples the decision. The worst hold slack at the fast corner (1.32 V,
+-40 C) is 0.138 ns after the flow's hold repair.
+
+Changes from the original design
+--------------------------------
+
+The original design is the master's thesis Design of a Continuous-Time
+Sigma-Delta Modulator in CMOS Technology (in French), Mohamed Boudiaf
+University of M'Sila, 2018. Its architecture is kept: two identical
+voltage-to-current converters, a charge-balancing integrator, a dynamic
+comparator with an RS latch and a counter that gives 8 bits in 256 clocks of
+10 MHz. The changes and their reasons follow.
+
+Process and supply (chapter III, section III.2.1, and chapter IV, section IV.5)
+   The thesis used a 130 nm process at 1.8 V and 27 C. This design is on IHP
+   SG13G2's 1.2 V devices and holds its figures from 1.14 to 1.26 V and -40 to
+   105 C, at three process corners with mismatch, which the thesis lists
+   as future work.
+
+Full scale (chapter IV, sections IV.2 and IV.5)
+   The thesis converts up to 1 V with a 0.5 V reference in its simulations. At
+   1.2 V the converters' stacks leave room for 0.3 V across the resistor, so
+   vin and vref span 0 to 0.3 V and the full-scale current is 5 uA through
+   60 kOhm of rppd.
+
+The converters' OTA, clamp and cascodes (chapter III, sections III.2.7 and III.2.9)
+   The thesis's converter is an OTA with a simple current mirror. Here each
+   converter is a two-stage Miller OTA with a nulling resistor, an NMOS
+   follower and a cascoded PMOS mirror, sized for overdrive at 105 C so that
+   the stacks fit at 1.14 V. A low clamp on the OTA output keeps the loop
+   closed for a negative input. Both loops are held above 55 degrees of phase
+   margin at both ends of the range and every corner.
+
+The reversal mirror (chapter IV, section IV.1)
+   In the thesis the reference current discharges the capacitor through a
+   switch. Here the reference converter's current is reversed by a cascoded
+   NMOS mirror and steered between int and dump by a make-before-break pair,
+   with dump held at the level of vth, so that the steering node does not
+   jump at each change (design review, DR3).
+
+The comparator (chapter III, sections III.2.6 and III.2.8)
+   The dynamic comparator and NAND RS latch are kept as a StrongARM with a
+   NAND SR latch and inverters that drive the steering pair. Its input pair
+   is long enough for its threshold to suit a common mode near 0.6 V at
+   ss_cold, and it decides within 10 ns at 1 mV.
+
+The bias (not in the thesis)
+   A beta multiplier with a start-up device replaces ideal bias sources, and
+   its followers hold vth and dump.
+
+The decimator (chapter IV, section IV.3)
+   The thesis counts the comparator's output. The decimator here also resets
+   the integrator to vth for 16 clocks, lets the loop run free for 4 clocks
+   before counting, repeats that reset after an overload, and holds the code
+   at 255 for a count of 256, so that the first code after reset is bounded
+   (design review, DR5 and DR7). It goes through the kit's stock OpenROAD
+   flow.

@@ -149,8 +149,11 @@ the machine.
 ## Using it
 
 You need the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk), ngspice 45,
-xschem, Verilator, GNU make, Python 3 with pytest, and `signoff`, the
-project's sign-off command. These commands work from a fresh clone:
+xschem, Verilator, Icarus Verilog, Magic, Netgen, the OpenROAD flow scripts
+under $FLOW_HOME (default /opt/orfs/flow) with their Yosys and OpenROAD, GNU
+make, Python 3 with pytest (and matplotlib for `make datasheet`), and
+`signoff`, the project's sign-off command. These commands work from a fresh
+clone:
 
 | Command | What it does |
 |---|---|
@@ -159,6 +162,11 @@ project's sign-off command. These commands work from a fresh clone:
 | `make layout` | Draws vi_core with Magic into build/layout/vi_core.gds (a few seconds). `make pex` then writes the extraction that the benches simulate, and `make layout-png` the picture above. |
 | `make crossings` | Runs the shortest bench of each block at the crossings of doc/crossings.rst, outside CI (`make -j2 crossings` took 5 minutes on 2026-12-24). |
 | `make tian` | Checks the stability bench's loop gain against a Tian probe at the three corners, outside CI (design notes). |
+| `make model` | Runs the model bench at the typical corner: the transfer, comparator and integrator benches, one transistor conversion at 0.15 V, and the real-number model (rtl/adc_model.sv) built with the parameters that they give. It prints the model's and the transistors' codes, the model's INL over 64 inputs, and offset, gain error, DNL and INL from its code transition levels. |
+| `make logic-bench` | Runs the decimator's self-checking testbench (tb/decimator_tb.sv) around the model in Icarus and prints failures and the name of every failed check. |
+| `make logic-reset` | Runs the Icarus reset test (tb/reset_tb.sv) and prints the number of output bits that were ever unknown after reset. |
+| `make flow` | Takes the decimator through the stock OpenROAD flow on sg13g2_stdcell (flow/run.sh) and prints the routing violations, the setup slack at the slow corner and the hold slack at the fast corner, each with a 5 % derate. |
+| `make datasheet` | Draws the datasheet's plots (doc/*.png) from the last `signoff run` of signoff/iglootelemetry.toml, through tools/datasheet.py. |
 
 `make convert` first converts 0.075 V after a reset, then VIN after a second
 reset of 15 us, and prints code_low and code for the two. In the CI run of the
@@ -242,13 +250,17 @@ PMOS (w times 0.34 um), and as = 12.7 pm2, ad = 9.1 pm2 for the four-finger
 |---|---|
 | xschem/ | leaf cells: vi_conv, rev_mirror, integrator, comparator, bias |
 | spice/ | vi_core (the matched core) and adc_analog, which join the leaf cells |
-| rtl/ | decimator and its d_cosim wrapper |
-| benches/ | ngspice decks: transfer, stability, startup, comparator, integrator, conversion, core_transfer (vi_core alone), and tian (outside CI) |
+| rtl/ | decimator, its d_cosim wrapper, and adc_model, the real-number model of adc_analog |
+| tb/ | the decimator's testbench and reset test, and model_tb, which runs the model for the model bench |
+| flow/ | the OpenROAD flow's design configuration, constraints and run script for the decimator |
+| benches/ | ngspice decks: transfer, stability, startup, comparator, integrator, conversion, noise, core_transfer (vi_core alone), and tian (outside CI) |
 | layout/ | vi_core.tcl, the Magic script that draws vi_core; extblock.py (EXTBlock on rppd), pex.py (the extraction that the benches simulate) and render.py (the picture) |
 | tools/measure.py | the figures that the benches' post scripts print |
+| tools/model.py | the model bench |
+| tools/datasheet.py | the datasheet's plots |
 | tools/layout_rules.py | LU.b and wide-metal spacing measured on the drawn core |
 | tests/ | tests of the measurements and of the layout rules (their GDS cases are written by tests/cases/layout_rules/make_cases.py), and the planted faults |
 | signoff/ | the locked limits, the sign-off configuration, the cells and benches that it shares with the crossings (blocks.toml), vi_core.toml for the drawn core alone, and the pending list |
 | crossings/ | corners beyond the signed-off three, for `make crossings` |
-| mk/ | make fragments: the decimator model and the crossings |
-| doc/ | design review table, design notes and the crossing runs |
+| mk/ | make fragments: the decimator's d_cosim library, its Icarus benches and the crossings |
+| doc/ | datasheet and its plots, design review table, design notes and the crossing runs |
