@@ -146,7 +146,7 @@ through kit inverters.
 Electrical characteristics
 --------------------------
 
-The figures below come from the CI run of commit 4a23973 (.ci/run on a clean clone with an empty HOME, 2026-12-24, 19:09 to 19:56 UTC). The source column says what was
+The figures below come from the CI run of commit df88f3a (.ci/run on a clean clone with an empty HOME, 2026-12-24, 19:59 to 20:51 UTC). The source column says what was
 simulated. Extracted means vi_core from its extracted layout (capacitance
 only, make pex) with the bias cell, integrator, comparator and kit cells from
 their schematics with estimated wire loads and the kit's junction areas.
@@ -562,7 +562,7 @@ It also reports the model's linearity by two methods:
   independently based terms of IEEE Std 1241. Levels below the ramp's first
   code (code 1 at 0 V at some corners) are left out.
 
-In the CI run of commit 4a23973 (.ci/run on a clean clone with an empty HOME, 2026-12-24, 19:09 to 19:56 UTC), the model bench gave:
+In the CI run of commit df88f3a (.ci/run on a clean clone with an empty HOME, 2026-12-24, 19:59 to 20:51 UTC), the model bench gave:
 
 .. list-table::
    :header-rows: 1
@@ -618,7 +618,7 @@ Decimator
 
 flow/run.sh takes rtl/decimator.sv through the stock OpenROAD flow scripts on
 sg13g2_stdcell to a routed, filled layout in build/flow. In the CI run above it
-took 77 s. Synthesis gives 144 cells, 29 of them flip-flops. After clock tree
+took 84 s. Synthesis gives 144 cells, 29 of them flip-flops. After clock tree
 and timing repair the block has 176 cells of 2,829 um2 in a core of 91.7 by
 90.7 um on a die of 127.2 by 127.2 um (figures of flow/run.sh's own runs,
 which gave the same slacks). Detailed routing ends with 0 violations. Timed

@@ -106,10 +106,11 @@ Findings of the first review
      - The CI time budget left out faults and the drawn core.
      - Margin
      - Faults aimed at short rows; conversion time measured.
-     - Conversion run time and CI wall time in the README. With the drawn
-       core in CI, the clean-clone runs of 9659245 and ed5d7ad took 25 min
-       12 s and 24 min 38 s on 8 cores, over the drawn-core issue's 20
-       minutes (open, listed as ci_wall_time).
+     - Conversion run time and CI wall time in the README. With the model
+       bench, the logic benches, the flow and the circuit fault that reruns
+       the model bench, the clean-clone runs of 4a23973 and df88f3a took
+       47 min 4 s and 51 min 34 s on 8 cores, over the 30 minutes that the
+       specification aims at (open, listed as ci_wall_time).
    * - DR10
      - Thirty samples cannot show 0.2 % at a 0.2 % design.
      - Stretch

@@ -32,6 +32,11 @@ ones over 256 clocks, so the code is 256 vin/vref. A bias cell (beta
 multiplier with start-up) feeds both converters, their cascodes and the vth and
 dump followers.
 
+The datasheet, doc/datasheet.rst, is the user guide: pins, operating
+conditions, the electrical characteristics of the last CI run, noise, timing,
+how to use the IP, the real-number model rtl/adc_model.sv for chip-level
+simulation, and what changed from the original design.
+
 ## Layout
 
 ![vi_core layout](doc/vi_core_layout.png)
@@ -64,87 +69,88 @@ Drawing vi_core).
 
 ## Results
 
+The datasheet (doc/datasheet.rst) gives the figures as a user needs them.
 The tables below are spec/table.md from the `signoff run` of each
-configuration that .ci/run made on a clean clone of commit ed5d7ad with an
-empty HOME, on 2026-12-24 from 16:47 to 17:12 UTC. vi_core is drawn: every
+configuration that .ci/run made on a clean clone of commit df88f3a with an
+empty HOME, on 2026-12-24 from 19:59 to 20:51 UTC. vi_core is drawn: every
 bench simulates its extraction (make pex), with the capacitance that Magic
 extracted, and the other blocks from their schematics with estimated wire
 loads and the kit's junction areas. signoff's Status column reads "met on the
-schematic" for these rows, whose benches all hold schematic cells as well; the
-Netlists column gives what each run used (its cells.spice). The rows after the
-decimator's are the project's own. The conversion bench changes its input
-under a 15 us reset, as a channel change must (see Interface).
+schematic" for these rows, whose benches all hold schematic cells as well.
+The model rows compare rtl/adc_model.sv, built with the parameters of the
+block benches at each corner, with the first transistor code after reset.
+The decimator's rows come from RTL and from the OpenROAD flow. The rows
+after the flow's are the project's own.
 
 signoff/iglootelemetry.toml ended in SIGNOFF OPEN:
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlists |
-|---|---|---|---|---|---|---|---|---|
-| Gain ratio: sigma of input over reference slope, through the reversal mirror | at most 0.003 | 0.0016519 |  | tt, sigma/mean of 30 samples | 0.0016519 | 0.0016519 | met on the schematic | vi_core extracted; bias, integrator schematic |
-| Gain ratio, stretch goal | at most 0.002 | 0.0016519 |  | tt, sigma/mean of 30 samples | 0.0016519 | 0.0016519 | met on the schematic (stretch) | vi_core extracted; bias, integrator schematic |
-| Input converter offset sigma | at most 1.5 | 0.88766 | mV | tt, sigma of 30 samples | 0.88766 | 0.88766 | met on the schematic | vi_core extracted; bias, integrator schematic |
-| Code of a 256-clock conversion at 0.15 V, typical | at least 127, at most 129 | 128 |  | tt | 128 | 128 | met on the schematic | vi_core extracted; other blocks and kit cells schematic |
-| Code of a 256-clock conversion at 0.15 V, every corner | at least 125, at most 131 | 128 |  | tt | 128 | 128 | met on the schematic | vi_core extracted; other blocks and kit cells schematic |
-| Input converter current from its best-fit line | at most 0.2 | 0.086324 | % | ss_cold | 0.012882 | 0.086324 | met on the schematic | vi_core extracted; bias, integrator schematic |
-| Reference converter current from its best-fit line | at most 0.2 | 0.088738 | % | ss_cold | 0.023069 | 0.088738 | met on the schematic | vi_core extracted; bias, integrator schematic |
-| Input converter phase margin | at least 55 | 69.597 | deg | ff_hot vin=0.29 | 69.597 | 86.45 | met on the schematic | vi_core extracted; bias, integrator schematic |
-| Reference converter phase margin | at least 55 | 69.587 | deg | ff_hot vin=0.29 | 69.587 | 86.44 | met on the schematic | vi_core extracted; bias, integrator schematic |
-| Supply current at full-scale input, typical | at most 120 | 57.382 | uA | tt vin=0.3 | 57.382 | 57.382 | met on the schematic | vi_core extracted; other blocks and kit cells schematic |
-| Bias current 20 us after a 10 us supply ramp, over its operating-point value | at least 0.95, at most 1.05 | 1 |  | tt | 1 | 1 | met on the schematic | vi_core extracted; bias, integrator, comparator schematic |
-| Model code minus transistor code at 0.15 V, same corner | at least -2, at most 2 |  |  |  |  |  | not measured |  |
-| Model INL over a 64-point ramp | at most 0.5 |  | LSB |  |  |  | not measured (stretch) |  |
-| Decimator self-checking bench failures | at most 0 |  |  |  |  |  | not measured |  |
-| Outputs unknown after reset, Icarus | at most 0 |  |  |  |  |  | not measured |  |
-| Routing violations of the decimator | at most 0 |  |  |  |  |  | not measured |  |
-| Decimator setup slack, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |  |
-| Decimator hold slack, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |  |
-| Code of the first conversion after reset at 0.075 V; catches an inverted reset gate or bit | at least 61, at most 67 | 64 |  | tt | 64 | 64 | met on the schematic | vi_core extracted; other blocks and kit cells schematic |
-| Code minus 256 vin/vref across the range, typical, after a channel change under a 15 us reset | at least -1, at most 1 | 0.53333 |  | tt vin=0.29 | -0.2 | 0.53333 | met on the schematic | vi_core extracted; other blocks and kit cells schematic |
-| Code minus 247.47 at 0.29 V, every corner, the tolerance the corners have at 0.15 V | at least -3, at most 3 | 0.53333 |  | tt vin=0.29 | -0.46667 | 0.53333 | met on the schematic | vi_core extracted; other blocks and kit cells schematic |
-| Static code error at 0.29 V, 256 Iin(0.29 V) over Irev(0.3 V), less 247.47 | at least -1, at most 1 | 0.48399 |  | ff_hot | 0.14917 | 0.48399 | met on the schematic | vi_core extracted; bias, integrator schematic |
-| Code change from a 1.26 to 1.14 V supply step halfway through a conversion at 0.15 V | at least -1, at most 1 | 0 |  | tt supply_step=1 | 0 | 0 | met on the schematic | vi_core extracted; other blocks and kit cells schematic |
-| Peak excursion of vth in a clock period after a rising edge; 5 mV between int and dump moves a code by at most 0.2 | at most 5 | 2.2504 | mV | ff_hot | 1.0148 | 2.2504 | met on the schematic | vi_core extracted; bias, integrator, comparator schematic |
-| Rising clock edge to decision at 1 mV overdrive, slower polarity; a fifth of the 50 ns half period | at most 10 | 0.9263 | ns | ss_cold | 0.62261 | 0.9263 | met on the schematic | vi_core extracted; bias, integrator, comparator schematic |
-| Input converter phase margin, 5 degrees over the specification's 55 kept for the drawn core's wiring | at least 60 | 69.597 | deg | ff_hot vin=0.29 | 69.597 | 86.45 | met on the schematic | vi_core extracted; bias, integrator schematic |
-| Charge each steering change puts into int; the 256 changes of a conversion at 0.15 V then move the code by a tenth of an LSB | at least -0.2, at most 0.2 | -0.58034 | fC | ss_cold | -0.58034 | -0.095892 | missed on the schematic | vi_core extracted; bias, integrator, comparator schematic |
-| Input converter current at 0 V input, under half an LSB | at most 10 | 7.7342 | nA | ff_hot | 0.091236 | 7.7342 | met on the schematic | vi_core extracted; bias, integrator schematic |
-| Start-up device current 20 us after the supply ramp, in percent of the bias current | at most 1 | 0.05114 | % | ff_hot | 1.4994e-07 | 0.05114 | met on the schematic | vi_core extracted; bias, integrator, comparator schematic |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Gain ratio: sigma of input over reference slope, through the reversal mirror | at most 0.003 | 0.0016519 |  | tt, sigma/mean of 30 samples | 0.0016519 | 0.0016519 | met on the schematic |
+| Gain ratio, stretch goal | at most 0.002 | 0.0016519 |  | tt, sigma/mean of 30 samples | 0.0016519 | 0.0016519 | met on the schematic (stretch) |
+| Input converter offset sigma | at most 1.5 | 0.88766 | mV | tt, sigma of 30 samples | 0.88766 | 0.88766 | met on the schematic |
+| Code of a 256-clock conversion at 0.15 V, typical | at least 127, at most 129 | 128 |  | tt | 128 | 128 | met on the schematic |
+| Code of a 256-clock conversion at 0.15 V, every corner | at least 125, at most 131 | 128 |  | tt | 128 | 128 | met on the schematic |
+| Input converter current from its best-fit line | at most 0.2 | 0.086324 | % | ss_cold | 0.012882 | 0.086324 | met on the schematic |
+| Reference converter current from its best-fit line | at most 0.2 | 0.088738 | % | ss_cold | 0.023069 | 0.088738 | met on the schematic |
+| Input converter phase margin | at least 55 | 69.597 | deg | ff_hot vin=0.29 | 69.597 | 86.45 | met on the schematic |
+| Reference converter phase margin | at least 55 | 69.587 | deg | ff_hot vin=0.29 | 69.587 | 86.44 | met on the schematic |
+| Supply current at full-scale input, typical | at most 120 | 57.382 | uA | tt vin=0.3 | 57.382 | 57.382 | met on the schematic |
+| Bias current 20 us after a 10 us supply ramp, over its operating-point value | at least 0.95, at most 1.05 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Model code minus transistor code at 0.15 V, same corner | at least -2, at most 2 | 1 |  | ff_hot | 0 | 1 | met on the schematic |
+| Model INL over a 64-point ramp | at most 0.5 | 1.1611 | LSB | ff_hot | 1.046 | 1.1611 | missed on the schematic (stretch) |
+| Decimator self-checking bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Routing violations of the decimator | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Decimator setup slack, slow and fast corners | at least 0 | 28.926 | ns | tt | 28.926 | 28.926 | met |
+| Decimator hold slack, slow and fast corners | at least 0 | 0.138 | ns | tt | 0.138 | 0.138 | met |
+| Code of the first conversion after reset at 0.075 V; catches an inverted reset gate or bit | at least 61, at most 67 | 64 |  | tt | 64 | 64 | met on the schematic |
+| Code minus 256 vin/vref across the range, typical, after a channel change under a 15 us reset | at least -1, at most 1 | 0.53333 |  | tt vin=0.29 | -0.2 | 0.53333 | met on the schematic |
+| Code minus 247.47 at 0.29 V, every corner, the tolerance the corners have at 0.15 V | at least -3, at most 3 | 0.53333 |  | tt vin=0.29 | -0.46667 | 0.53333 | met on the schematic |
+| Static code error at 0.29 V, 256 Iin(0.29 V) over Irev(0.3 V), less 247.47 | at least -1, at most 1 | 0.48399 |  | ff_hot | 0.14917 | 0.48399 | met on the schematic |
+| Code change from a 1.26 to 1.14 V supply step halfway through a conversion at 0.15 V | at least -1, at most 1 | 0 |  | tt supply_step=1 | 0 | 0 | met on the schematic |
+| Peak excursion of vth in a clock period after a rising edge; 5 mV between int and dump moves a code by at most 0.2 | at most 5 | 2.2504 | mV | ff_hot | 1.0148 | 2.2504 | met on the schematic |
+| Rising clock edge to decision at 1 mV overdrive, slower polarity; a fifth of the 50 ns half period | at most 10 | 0.9263 | ns | ss_cold | 0.62261 | 0.9263 | met on the schematic |
+| Input converter phase margin, 5 degrees over the specification's 55 kept for the drawn core's wiring | at least 60 | 69.597 | deg | ff_hot vin=0.29 | 69.597 | 86.45 | met on the schematic |
+| Charge each steering change puts into int; the 256 changes of a conversion at 0.15 V then move the code by a tenth of an LSB | at least -0.2, at most 0.2 | -0.58034 | fC | ss_cold | -0.58034 | -0.095892 | missed on the schematic |
+| Input converter current at 0 V input, under half an LSB | at most 10 | 7.7342 | nA | ff_hot | 0.091236 | 7.7342 | met on the schematic |
+| Start-up device current 20 us after the supply ramp, in percent of the bias current | at most 1 | 0.05114 | % | ff_hot | 1.4994e-07 | 0.05114 | met on the schematic |
+| Model code minus transistor code across the range, first code after reset, typical | at least -2, at most 2 | -1 |  | tt vin=0.125 | -1 | 0 | met on the schematic |
+| Code noise of one conversion at 0.15 V, estimated from .noise of both converters and the reversal mirror; under the 0.29 LSB of quantisation | at most 0.25 | 0.032413 | LSB | ff_hot | 0.02783 | 0.032413 | met on the schematic |
+| Model code at 0.15 V from the parameters of the block benches, every corner, the tolerance of code_corners | at least 125, at most 131 | 129 |  | ff_hot | 128 | 129 | met on the schematic |
 
 The one missed row, the charge per steering change, stands in
 signoff/pending with its figures. Its three attempts are in the design notes.
-The crossings, which CI does not run, are in doc/crossings.rst: the benches
-of each block on the extraction (`make -j2 crossings`, 2026-12-24, 16:36 to
-16:41 UTC, within every limit but the charge per change at ss_bcs), and two
-conversions still on the schematic.
+The stretch row model_inl is printed as missed: the first code after reset
+carries the change of int's residue over the count, which spans about one
+code either way (datasheet, Electrical characteristics). The crossings, which
+CI does not run, are in doc/crossings.rst.
+
+The three planted faults were caught: decimator_early_load by
+decimator_bench (13 failed checks), startup_disconnected by startup (at tt
+and ss_cold), and reversal_output_short by model_code (123 to 124 at every
+corner, against at least 125).
 
 signoff/vi_core.toml, the drawn core alone, ended in SIGNOFF PASS: zero
 errors in the kit's KLayout DRC deck, LVS matched, the extraction written,
 the planted layout fault (tests/faults/resistor_unit_crossed.patch) caught by
-lvs, and these rows met on the extraction:
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Input converter current from its best-fit line, 0.01 to 0.29 V, the specification's limit, on the drawn core with the bias cell and integrator schematics | at most 0.2 | 0.086324 | % | ss_cold | 0.012882 | 0.086324 | met |
-| Largest distance from any N+ outside a well to a substrate tie (the kit's LU.b) | at most 20 | 17.622 | um | tt | 17.622 | 17.622 | met |
-| Spacings beside wide lines below the specification's rules, Metal1 to TopMetal2 | at most 0 | 0 |  | tt | 0 | 0 | met |
+lvs, and its three rows met on the extraction (linearity_input 0.086 % at
+ss_cold, LU.b 17.6 um, no wide-metal spacing violation).
 
 Only a last line of SIGNOFF PASS means signed off. The models configuration
 ends in SIGNOFF OPEN while rows stand in signoff/pending, which lists every
-row not yet met and every part of the specification not yet built.
+row not yet met.
 
 Each configuration took, in that CI run (bash's time around `signoff run`):
 
 | Configuration | Wall time | CPU time |
 |---|---|---|
-| signoff/vi_core.toml | 16 s | 41 s |
-| signoff/iglootelemetry.toml | 23 min 53 s | 154 min |
+| signoff/vi_core.toml | 13 s | 31 s |
+| signoff/iglootelemetry.toml | 50 min 57 s | 256 min |
 
-CI as a whole took 24 min 38 s of wall time on 8 cores, over the 20 minutes
-that the drawn-core issue asks for; signoff/pending lists it (ci_wall_time).
-The 14 transistor conversions are most of it: 8 to 10 min each, 13 to 15 min
-with the supply step, against 6.7 min in the CI run of the previous issue.
-The schematic's conversion took 9.1 min and the extraction's 10.2 min beside
-it on this machine (design notes, Drawing vi_core), so most of the rise is
-the machine.
+CI as a whole took 51 min 34 s of wall time on 8 cores, over the 30 minutes that
+the specification aims at; signoff/pending lists it (ci_wall_time). The
+table took 33.2 min and the planted faults 17.8 min after it.
 
 ## Using it
 
@@ -170,18 +176,27 @@ clone:
 
 `make convert` first converts 0.075 V after a reset, then VIN after a second
 reset of 15 us, and prints code_low and code for the two. In the CI run of the
-Results, each bench's runs took the CPU time below. Each run has one thread,
-and its time is read from the times of its files.
+Results, each bench's runs took the CPU time below. Each ngspice run has one
+thread, and the flow up to four (NUM_CORES in flow/config.mk). A run's time is
+read from the times of its files.
 
 | Bench | Runs | CPU time |
 |---|---|---|
-| conversion | 14 | 143 min, 8 to 10 min a run, 13 to 15 min with the supply step |
-| integrator | 3 | 6.6 min |
-| comparator | 3 | 2.7 min |
+| conversion | 14 | 148 min, 8.4 to 10.8 min a run, 14.3 to 15.3 min with the supply step |
+| model | 8 (3 corners at 0.15 V, 5 inputs at tt) | 71 min, 8.3 to 9.5 min a run, about half of it the transistor conversion |
+| integrator | 3 | 6.2 min |
+| comparator | 3 | 2.2 min |
+| logic_flow | 1 | 84 s of wall time |
 | transfer | 33, 30 of them mismatch samples | under 1 min |
-| startup | 3 | under 1 min |
-| stability | 6 | under 1 min |
+| startup, stability, noise | 3, 6 and 3 | under 1 min |
+| logic_bench, logic_reset | 1 each | under 1 s each |
 | core_transfer, layout_rules (vi_core.toml) | 3 and 1 | under 1 min |
+
+The planted faults rerun their rows after the table: reversal_output_short
+rebuilds the layout and extraction (make all) and runs the model bench at
+the three corners, which is most of their 17.8 min. The CI run of 4a23973,
+with the same sources but for the datasheet and one testbench task, took
+47 min 4 s (table 29.8 min, faults 16.3 min) and gave the same table.
 
 ## Interface
 
@@ -192,6 +207,7 @@ and its time is read from the times of its files.
 | vref | adc_analog | in | 0.3 V reference |
 | clk | adc_analog, decimator | in | 10 MHz, from one kit buffer to both |
 | rst_n | decimator | in | active low; hold low at least 5 us after vdd is steady, and at least 15 us after the input changes |
+| decision | decimator | in | q of adc_analog |
 | code[7:0] | decimator | out | count of ones over 256 clocks, held at 255 for 256 |
 | done | decimator | out | high for one clock when a new code is loaded |
 
