@@ -399,9 +399,11 @@ left out and counts as drift of the offset between conversions.
      -
 
 The bench fails unless the rppd resistors of the core show a noise
-contribution of their own in ngspice's device listing. At 1 and 10 kHz the
-eight resistors of the input converter add up to 4kT/R within 1 % at tt
-(figures of the helper run of the bench, not printed by it). Flicker noise
+contribution of their own in ngspice's device listing. A copy of the CI run's
+noise deck at tt with the listing taken at 1 kHz and 10 kHz instead (run on
+2026-12-24 at 20:58 UTC, not kept) gave 2.75e-25 and 2.73e-25 A2/Hz from the
+core's rppd devices in the input converter's output, against 4kT/R of
+2.76e-25 A2/Hz for 60 kOhm at 27 C. Flicker noise
 of the OTA's input pair dominates below 1/T, so the code noise of about
 0.03 LSB is a tenth of the 0.29 LSB of quantisation noise. The figures come
 from the same CI run as the table above (extracted core).
@@ -619,9 +621,9 @@ Decimator
 flow/run.sh takes rtl/decimator.sv through the stock OpenROAD flow scripts on
 sg13g2_stdcell to a routed, filled layout in build/flow. In the CI run above it
 took 84 s. Synthesis gives 144 cells, 29 of them flip-flops. After clock tree
-and timing repair the block has 176 cells of 2,829 um2 in a core of 91.7 by
-90.7 um on a die of 127.2 by 127.2 um (figures of flow/run.sh's own runs,
-which gave the same slacks). Detailed routing ends with 0 violations. Timed
+and timing repair the block has 176 cells of 2,829 um2 in a core of 8,317 um2
+on a die of 127.2 by 127.2 um (the flow's own reports in that run).
+Detailed routing ends with 0 violations. Timed
 on the routed extraction one corner at a time, with a 100 ns clock, 5 %
 early and late derates, 20 ns port budgets and 0.2 and 0.05 ns of clock
 uncertainty, the worst setup slack at the slow corner (1.08 V, 125 C) is

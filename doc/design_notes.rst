@@ -953,3 +953,33 @@ Fine ramp that did not reach code 255
     transition levels could not be taken and the whole bench failed instead
     of its row (`signoff sim` of a patched copy, 2026-12-24, 18:53 UTC). The
     fine ramp now runs on to 0.33 V at the same step, 4506 points.
+
+Code 1 at 0 V at the extreme corners
+    At ss_cold and ff_hot the model's fine ramp starts at code 1, because
+    INPUT_ZERO_CURRENT (0.09 and 7.7 nA) and the converters' offsets leave a
+    small current at 0 V, and the first version of the transition levels
+    wanted the ramp to start at code 0 (`signoff sim ... model --corner
+    ss_cold` and `--corner ff_hot`, 2026-12-24, 18:52 UTC). Levels below the
+    ramp's first code lie outside it, so they are now left out, and the
+    first code is printed (first_code).
+
+Coarser time step for the conversion
+    To shorten CI, one single conversion at tt (the model bench's deck from
+    its 18:25 UTC run) was run with tran steps of 2, 5 and 10 ns side by side
+    on 2026-12-24 at 19:01 UTC. They took 264, 253 and 241 s and all read 128.
+    The clock edges set the step, not the print step, so the 2 ns step was
+    kept. This is the one attempt recorded here at the CI time
+    (signoff/pending, ci_wall_time).
+
+Flow placement slow on a busy machine
+    With eight threads, global placement of the decimator's 153 cells took
+    33 s a call while seven ngspice runs held the cores, and flow/run.sh took
+    144 s against 70 s on an idle machine (runs of flow/run.sh made while the
+    flow was written, 2026-12-24, before 18:50 UTC). flow/config.mk sets NUM_CORES to 4, which gave 67 s
+    under the same load.
+
+Icarus crash in the decimator's testbench
+    vvp (Icarus 13) stopped with a segmentation fault when elements of a
+    local array in an automatic task were passed as outputs to a task that
+    waits. tb/decimator_tb.sv passes separate variables instead.
+
