@@ -77,11 +77,15 @@ test: all
 	time signoff run signoff/vi_core.toml
 	time signoff run signoff/iglootelemetry.toml
 
-# one transistor-level conversion at the typical corner
+# one transistor-level conversion at the typical corner (tools/convert.py).
+# VIN reaches the script through the environment, so that no word of it is
+# read by the shell, and is checked before make all starts.
 VIN ?= 0.15
-convert: all
-	signoff sim signoff/iglootelemetry.toml conversion --corner tt --samples 0 \
-	    --at vin=$(VIN) --at supply_step=0
+convert: export CONVERT_VIN = $(VIN)
+convert:
+	@python3 tools/convert.py --check "$$CONVERT_VIN"
+	@$(MAKE) --no-print-directory all
+	@python3 tools/convert.py "$$CONVERT_VIN"
 
 # the model bench at the typical corner: block benches, one transistor
 # conversion and the model, at 0.15 V

@@ -20,8 +20,10 @@ xint vdd 0 int irev dump qs qsb rst rstb vth integrator
 Rrst rst 0 1k
 Rrstb vdd rstb 1k
 
-* comparator, its decision inverter, and the clock through a kit buffer
-xcmp vdd 0 clk int vth qs qsb comparator
+* comparator with its clock gate enabled, its decision inverter, and the
+* clock through a kit buffer
+xcmp vdd 0 clk enable int vth qs qsb comparator
+Renable vdd enable 1k
 xq q qsb vdd 0 sg13g2_inv_1
 Vclock clock_source 0 pulse(0 {vdd} 50n 100p 100p 49.9n 100n)
 Rclock clock_source clock_in 1k

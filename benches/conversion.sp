@@ -1,40 +1,42 @@
-* conversion: whole modulator and decimator, conversions after reset
+* conversion: whole modulator and decimator, the first conversion after reset
 
 .include ../spice/adc_analog.spice
-.param vin=0.15
-.param vlow=0.075
-.param vref=0.3
-.param rearm=1
-.param tstep=33.1u
-.param supply_step=0
-.param rearm_low=15u
-.param shift={rearm_low - 0.5u}
-.param single=0
 
-* run length: a third conversion at vin follows when the supply steps, and
-* single stops after the first (the model bench sets vlow to vin)
-.csparam tstop={single ? 33.2u : 61.4u + shift + supply_step*25.6u}
+* Solver for this deck alone: trapezoidal integration at reltol 5e-4 (design
+* notes, solver settings for the conversion)
+.options method=trap reltol=5e-4
+
+.param vin=0.15
+.param vold=0.075
+.param vref=0.3
+.param change=0
+.param supply_step=0
+.param reset_time={change ? 15u : 5u}
+
+* run length: one conversion, done 27.225 us after rst_n rises, and a
+* second one when the supply steps
+.csparam tstop={reset_time + 27.4u + supply_step*25.6u}
 .csparam vin_value={vin}
 .csparam vref_value={vref}
 .csparam step_value={supply_step}
 
 * supply: the corner's vdd, or with supply_step 1, 1.26 V falling to 1.14 V in
-* 200 ns halfway through the third conversion
-Vdd vdd 0 pwl(0 {vdd + supply_step*(1.26 - vdd)} {73.9u + shift} {vdd + supply_step*(1.26 - vdd)} {74.1u + shift} {vdd + supply_step*(1.14 - vdd)})
+* 200 ns halfway through the second conversion
+Vdd vdd 0 pwl(0 {vdd + supply_step*(1.26 - vdd)} {reset_time + 39.925u} {vdd + supply_step*(1.26 - vdd)} {reset_time + 40.125u} {vdd + supply_step*(1.14 - vdd)})
 
 * clock through a kit buffer, shared by comparator and decimator
 Vclock clock_source 0 pulse(0 {vdd} 50n 100p 100p 49.9n 100n)
 Rclock clock_source clock_in 1k
 xclock clk clock_in vdd 0 sg13g2_buf_1
 
-* rst_n low for 5 us, then for rearm_low between the two conversions unless
-* rearm is 0. The input changes 75 ns into that second reset, which must last
-* 15 us for a channel change.
-Vrst rst_source 0 pwl(0 0 5.025u 0 5.0251u {vdd} 33.025u {vdd} 33.0251u {vdd*(1-rearm)} {33.025u + rearm_low} {vdd*(1-rearm)} {33.0251u + rearm_low} {vdd})
+* rst_n low for 5 us with vdd steady. With change 1 the run starts from the
+* operating point at vold, the input steps to vin 75 ns in, and rst_n stays
+* low for the 15 us that a channel change needs.
+Vrst rst_source 0 pwl(0 0 {reset_time + 25n} 0 {reset_time + 25.1n} {vdd})
 Rrst rst_source rst_n 1k
 
-* input at vlow for the first conversion, vin for the second, and the reference
-Vin vin_source 0 pwl(0 {vlow} {tstep} {vlow} {tstep+100n} {vin})
+* input and reference
+Vin vin_source 0 pwl(0 {change ? vold : vin} 75n {change ? vold : vin} 175n {vin})
 Rin vin_source vin 1k
 Vref vref_source 0 {vref}
 Rref vref_source vref 1k

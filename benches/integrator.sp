@@ -27,11 +27,12 @@ Vrst rst_source 0 pwl(0 0 2000n 0 2001n {vdd})
 Rrst rst_source rstb 1k
 xrst rst rstb vdd 0 sg13g2_inv_1
 
-* comparator clocked through a kit buffer
+* comparator clocked through a kit buffer, its clock gate enabled
 Vclock clock_source 0 pulse(0 {vdd} 50n 100p 100p 49.9n 100n)
 Rclock clock_source clock_in 1k
 xclock clk clock_in vdd 0 sg13g2_buf_1
-xcmp vdd 0 clk inp inn q qb comparator
+xcmp vdd 0 clk enable inp inn q qb comparator
+Renable vdd enable 1k
 xout decision qb vdd 0 sg13g2_inv_1
 
 * Decisions, one per clock: high as the reset ends, one low period, then

@@ -19,8 +19,8 @@ Rrstb rstb 0 1k
 Rq q 0 1k
 Rqb vdd qb 1k
 
-* comparator on int and vth, clock held low
-xcmp vdd 0 clock int vth decision decisionb comparator
+* comparator on int and vth, clock held low and gated off, as in reset
+xcmp vdd 0 clock rstb int vth decision decisionb comparator
 Rclock clock 0 1k
 
 * temperature in kelvin, for the designed current

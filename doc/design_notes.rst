@@ -983,3 +983,75 @@ Icarus crash in the decimator's testbench
     local array in an automatic task were passed as outputs to a task that
     waits. tb/decimator_tb.sv passes separate variables instead.
 
+
+Counting from the release
+-------------------------
+
+The first code after reset used to follow 4 free clocks, so the residue in
+C_int at the start of the count depended on vin and the first code carried a
+start error of up to one code either way. The decimator now opens the reset
+gate on the falling edge after the 16th reset clock and counts the decisions
+of the next 256 rising edges. The comparator's clock is gated off while
+int_reset is high and its latch holds q low, so no decision taken with int
+tied to vth steers charge. Half a period of input current is integrated
+before the first counted edge, which makes an ideal loop a true quantiser,
+code = ceil(255.5 vin/vref).
+
+vth moved when the gate opened
+    The first conversions with the new start read 129 at 0.15 V at tt and
+    249 at 0.29 V at ff_hot, 1.53 codes above 256 vin/vref (`signoff sim
+    ... conversion --corner tt`, and a copy of its deck at the other
+    corners, 2026-12-24, 23:35 to 23:50 UTC). Probe runs of the same deck
+    to 9 us that saved int, vth and dump (reltol 1e-3, 23:55 UTC) showed
+    why. While the gate is closed, vth's follower sinks the input current,
+    and its output resistance of about 4 kOhm lifts vth by 20.5 mV at
+    0.29 V at tt (24.4 mV at ss_cold, 17.9 mV at ff_hot). When the gate
+    opens, vth falls back within about 100 ns, but int starts from the
+    lifted level. The start residue above the ideal half period was 0.89,
+    1.29 and 0.64 steps at 0.29 V (tt, ss_cold, ff_hot). It is linear in
+    vin, so it is a gain term, but with the quantiser's own half code it put
+    0.29 V one code high. Tying int to dump during reset instead (a probe
+    variant of the integrator) left 0.58, 0.53 and 0.65 steps, because dump
+    moves with its own load. The vth follower now has three times the
+    devices (12 units of Mdn and Mdp, 13.5 uA idle, 9 uA more supply
+    current), which leaves 0.32, 0.49 and 0.24 steps at 0.29 V. The codes
+    at 0.075, 0.15 and 0.29 V then read 65, 128 and 248 at every corner
+    (reltol 1e-4, 2026-12-25, 00:00 to 00:10 UTC).
+
+A decision in flight crossed the reset in the model
+    rtl/adc_model.sv cleared q when rstb fell, but a decision taken less
+    than the comparator's delay before that still landed afterwards and
+    left q high through the whole reset. The transistor comparator cannot
+    do this, because rstb forces its latch low. The model now forces q low
+    while rstb is low, and schedules a low decision after the one in
+    flight. The decimator's testbench asserts rst_n 0.5 ns after an edge
+    that decided high (reset_pending_decision): the old model held q high
+    at all 400 samples of the reset, the new one at none (make logic-bench,
+    2026-12-25, 01:00 UTC).
+
+Solver settings for the conversion
+    One conversion of the modulator cost 296 s of CPU at 0.15 V at tt with
+    the sign-off's reltol of 1e-4 and gear integration, most of it in the
+    256 counted clocks. Copies of the conversion deck at tt, ss_cold and
+    ff_hot, each at 0.075, 0.15 and 0.29 V, were run with other settings on
+    2026-12-25 between 00:00 and 00:15 UTC. reltol 1e-3 took 55 % of the
+    CPU time but moved the code at 0.15 V at ff_hot from 128 to 129, with
+    trtol 1 as well. reltol 5e-4 with KLU took 50 to 60 % and gave the code
+    of reltol 1e-4 at all nine points, but the supply step run at tt then
+    stopped with "timestep too small" at 25.45 us, at a rising clock edge,
+    and a run at 0.29 V at tt stopped the same way at 23.45 us. Copies of
+    the failing deck run to 27 us failed again at reltol 5e-4 with gear's
+    order held at 2, at reltol 3e-4 and with trtol 3, and finished at
+    reltol 2e-4 (187 s) and with trapezoidal integration at reltol 5e-4
+    (110 s). The conversion deck now sets trapezoidal integration at
+    reltol 5e-4 for itself alone, without KLU. With it the whole
+    conversion bench at the three corners (15 runs, `signoff sim ...
+    conversion --corner`, 01:00 to 01:07 UTC) gave 65, 128 and 248 at
+    0.075, 0.15 and 0.29 V as reltol 1e-4 did, 255 at 0.3 V, and no code
+    change from the supply step, at every corner. The model bench's five
+    channel changes at tt then read 9, 60, 107, 180 and 248 (`signoff sim
+    ... model --corner tt`, 01:14 to 01:32 UTC), the codes that reltol 1e-4
+    gave before the vth follower was strengthened. One conversion at
+    0.15 V at tt took 161 s against 296 s with the sign-off's settings,
+    the two run side by side on the same deck on an otherwise idle machine
+    at 01:08 UTC. Every other bench keeps the sign-off's settings.

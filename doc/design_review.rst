@@ -352,3 +352,155 @@ pair's drop (58 mV at 5.58 uA at ss_bcs) and the leakage dummy at cold
 ss_cold or at other frequencies, no supply step conversion at ff_hot or the
 crossings, and did not estimate the leakage of the dummy's own n-well at
 105 C.
+
+Findings of the review of the landed design
+-------------------------------------------
+
+The design signed off on the drawn core was run from a clean clone, with
+probe conversions and the model's INL and DNL plot, and the plan's next steps
+were read by one reviewer with no part in them. LR and BR rows are theirs.
+Figures marked est. are hand estimates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - LR1
+     - The loop ran free for 4 clocks before counting, so the first code
+       after reset carried a start error that depended on vin: a sawtooth
+       of 0.5 LSB in the model's INL with DNL spikes of 0.75 LSB.
+     - Margin, blocks the stretch row
+     - The count starts at the first rising edge after the reset gate
+       opens. The gate opens on a falling edge, and the comparator's clock
+       is gated off and q held low until then (design notes, counting from
+       the release).
+     - Model rows model_inl (stretch) and model_dnl at every corner, and
+       code_range on transistors (see the README's results).
+   * - LR2
+     - model_inl measured the raw codes of a ramp whose points sit on code
+       transitions, so an ideal quantiser read anything from 0 to 0.5 LSB.
+     - Margin
+     - inl_lsb is now taken from the transition level nearest each of the
+       64 ramp points, found by bisection on the model, against the
+       best-fit line through those levels. The raw figure is printed as
+       raw_inl_lsb, and dnl_lsb from every transition level.
+     - model bench, rows model_inl and model_dnl (see the README's results).
+   * - LR3
+     - .ci/run took 256 CPU-minutes, over two hours on a 2-core machine.
+     - Blocks landing
+     - One conversion a run, the channel change only in code_range's runs,
+       the five range inputs in one model run, the fault aimed at a row
+       of the typical corner, and trapezoidal integration at reltol 5e-4
+       for the conversion deck alone.
+     - The README's CPU table and the 2-core clean-clone CI run.
+   * - LR4
+     - `make convert` judged the conversion bench's rows at the user's
+       input and stopped with an error after printing the code.
+     - Margin
+     - tools/convert.py prints the code, 256 vin/vref and the supply
+       current and exits 0 when the simulation ran. A bad VIN is refused
+       before anything is built.
+     - tests/test_convert.py (met), and `make convert VIN=0.2` run once.
+   * - BR1
+     - A decision taken at the release edge, while int and vth are still
+       tied, is set by offset and kick. One that came out high would remove
+       a whole step before the count.
+     - Blocks a limit
+     - adc_analog gates the comparator's clock with rstb, and a third input
+       of the latch's NAND holds q low while rstb is low. The model does the
+       same.
+     - logic_bench checks the held q and the first counted edge (met).
+       code_range, code_midscale_error and code_fullscale_error on
+       transistors.
+   * - BR2
+     - Even with one conversion a run, the sign-off costs about 135
+       CPU-minutes (est.).
+     - Schedule
+     - As LR3. The solver settings were measured on one conversion at
+       three corners and inputs and kept only where no code moved (design
+       notes, solver settings).
+     - The README's CPU table.
+   * - BR5
+     - The model's input current was a straight line, but the converters'
+       bow is 0.22 LSB at ss_cold.
+     - Margin
+     - The model takes each converter's residual from its best-fit line at
+       the same corner as a polynomial (tools/model.py).
+     - model_inl and model_dnl at every corner.
+
+Findings of the review of the count from the release
+----------------------------------------------------
+
+One reviewer with no part in the change read the decimator, the model and
+its bench, the comparator's gating, the wiring and the conversion deck, ran
+the decimator's testbench, its reset test and the model at the landed
+parameters, and ran no transistor simulation. SR1 was then run on
+transistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - SR1
+     - The first code is ceil(255.5 vin/vref) plus the start residue and
+       the converters' static error, so just below a code boundary near
+       full scale it reads more than one code over 256 vin/vref. The rows
+       hold 0.15 and 0.29 V and five range inputs, which sit away from
+       such a boundary.
+     - Margin at inputs no row holds
+     - Centre the first code: let the reference current into int for the
+       half period from the gate's opening to the first counted edge, or
+       reset int half a step below vth. Either changes what this issue set
+       (q low until the first counted edge) and is left to a later change.
+     - `signoff sim ... conversion --at vin=0.2905` read 249, 1.11 over
+       256 vin/vref, at ff_hot and at ss_cold (2026-12-25, 01:26 to
+       01:28 UTC). Open, listed in signoff/pending (first_code_centring).
+   * - SR2
+     - The model holds the comparator's peak kick as hysteresis at the
+       next edge, so its first code falls back by one over spans of a few
+       microvolts between about 0.13 and 0.17 V (46 fallbacks at tt on a
+       16.5 uV grid). Bisection then picks one of two candidate levels,
+       and its DNL of 0.11 to 0.16 LSB mostly measures the kick, against
+       0.04 LSB by code density.
+     - Margin
+     - Take COMPARATOR_KICK from the comparator bench as what is left of
+       the kick at the next rising edge, and scan each level locally after
+       the bisection.
+     - The reviewer's scans of the model with the datasheet's tt, ss_cold
+       and ff_hot parameters from the CI run of df88f3a, bows, offsets and
+       mirror error set to zero, and a kick sweep at tt. Open.
+   * - SR3
+     - The model starts int at vth, but the transistors start from vth's
+       lift while the gate sinks the input current, a gain term of 0.1 to
+       0.2 % in the first code alone.
+     - Margin
+     - Add a start term to the model from a short reset run at 0.01 and
+       0.29 V at each corner.
+     - model_agreement and model_agreement_range stay within their two
+       codes (see the README's results). Open.
+   * - SR4
+     - The half period before the first counted edge is the clock's low
+       phase less int_reset's delay, which the flow times only against
+       the next rising edge, and no bench varies the clock's duty cycle.
+       Each of these is a gain term of the first code alone.
+     - Minor
+     - Constrain the path from the falling edge to int_reset to a few
+       nanoseconds, and state the duty cycle that the first code assumes.
+     - None yet. Open.
+   * - SR5
+     - The comparator's clock-gate label said that en changes only while
+       clk is low, but rst_n clears it at any time, which can leave a runt
+       pulse on clk_g. en then also holds q low, so the pulse is harmless.
+     - Minor
+     - The label now names the asynchronous case.
+     - xschem/comparator.sch. Closed.

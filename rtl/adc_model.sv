@@ -11,6 +11,18 @@ module adc_model #(
   parameter real INPUT_OFFSET       = 0.0,           // V
   parameter real INPUT_ZERO_CURRENT = 0.0,           // A
 
+  // bow of each converter from its line, a quartic in (v - 0.15 V)
+  parameter real INPUT_BOW_0        = 0.0,           // A
+  parameter real INPUT_BOW_1        = 0.0,           // A/V
+  parameter real INPUT_BOW_2        = 0.0,           // A/V^2
+  parameter real INPUT_BOW_3        = 0.0,           // A/V^3
+  parameter real INPUT_BOW_4        = 0.0,           // A/V^4
+  parameter real REFERENCE_BOW_0    = 0.0,
+  parameter real REFERENCE_BOW_1    = 0.0,
+  parameter real REFERENCE_BOW_2    = 0.0,
+  parameter real REFERENCE_BOW_3    = 0.0,
+  parameter real REFERENCE_BOW_4    = 0.0,
+
   // integrator
   parameter real CAPACITANCE        = 20.0e-12,      // F
   parameter real CHARGE_PER_CHANGE  = 0.0,           // C
@@ -30,40 +42,63 @@ module adc_model #(
 );
 
   localparam real SECOND = 1.0e-9;
+  localparam real BOW_CENTRE = 0.15;  // V
 
   real  level = 0.0;
   real  last_edge = 0.0;
   real  release_time = 0.0;
   logic previous = 1'b0;
   logic decision = 1'b0;
+  logic fresh = 1'b1;
+  logic latched = 1'b0;
 
-  initial q = 1'b0;
+  // The comparator's latch is forced low while rstb is low, whatever
+  // decision is still on its way out
+  assign q = latched && rstb;
 
-  // Iin = k Gref (vin - Vos,in), never below its leakage at 0 V
+  // b(v) = b0 + b1 x + b2 x^2 + b3 x^3 + b4 x^4, x = v - 0.15 V
+  function automatic real bow(input real v, input real b0, input real b1, input real b2,
+                              input real b3, input real b4);
+    real x;
+    x = v - BOW_CENTRE;
+    return b0 + x * (b1 + x * (b2 + x * (b3 + x * b4)));
+  endfunction
+
+  // Iin = k Gref (1 + e) (vin - Vos,in) + bin(vin), never below its leakage at 0 V
   function automatic real input_current();
     real current;
-    current = SLOPE_RATIO * REFERENCE_SLOPE * (1.0 + MIRROR_ERROR) * (vin - INPUT_OFFSET);
+    current = SLOPE_RATIO * REFERENCE_SLOPE * (1.0 + MIRROR_ERROR) * (vin - INPUT_OFFSET)
+            + bow(vin, INPUT_BOW_0, INPUT_BOW_1, INPUT_BOW_2, INPUT_BOW_3, INPUT_BOW_4);
     return current > INPUT_ZERO_CURRENT ? current : INPUT_ZERO_CURRENT;
   endfunction
 
-  // Irev = Gref (1 + e) (vref - Vos,ref)
+  // Irev = (1 + e) (Gref (vref - Vos,ref) + bref(vref))
   function automatic real reversed_current();
-    return REFERENCE_SLOPE * (1.0 + MIRROR_ERROR) * (vref - REFERENCE_OFFSET);
+    return (1.0 + MIRROR_ERROR) * (REFERENCE_SLOPE * (vref - REFERENCE_OFFSET)
+            + bow(vref, REFERENCE_BOW_0, REFERENCE_BOW_1, REFERENCE_BOW_2, REFERENCE_BOW_3, REFERENCE_BOW_4));
   endfunction
 
-  // Hold int at its trip level while the reset gate is closed
-  always @(negedge rstb) level = 0.0;
+  // Hold int at its trip level while the reset gate is closed. The
+  // comparator's clock is gated off then and its latch holds q low, so no
+  // decision taken at vth steers charge.
+  always @(negedge rstb) begin
+    level    = 0.0;
+    previous = 1'b0;
+    decision = 1'b0;
+    fresh    = 1'b1;
+    // a decision taken within the comparator's delay before reset still
+    // lands; this one lands after it and leaves the latch low at release
+    latched <= #(COMPARATOR_DELAY) 1'b0;
+  end
   always @(posedge rstb) release_time = $realtime;
 
   always @(posedge clk) begin
     real now, start, change, held, steered, charge, threshold;
     now = $realtime;
 
-    // Integrate since the last edge: the old decision steers until the
-    // comparator's delay has passed, the new one steered it
-    if (!rstb) begin
-      level = 0.0;
-    end else begin
+    if (rstb) begin
+      // Integrate since the last edge or the release: the old decision
+      // steers until the comparator's delay has passed, the new one after it
       start  = last_edge > release_time ? last_edge : release_time;
       change = last_edge + COMPARATOR_DELAY;
       held = (change < now ? change : now) - start;
@@ -79,16 +114,19 @@ module adc_model #(
       // Clamp at the edges of the integrator's window
       if (level > WINDOW_HIGH) level = WINDOW_HIGH;
       if (level < WINDOW_LOW)  level = WINDOW_LOW;
-    end
 
-    // Decide against the trip level. The kick is taken at its peak, still
-    // present at the next edge with the sign that holds the last decision,
-    // which is its worst case.
-    threshold = COMPARATOR_OFFSET + (decision ? -COMPARATOR_KICK : COMPARATOR_KICK);
-    previous  = decision;
-    decision  = level > threshold;
+      // Decide against the trip level. The kick of the last decision is
+      // taken at its peak, still present at this edge with the sign that
+      // holds that decision, which is its worst case. The first edge after
+      // the release follows no decision and sees no kick.
+      threshold = COMPARATOR_OFFSET;
+      if (!fresh) threshold += decision ? -COMPARATOR_KICK : COMPARATOR_KICK;
+      previous  = decision;
+      decision  = level > threshold;
+      fresh     = 1'b0;
+      latched <= #(COMPARATOR_DELAY) decision;
+    end
     last_edge = now;
-    q <= #(COMPARATOR_DELAY) decision;
   end
 
 endmodule

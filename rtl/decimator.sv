@@ -10,10 +10,10 @@ module decimator (
 );
 
   localparam int RESET_CLOCKS = 16;
-  localparam int SETTLE_CLOCKS = 4;
 
   logic       sample;
   logic       resetting;
+  logic       held;
   logic       counting;
   logic [7:0] clocks;
   logic [8:0] ones;
@@ -27,9 +27,17 @@ module decimator (
 
   assign total = ones + {8'd0, sample};
 
+  // Open the reset gate on a falling edge. The comparator's clock is low
+  // then, and adc_analog gates it with the reset, so the decision of the
+  // release period stays low and the first rising edge after the release is
+  // the first one counted.
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) held <= 1'b1;
+    else        held <= resetting;
+
   // Drive int_reset from rst_n as well, because a model that starts with
   // rst_n low sees no reset edge until the first clock.
-  assign int_reset = !rst_n || resetting;
+  assign int_reset = !rst_n || held;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -50,13 +58,11 @@ module decimator (
           clocks    <= '0;
         end
 
-      // Let the loop settle
+      // Drop the held decision of the release period
       end else if (!counting) begin
-        if (clocks == 8'(SETTLE_CLOCKS - 1)) begin
-          counting <= 1'b1;
-          clocks   <= '0;
-          ones     <= '0;
-        end
+        counting <= 1'b1;
+        clocks   <= '0;
+        ones     <= '0;
 
       // Count ones and load the code every 256 clocks
       end else begin

@@ -4,7 +4,7 @@
 xbias vdd vss ibias_a ibias_b vcp vth dump bias
 xcore vdd vss vin vref int iref iref irev ibias_a ibias_b vcp vi_core
 xint vdd vss int irev dump qs qsb rst rstb vth integrator
-xcmp vdd vss clk int vth qs qsb comparator
+xcmp vdd vss clk rstb int vth qs qsb comparator
 
 * reset gate driver: rstb low closes the gate, rst high drives its NMOS
 xrst rst rstb vdd vss sg13g2_inv_1

@@ -9,6 +9,16 @@ module model_tb #(
   parameter real SLOPE_RATIO        = 1.0,
   parameter real INPUT_OFFSET       = 0.0,
   parameter real INPUT_ZERO_CURRENT = 0.0,
+  parameter real INPUT_BOW_0        = 0.0,
+  parameter real INPUT_BOW_1        = 0.0,
+  parameter real INPUT_BOW_2        = 0.0,
+  parameter real INPUT_BOW_3        = 0.0,
+  parameter real INPUT_BOW_4        = 0.0,
+  parameter real REFERENCE_BOW_0    = 0.0,
+  parameter real REFERENCE_BOW_1    = 0.0,
+  parameter real REFERENCE_BOW_2    = 0.0,
+  parameter real REFERENCE_BOW_3    = 0.0,
+  parameter real REFERENCE_BOW_4    = 0.0,
   parameter real CAPACITANCE        = 20.0e-12,
   parameter real CHARGE_PER_CHANGE  = 0.0,
   parameter real WINDOW_LOW         = -0.25,
@@ -30,7 +40,12 @@ module model_tb #(
   adc_model #(
     .REFERENCE_SLOPE(REFERENCE_SLOPE), .REFERENCE_OFFSET(REFERENCE_OFFSET),
     .MIRROR_ERROR(MIRROR_ERROR), .SLOPE_RATIO(SLOPE_RATIO), .INPUT_OFFSET(INPUT_OFFSET),
-    .INPUT_ZERO_CURRENT(INPUT_ZERO_CURRENT), .CAPACITANCE(CAPACITANCE),
+    .INPUT_ZERO_CURRENT(INPUT_ZERO_CURRENT),
+    .INPUT_BOW_0(INPUT_BOW_0), .INPUT_BOW_1(INPUT_BOW_1), .INPUT_BOW_2(INPUT_BOW_2),
+    .INPUT_BOW_3(INPUT_BOW_3), .INPUT_BOW_4(INPUT_BOW_4),
+    .REFERENCE_BOW_0(REFERENCE_BOW_0), .REFERENCE_BOW_1(REFERENCE_BOW_1),
+    .REFERENCE_BOW_2(REFERENCE_BOW_2), .REFERENCE_BOW_3(REFERENCE_BOW_3),
+    .REFERENCE_BOW_4(REFERENCE_BOW_4), .CAPACITANCE(CAPACITANCE),
     .CHARGE_PER_CHANGE(CHARGE_PER_CHANGE), .WINDOW_LOW(WINDOW_LOW), .WINDOW_HIGH(WINDOW_HIGH),
     .COMPARATOR_DELAY(COMPARATOR_DELAY), .COMPARATOR_OFFSET(COMPARATOR_OFFSET),
     .COMPARATOR_KICK(COMPARATOR_KICK)
@@ -45,25 +60,44 @@ module model_tb #(
   // 10 MHz, first rising edge at 50 ns as in the transistor benches
   always #50 clk = !clk;
 
-  // Convert each input after its own reset: rst_n low 5.025 us, as in the
+  // Convert one input after its own reset: rst_n low 5.025 us, as in the
   // transistor conversion, then the first code
+  task automatic convert(input real value);
+    rst_n = 1'b0;
+    vin = value;
+    #5025;
+    rst_n = 1'b1;
+    @(posedge done);
+    #1;
+    $display("conversion %0.12f %0d", vin, code);
+    @(negedge clk);
+  endtask
+
+  // Take the inputs from a file, one a line, or from a ramp
   initial begin
-    real low, high;
-    int  points;
-    if (!$value$plusargs("low=%f", low) || !$value$plusargs("high=%f", high)
-        || !$value$plusargs("points=%d", points) || points < 1) begin
-      $display("model_tb: give +low=V +high=V +points=N");
+    string path;
+    real   low, high, value;
+    int    points, file;
+    if ($value$plusargs("inputs=%s", path)) begin
+      file = $fopen(path, "r");
+      if (file == 0) begin
+        $display("model_tb: cannot open %0s", path);
+        $fatal(1);
+      end
+      while ($fscanf(file, "%f", value) == 1)
+        convert(value);
+      if (!$feof(file)) begin
+        $display("model_tb: %0s holds a line that is not a number", path);
+        $fatal(1);
+      end
+      $fclose(file);
+    end else if ($value$plusargs("low=%f", low) && $value$plusargs("high=%f", high)
+                 && $value$plusargs("points=%d", points) && points >= 1) begin
+      for (int index = 0; index < points; index++)
+        convert(points == 1 ? low : low + (high - low) * index / (points - 1));
+    end else begin
+      $display("model_tb: give +inputs=FILE, or +low=V +high=V +points=N");
       $fatal(1);
-    end
-    for (int index = 0; index < points; index++) begin
-      rst_n = 1'b0;
-      vin = points == 1 ? low : low + (high - low) * index / (points - 1);
-      #5025;
-      rst_n = 1'b1;
-      @(posedge done);
-      #1;
-      $display("conversion %0.12f %0d", vin, code);
-      @(negedge clk);
     end
     $finish;
   end

@@ -26,6 +26,16 @@ module reset_tb;
 
   assign decision = driven ? q : 1'bx;
 
+  // Leave the decision unknown while int_reset is high and through the
+  // release period, which the decimator drops, and drive it from the model
+  // at the first counted rising edge
+  always @(posedge int_reset) driven = 1'b0;
+
+  always @(negedge int_reset) begin
+    @(posedge clk);
+    driven = 1'b1;
+  end
+
   decimator control (
     .clk(clk), .rst_n(rst_n), .decision(decision), .code(code), .done(done), .int_reset(int_reset)
   );
@@ -68,18 +78,19 @@ module reset_tb;
     #0.001 sample();
     #1000;
 
-    // Start the clock, then drive the decision from the model
+    // Start the clock with the decision still unknown
     $display("reset_tb: clock started, decision still unknown");
     running = 1'b1;
     repeat (HELD_CLOCKS) @(posedge clk);
-    driven = 1'b1;
-    repeat (2) @(posedge clk);
 
     // Release between edges and run
     $display("reset_tb: rst_n released, running %0d clocks", RUN_CLOCKS);
     #25 rst_n = 1'b1;
     repeat (RUN_CLOCKS) @(posedge clk);
     #50;
+
+    // The decision must have been driven, or the codes were never counted
+    if (!driven) $fatal(1, "reset_tb: the decision was never driven");
 
     // Count and name the unknown bits
     count = 0;

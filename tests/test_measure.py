@@ -374,53 +374,48 @@ def write_conversion(folder, words, vin=0.15, vref=0.3, supply_step=0):
 
 
 def test_conversion_report_known_answer(tmp_path):
-    write_conversion(tmp_path, [64, 128])
+    write_conversion(tmp_path, [128])
     figures = measure.report_conversion(str(tmp_path))
-    assert figures["code_low"] == 64
     assert figures["code"] == 128
-    assert figures["code_second"] == 128
     assert figures["code_error"] == pytest.approx(0, abs=1e-9)
     assert "step_change_code" not in figures
-    # the second conversion draws 60 uA throughout, the first 40 uA
-    assert figures["idd_ua"] == pytest.approx(60, rel=1e-3)
+    # the conversion draws 40 uA throughout, the time after it 60 uA
+    assert figures["idd_ua"] == pytest.approx(40, rel=1e-3)
 
 
 @pytest.mark.parametrize("code,vin,error", [(108, 0.125, 1.3333), (105, 0.125, -1.6667), (248, 0.29, 0.5333)])
 def test_conversion_code_error_sign(tmp_path, code, vin, error):
-    write_conversion(tmp_path, [64, code], vin=vin)
+    write_conversion(tmp_path, [code], vin=vin)
     assert measure.report_conversion(str(tmp_path))["code_error"] == pytest.approx(error, abs=1e-4)
 
 
 def test_conversion_code_error_scales_with_vref(tmp_path):
     # 128 codes at 0.15 V against a 0.6 V reference is 64 codes high
-    write_conversion(tmp_path, [64, 128], vin=0.15, vref=0.6)
+    write_conversion(tmp_path, [128], vin=0.15, vref=0.6)
     assert measure.report_conversion(str(tmp_path))["code_error"] == pytest.approx(64)
 
 
-@pytest.mark.parametrize("third,change", [(126, -2), (131, 3)])
-def test_conversion_supply_step_change(tmp_path, third, change):
-    write_conversion(tmp_path, [64, 128, third], supply_step=1)
+@pytest.mark.parametrize("second,change", [(126, -2), (131, 3)])
+def test_conversion_supply_step_change(tmp_path, second, change):
+    write_conversion(tmp_path, [128, second], supply_step=1)
     figures = measure.report_conversion(str(tmp_path))
     assert figures["step_change_code"] == change
     assert figures["code"] == 128
-
-
-@pytest.mark.parametrize("low", [60, 68, 192])
-def test_conversion_report_withholds_the_code_after_a_wrong_low_code(tmp_path, low):
-    write_conversion(tmp_path, [low, 128, 130], supply_step=1)
-    figures = measure.report_conversion(str(tmp_path))
-    assert "code" not in figures and "code_error" not in figures and "step_change_code" not in figures
-    assert figures["code_low"] == low
+    assert figures["idd_ua"] == pytest.approx(40, rel=1e-3)
 
 
 def test_conversion_report_needs_every_conversion(tmp_path):
-    write_conversion(tmp_path, [64, 128])
-    rows = conversion_rows([64, 128])
-    write_columns(tmp_path / "conversion.txt", rows[:5])
+    write_conversion(tmp_path, [128])
+    rows = conversion_rows([128])
+    write_columns(tmp_path / "conversion.txt", rows[:2])
     with pytest.raises(MeasureError):
         measure.report_conversion(str(tmp_path))
-    # a supply step run must hold a third conversion
-    write_conversion(tmp_path, [64, 128], supply_step=1)
+    # a supply step run must hold a second conversion
+    write_conversion(tmp_path, [128], supply_step=1)
+    with pytest.raises(MeasureError):
+        measure.report_conversion(str(tmp_path))
+    # and a plain run only one
+    write_conversion(tmp_path, [128, 128])
     with pytest.raises(MeasureError):
         measure.report_conversion(str(tmp_path))
 

@@ -1,7 +1,9 @@
 # Model bench tests
 
+import bisect
 import math
 import os
+import subprocess
 import sys
 
 import pytest
@@ -9,19 +11,12 @@ import pytest
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "tools"))
 
+import measure  # noqa: E402
 import model  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 CASES = os.path.join(HERE, "cases", "model")
 LSB = 0.3 / 256
-
-
-def ramp(points=4096):
-    return [0.3 * index / (points - 1) for index in range(points)]
-
-
-def codes_from_levels(inputs, levels):
-    return [min(255, sum(1 for level in levels if level <= vin)) for vin in inputs]
 
 
 # best-fit INL over the short ramp
@@ -41,80 +36,306 @@ def test_best_fit_inl_of_a_straight_line_is_zero():
     assert model.best_fit_inl(inputs, [3 + 200 * vin for vin in inputs]) == pytest.approx(0, abs=1e-9)
 
 
-# transition levels and IEEE 1241 figures
+# converter bow
 
-def test_ideal_quantiser_has_no_error():
-    inputs = ramp()
-    levels = [k * LSB for k in range(1, 256)]
-    figures = model.static_figures(*model.transition_levels(inputs, codes_from_levels(inputs, levels)))
-    step = 0.3 / 4095 / LSB
-    assert abs(figures["offset_lsb"]) < step
-    assert abs(figures["gain_error_pct"]) < 0.1
-    assert figures["dnl_lsb"] < 1.5 * step
+def test_polynomial_fit_recovers_a_quartic():
+    xs = [0.01 * index - 0.14 for index in range(29)]
+    known = [2e-9, -3e-8, 4e-7, -5e-6, 6e-5]
+    found = model.polynomial_fit(xs, [model.polynomial(known, x) for x in xs], 4)
+    for value, expected in zip(found, known):
+        assert value == pytest.approx(expected, rel=1e-6)
+
+
+def test_polynomial_fit_needs_enough_points():
+    with pytest.raises(MeasureError):
+        model.polynomial_fit([0.0, 0.1, 0.2, 0.3], [1.0, 2.0, 3.0, 4.0], 4)
+    with pytest.raises(MeasureError):
+        model.polynomial_fit([0.1] * 10, [1.0] * 10, 4)
+
+
+def sweep_currents(bow):
+    inputs = [0.01 * index for index in range(31)]
+    return inputs, [16.6e-6 * (vin + 2e-4) + bow(vin - 0.15) for vin in inputs]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_converter_bow_restores_the_current(sign):
+    # line plus bow gives the current back, also at 0.3 V outside the fit
+    def bow(x):
+        return sign * (4e-6 * x ** 2 - 3e-5 * x ** 3 + 2e-4 * x ** 4)
+    inputs, currents = sweep_currents(bow)
+    coefficients, error = model.converter_bow(inputs, currents)
+    span = [index for index, vin in enumerate(inputs) if 0.01 - 1e-9 <= vin <= 0.29 + 1e-9]
+    slope, intercept = measure.line_fit([inputs[i] for i in span], [currents[i] for i in span])
+    for vin, current in zip(inputs, currents):
+        assert slope * vin + intercept + model.polynomial(coefficients, vin - 0.15) == pytest.approx(current, abs=1e-14)
+    assert coefficients[2] == pytest.approx(sign * 4e-6, rel=1e-6)
+    assert error < 1e-6
+
+
+def test_converter_bow_reports_what_a_quartic_misses():
+    # a step of 16.6 nA at 0.20 V, 0.33 % of full scale, cannot be followed
+    inputs, currents = sweep_currents(lambda x: 16.6e-9 if x > 0.05 else 0.0)
+    _, error = model.converter_bow(inputs, currents)
+    assert 0.02 < error < 0.33
+
+
+def test_converter_bow_needs_the_sweep():
+    inputs, currents = sweep_currents(lambda x: 0.0)
+    with pytest.raises(MeasureError):
+        model.converter_bow(inputs[:8], currents[:8])
+    with pytest.raises(MeasureError):
+        model.converter_bow(inputs, [-current for current in currents])
+
+
+# model runs
+
+def test_read_conversions_in_order():
+    text = "conversion 0.150000000000 128\nnoise\nconversion 0.010000000000 9\n"
+    assert model.read_conversions(text, [0.15, 0.01]) == [128, 9]
+
+
+@pytest.mark.parametrize("name", ["conversions_missing.txt", "conversions_garbled.txt", "conversions_other_input.txt"])
+def test_read_conversions_rejects_bad_output(name):
+    with open(os.path.join(CASES, name)) as handle:
+        text = handle.read()
+    with pytest.raises(MeasureError):
+        model.read_conversions(text, [0.15, 0.01])
+
+
+def ideal_parameters(**changes):
+    parameters = {"REFERENCE_SLOPE": 1 / 60e3}
+    parameters.update(changes)
+    return parameters
+
+
+GREF = 1 / 60e3
+STEP = 0.3 / 255.5
+
+
+@pytest.mark.parametrize("changes, vin, code", [
+    ({}, 0.15, 128),
+    ({}, 0.25, 213),
+    # 1.2 steps more input current everywhere
+    ({"INPUT_BOW_0": 1.2 * GREF * STEP}, 0.15, 129),
+    # 1.2 steps at 0.25 V from the square term alone, none at 0.15 V
+    ({"INPUT_BOW_2": 1.2 * GREF * STEP / 0.01}, 0.25, 215),
+    ({"INPUT_BOW_2": 1.2 * GREF * STEP / 0.01}, 0.15, 128),
+    # 1 % more reversed current
+    ({"REFERENCE_BOW_0": 0.01 * GREF * 0.3}, 0.15, 127),
+    ({"REFERENCE_BOW_4": 0.01 * GREF * 0.3 / 0.15 ** 4}, 0.15, 127),
+])
+def test_model_bow_moves_the_code(tmp_path, changes, vin, code):
+    # the ideal model reads ceil(255.5 vin / vref)
+    program = model.compile_model(str(tmp_path), ideal_parameters(**changes))
+    assert model.run_model(program, str(tmp_path), [vin]) == [code]
+
+
+def test_model_testbench_rejects_a_garbled_input_file(tmp_path):
+    program = model.compile_model(str(tmp_path), ideal_parameters())
+    result = subprocess.run(["vvp", "-n", program, f"+inputs={os.path.join(CASES, 'garbled_inputs.txt')}"],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    with pytest.raises(MeasureError):
+        model.read_conversions(result.stdout, [0.15, 0.2, 0.25])
+
+
+# transition levels by bisection
+
+def quantiser(levels):
+    """Stand-in for the model: the code is the number of levels at or below the input."""
+    calls = []
+
+    def convert(inputs):
+        calls.append(len(inputs))
+        return [min(255, bisect.bisect_right(levels, vin)) for vin in inputs]
+    return convert, calls
+
+
+def grid():
+    return [0.3 * index / 64 for index in range(model.GRID_POINTS)]
+
+
+def test_bisection_finds_the_levels_of_an_ideal_quantiser():
+    # ceil(255.5 vin / vref), as the ideal model reads: T[k] = (k - 1) vref / 255.5
+    calls = []
+
+    def convert(inputs):
+        calls.append(len(inputs))
+        return [min(255, math.ceil(vin / STEP)) for vin in inputs]
+    ks, found = model.bisect_levels(convert, grid(), convert(grid()))
+    assert ks == list(range(1, 256))
+    for k, level in zip(ks, found):
+        assert level == pytest.approx((k - 1) * STEP, abs=1e-4 * LSB)
+    assert len(calls) == 1 + model.BISECTION_STEPS
+    assert max(calls[1:]) <= 255
+
+
+def test_bisection_starts_above_the_first_code():
+    # code 2 at 0 V: no levels below T[3]
+    levels = [(k - 2.5) * LSB for k in range(1, 256)]
+    convert, _ = quantiser(levels)
+    ks, found = model.bisect_levels(convert, grid(), convert(grid()))
+    assert ks[0] == 3
+    assert found[0] == pytest.approx(0.5 * LSB, abs=1e-4 * LSB)
+
+
+def test_bisection_fails_where_the_model_is_not_monotonic():
+    # a spike two LSB above 0.1 V reads above the bracket's upper code
+    levels = [(k - 0.5) * LSB for k in range(1, 256)]
+    convert, _ = quantiser(levels)
+    upper = grid()[int(0.1 / (4 * LSB)) + 1]
+
+    def spiked(inputs):
+        return [code + 9 if upper - 2.5 * LSB < vin < upper - 1.5 * LSB else code
+                for vin, code in zip(inputs, convert(inputs))]
+    with pytest.raises(MeasureError, match="not monotonic"):
+        model.bisect_levels(spiked, grid(), convert(grid()))
+
+
+def test_bisection_needs_a_rising_grid_that_spans_the_codes():
+    levels = [(k - 0.5) * LSB for k in range(1, 256)]
+    convert, _ = quantiser(levels)
+    codes = convert(grid())
+    codes[30], codes[31] = codes[31], codes[30]
+    with pytest.raises(MeasureError, match="not monotonic"):
+        model.bisect_levels(convert, grid(), codes)
+    with pytest.raises(MeasureError):
+        model.bisect_levels(convert, grid()[:60], convert(grid()[:60]))
+    with pytest.raises(MeasureError):
+        model.bisect_levels(convert, grid(), convert(grid())[:-1])
+
+
+@pytest.mark.parametrize("point, k", [(0.0119, 10), (0.0112, 9)])
+def test_nearest_levels_pick_the_closer_side(point, k):
+    # levels at 0.0110 and 0.0121 V
+    assert model.nearest_levels([point], [9, 10], [0.0110, 0.0121]) == ([k], [0.0110 if k == 9 else 0.0121])
+
+
+def test_nearest_levels_take_each_level_once():
+    assert model.nearest_levels([0.0111, 0.0112], [9, 10], [0.0110, 0.0121]) == ([9], [0.0110])
+
+
+# linearity from transition levels
+
+@pytest.mark.parametrize("amplitude", [0.5, -0.7])
+def test_known_bow_gives_known_inl(tmp_path, amplitude):
+    # a parabola of the given height over the ramp's levels sits 1 - 65/189
+    # of that height from its best line at both ends
+    levels = [(k - 0.25) * LSB + amplitude * LSB * ((k - 126.5) / 125.5) ** 2 for k in range(1, 256)]
+    convert, _ = quantiser(levels)
+    figures = model.linearity(convert, str(tmp_path))
+    assert figures["inl_lsb"] == pytest.approx(abs(amplitude) * (1 - 65 / 189), rel=0.03)
+    assert figures["missing_codes"] == 0
+    assert figures["first_code"] == 0
+
+
+def test_linearity_writes_ramp_and_levels(tmp_path):
+    levels = [(k - 0.5) * LSB for k in range(1, 256)]
+    convert, _ = quantiser(levels)
+    model.linearity(convert, str(tmp_path))
+    short = (tmp_path / "model_short.txt").read_text().splitlines()
+    rows = [line.split() for line in (tmp_path / "model_levels.txt").read_text().splitlines()]
+    assert len(short) == 64
+    assert short[1].split() == ["0.0046875", "4"]
+    assert len(rows) == 255 and all(len(row) == 4 for row in rows)
+    assert int(rows[99][0]) == 100
+    assert float(rows[99][1]) == pytest.approx(99.5 * LSB, abs=1e-4 * LSB)
+    assert abs(float(rows[99][2])) < 1e-3 and abs(float(rows[99][3])) < 1e-3
+    assert rows[-1][3] == "nan"
+
+
+def test_ideal_levels_have_no_error():
+    figures = model.static_figures(list(range(1, 256)), [k * LSB for k in range(1, 256)])
+    assert figures["offset_lsb"] == pytest.approx(0, abs=1e-9)
+    assert figures["gain_error_pct"] == pytest.approx(0, abs=1e-9)
+    assert figures["dnl_lsb"] == pytest.approx(0, abs=1e-9)
+    assert figures["inl_1241_lsb"] == pytest.approx(0, abs=1e-9)
     assert figures["missing_codes"] == 0
 
 
 def test_gain_error_has_its_sign():
     # 2 % more codes per volt: every transition level 2 % lower
-    inputs = ramp()
-    levels = [k * LSB / 1.02 for k in range(1, 256)]
-    figures = model.static_figures(*model.transition_levels(inputs, codes_from_levels(inputs, levels)))
-    assert figures["gain_error_pct"] == pytest.approx(2.0, abs=0.1)
+    figures = model.static_figures(list(range(1, 256)), [k * LSB / 1.02 for k in range(1, 256)])
+    assert figures["gain_error_pct"] == pytest.approx(2.0, abs=1e-9)
 
 
 def test_offset_has_its_sign():
     # the transfer moved half an LSB to the right reads +0.5
-    inputs = ramp()
-    levels = [(k + 0.5) * LSB for k in range(1, 256)]
-    figures = model.static_figures(*model.transition_levels(inputs, codes_from_levels(inputs, levels)))
-    assert figures["offset_lsb"] == pytest.approx(0.5, abs=0.05)
+    figures = model.static_figures(list(range(1, 256)), [(k + 0.5) * LSB for k in range(1, 256)])
+    assert figures["offset_lsb"] == pytest.approx(0.5, abs=1e-9)
 
 
 @pytest.mark.parametrize("code, width", [(100, 1.5), (180, 0.4)])
-def test_dnl_and_inl_find_one_odd_code(code, width):
-    inputs = ramp(8192)
-    levels = [k * LSB for k in range(1, 256)]
-    shift = (width - 1) * LSB
-    levels = [level + (shift if k > code else 0) for k, level in enumerate(levels, start=1)]
-    figures = model.static_figures(*model.transition_levels(inputs, codes_from_levels(inputs, levels)))
-    assert figures["dnl_lsb"] == pytest.approx(abs(width - 1), abs=0.05)
+def test_dnl_of_one_odd_code_against_the_mean_width(code, width):
+    # 254 widths, one of them odd, so the mean width is (253 + width) / 254
+    ks = list(range(1, 256))
+    levels = [k * LSB + (width - 1) * LSB * (k > code) for k in ks]
+    figures = model.static_figures(ks, levels)
+    assert figures["dnl_lsb"] == pytest.approx(abs(254 * width / (253 + width) - 1), rel=1e-9)
     assert 0.2 * abs(width - 1) < figures["inl_1241_lsb"] < 0.8 * abs(width - 1)
 
 
 def test_missing_code_is_counted():
-    inputs = ramp()
-    levels = [k * LSB for k in range(1, 256)]
+    ks = list(range(1, 256))
+    levels = [k * LSB for k in ks]
     levels[99] = levels[100]
-    figures = model.static_figures(*model.transition_levels(inputs, codes_from_levels(inputs, levels)))
+    figures = model.static_figures(ks, levels)
     assert figures["missing_codes"] == 1
+    assert figures["dnl_lsb"] == pytest.approx(1.0, abs=0.01)
 
 
-def test_transition_levels_need_the_whole_range():
-    # a transfer moved right never reaches 255
-    inputs = ramp()
-    levels = [(k + 2) * LSB for k in range(1, 256)]
+def test_dnl_needs_consecutive_codes():
     with pytest.raises(MeasureError):
-        model.transition_levels(inputs, codes_from_levels(inputs, levels))
+        model.level_dnl([1, 2, 4], [LSB, 2 * LSB, 4 * LSB])
     with pytest.raises(MeasureError):
-        model.transition_levels(inputs[:100], list(range(100)))
+        model.level_dnl([1, 2, 3], [3 * LSB, 2 * LSB, LSB])
 
 
-def test_ramp_that_starts_above_code_0():
-    # moved left by 1.5 LSB: code 1 at 0 V, so levels start at T[2]
-    inputs = ramp()
-    levels = [(k - 1.5) * LSB for k in range(1, 256)]
-    ks, found = model.transition_levels(inputs, codes_from_levels(inputs, levels))
-    assert ks[0] == 2
-    figures = model.static_figures(ks, found)
-    assert figures["offset_lsb"] == pytest.approx(-1.5, abs=0.05)
-    assert figures["first_code"] == 1
+# range run
+
+@pytest.mark.parametrize("values, worst", [([3, -5], -5), ([-5, 3], -5), ([-3, 5], 5), ([5, -3], 5)])
+def test_largest_magnitude_keeps_its_sign(values, worst):
+    assert model.largest_magnitude(values) == worst
 
 
-def test_transition_levels_need_a_uniform_ramp():
-    inputs = ramp()
-    inputs[10] += 1e-5
+def test_largest_magnitude_of_nothing_fails():
     with pytest.raises(MeasureError):
-        model.transition_levels(inputs, codes_from_levels(inputs, [k * LSB for k in range(1, 256)]))
+        model.largest_magnitude([])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_range_figures_known_codes(order):
+    # 0.01 V is 8.533 ideal and 0.29 V is 247.467
+    inputs, transistor, modelled = [0.01, 0.29][::order], [9, 246][::order], [10, 244][::order]
+    figures = model.range_figures(inputs, transistor, modelled)
+    assert figures["range_code_difference"] == -2
+    assert figures["range_code_error"] == pytest.approx(246 - 256 * 0.29 / 0.3)
+    assert figures["transistor_code_0p01"] == 9
+    assert figures["model_code_0p29"] == 244
+    assert figures["code_error_0p01"] == pytest.approx(9 - 256 * 0.01 / 0.3)
+
+
+def test_range_figures_need_every_code():
+    with pytest.raises(MeasureError):
+        model.range_figures([0.01, 0.29], [9], [10, 244])
+    with pytest.raises(MeasureError):
+        model.range_figures([], [], [])
+
+
+def test_input_labels():
+    assert [model.input_label(vin) for vin in model.RANGE_INPUTS] == ["0p01", "0p07", "0p125", "0p21", "0p29"]
+
+
+@pytest.mark.parametrize("text, value", [("0", 0), ("1", 1), ("1.0", 1)])
+def test_range_setting(text, value):
+    assert model.range_setting(text) == value
+
+
+@pytest.mark.parametrize("text", ["2", "yes", ""])
+def test_range_setting_rejects_other_values(text):
+    with pytest.raises(MeasureError):
+        model.range_setting(text)
 
 
 # comparator offset
@@ -165,7 +386,8 @@ def test_model_parameters_units():
                 "offset_mv": -0.5, "iin_zero_na": 3.0}
     comparator = {"decision_ns": 2.5, "kick_inp_mv": 1.0, "kick_inn_mv": 3.0}
     integrator = {"c_int_pf": 20.5, "charge_per_change_fc": -0.3}
-    parameters = model.model_parameters(transfer, 16.6e-6, comparator, -0.3e-3, integrator)
+    bow = [1e-9, 2e-9, 3e-9, 4e-9, 5e-9]
+    parameters = model.model_parameters(transfer, 16.6e-6, comparator, -0.3e-3, integrator, bow, bow[::-1])
     assert parameters["REFERENCE_OFFSET"] == pytest.approx(1e-3)
     assert parameters["MIRROR_ERROR"] == pytest.approx(-2e-3)
     assert parameters["INPUT_OFFSET"] == pytest.approx(-5e-4)
@@ -175,10 +397,17 @@ def test_model_parameters_units():
     assert parameters["COMPARATOR_DELAY"] == pytest.approx(2.5)
     assert parameters["COMPARATOR_OFFSET"] == pytest.approx(-3e-4)
     assert parameters["COMPARATOR_KICK"] == pytest.approx(3e-3)
+    assert parameters["INPUT_BOW_1"] == 2e-9
+    assert parameters["REFERENCE_BOW_1"] == 4e-9
 
     # the larger kick either way round
     comparator = {"decision_ns": 2.5, "kick_inp_mv": 3.0, "kick_inn_mv": 1.0}
-    assert model.model_parameters(transfer, 16.6e-6, comparator, 0.0, integrator)["COMPARATOR_KICK"] == pytest.approx(3e-3)
+    parameters = model.model_parameters(transfer, 16.6e-6, comparator, 0.0, integrator, bow, bow)
+    assert parameters["COMPARATOR_KICK"] == pytest.approx(3e-3)
+
+    # a bow of the wrong degree
+    with pytest.raises(MeasureError):
+        model.model_parameters(transfer, 16.6e-6, comparator, 0.0, integrator, bow[:4], bow)
 
 
 # decks

@@ -13,7 +13,6 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import measure  # noqa: E402
-import model  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
@@ -62,37 +61,37 @@ def converter_plot(spec, path):
     save(figure, path)
 
 
-def read_ramp(path):
-    inputs, codes = [], []
+def read_levels(path):
+    """Transition levels of the model bench: code, level in V, INL and DNL in LSB."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file")
+    rows = []
     with open(path) as handle:
         for line in handle:
             words = line.split()
-            if len(words) != 2:
+            if len(words) != 4:
                 raise MeasureError(f"{path}: garbled line {line.strip()}")
-            inputs.append(float(words[0]))
-            codes.append(int(words[1]))
-    return inputs, codes
+            rows.append((int(words[0]), float(words[1]), float(words[2]), float(words[3])))
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: too few levels")
+    return rows
 
 
 def model_plot(spec, path):
-    """The model's codes over its fine ramp at tt, and INL and DNL from its transition levels."""
-    inputs, codes = read_ramp(os.path.join(run_folder(spec, "model", "tt"), "model_ramp.txt"))
-    ks, levels = model.transition_levels(inputs, codes)
-    width, start = measure.line_fit(ks, levels)
-    inl = [(level - (start + width * k)) / width for k, level in zip(ks, levels)]
-    dnl = [(b - a) / width - 1 for a, b in zip(levels, levels[1:])]
-
+    """The model's first code against vin at tt, and INL and DNL from its transition levels at every corner."""
     figure, (left, right) = plt.subplots(1, 2, figsize=SIZE)
-    left.step(inputs, codes, where="post", linewidth=0.8, label="model, tt")
+    for corner in CORNERS:
+        rows = read_levels(os.path.join(run_folder(spec, "model", corner), "model_levels.txt"))
+        codes = [row[0] for row in rows]
+        if corner == "tt":
+            left.step([row[1] for row in rows], codes, where="post", linewidth=0.8, label="model, tt")
+            right.plot(codes, [row[3] for row in rows], linewidth=0.5, color="0.6", label="DNL, tt")
+        right.plot(codes, [row[2] for row in rows], linewidth=0.8, label=f"INL, {corner}")
     left.plot([0, 0.3], [0, 256], ":", label="256 vin / vref")
     left.set_xlabel("vin (V)")
     left.set_ylabel("code")
     left.set_title("First code after reset")
     left.legend(fontsize=7)
-    right.plot(ks, inl, linewidth=0.8, label="INL")
-    right.plot(ks[:-1], dnl, linewidth=0.6, label="DNL")
     right.set_xlabel("code")
     right.set_ylabel("LSB")
     right.set_title("INL and DNL (IEEE 1241)")

@@ -318,12 +318,11 @@ def report_tian(folder):
 
 
 CLOCK_PERIOD = 100e-9
-LOW_INPUT_CODE = 64
-LOW_INPUT_TOLERANCE = 3
 
 
 def report_conversion(folder):
-    """Codes after reset, their error from 256 vin/vref, the supply current, and a supply step's effect."""
+    """The first code after reset, its error from 256 vin/vref and the supply
+    current over it; with a supply step, the second code less the first."""
     inputs = read_columns(os.path.join(folder, "conversion_inputs.txt"), ["vin", "vref", "supply_step"])
     vin, vref, supply_step = inputs["vin"][0], inputs["vref"][0], inputs["supply_step"][0]
     if vref <= 0 or supply_step not in (0, 1):
@@ -335,20 +334,18 @@ def report_conversion(folder):
     if threshold < 0.3:
         raise MeasureError("done never rises")
     found = codes(times, data["done"], [data[f"c{weight}"] for weight in range(8)], threshold, CLOCK_PERIOD)
-    expected = 3 if supply_step else 2
+    expected = 2 if supply_step else 1
     if len(found) != expected:
         raise MeasureError(f"expected {expected} conversions, found {len(found)}")
-    (_, code_low), (end, code) = found[:2]
+    end, code = found[0]
     start = end - CONVERSION_CLOCKS * CLOCK_PERIOD
-    figures = {"code_low": code_low, "code_second": code}
-
-    # The low-input conversion guards the polarity of q and of the reset gate.
-    if abs(code_low - LOW_INPUT_CODE) <= LOW_INPUT_TOLERANCE:
-        figures["code"] = code
-        figures["code_error"] = code - CONVERSION_CLOCKS * vin / vref
-        if supply_step:
-            figures["step_change_code"] = found[2][1] - code
-    figures["idd_ua"] = -1e6 * mean(times, data["idd"], start, end)
+    figures = {
+        "code": code,
+        "code_error": code - CONVERSION_CLOCKS * vin / vref,
+        "idd_ua": -1e6 * mean(times, data["idd"], start, end),
+    }
+    if supply_step:
+        figures["step_change_code"] = found[1][1] - code
     return figures
 
 

@@ -18,10 +18,23 @@ FULL_SCALE = 0.3
 LSB = FULL_SCALE / CODES
 DEFAULT_INPUT = 0.15
 SHORT_RAMP = 64
-FINE_RAMP = 4506
-FINE_TOP = 0.33
 SOURCES = ["tb/model_tb.sv", "rtl/adc_model.sv", "rtl/decimator.sv"]
 SIMULATION_ERRORS = re.compile(r"timestep too small|simulation\(s\) aborted|^error|fatal", re.IGNORECASE | re.MULTILINE)
+
+# converter bow: the transfer bench's fit span and a quartic about mid-range
+FIT_LOW = 0.01
+FIT_HIGH = 0.29
+BOW_CENTRE = 0.15
+BOW_DEGREE = 4
+
+# The bisection starts from a grid 4 LSB apart, the short ramp continued
+# past full scale to 0.328 V so that the top code is bracketed even with
+# a few percent of gain error. Sixteen halvings leave brackets of 6e-5 LSB.
+GRID_POINTS = 71
+BISECTION_STEPS = 16
+
+# channel changes of the range run
+RANGE_INPUTS = [0.01, 0.07, 0.125, 0.21, 0.29]
 
 # where the comparator's offset sweep crosses vth
 SWEEP_FIRST_EDGE = 5
@@ -123,11 +136,65 @@ def first_code(folder):
     return found[0][1]
 
 
+# converter bow
+
+def polynomial_fit(xs, ys, degree):
+    """Least-squares polynomial, coefficients from the constant term up. The
+    normal equations are solved on x scaled to [-1, 1], where they stay well
+    conditioned up to the degrees used here."""
+    if len(xs) != len(ys) or len(set(xs)) <= degree:
+        raise MeasureError(f"a polynomial of degree {degree} needs more than {degree + 1} distinct points")
+    scale = max(abs(x) for x in xs)
+    scaled = [x / scale for x in xs]
+    size = degree + 1
+    rows = [[sum(u ** (i + j) for u in scaled) for j in range(size)] + [sum(y * u ** i for u, y in zip(scaled, ys))]
+            for i in range(size)]
+
+    # Eliminate with partial pivoting
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda row: abs(rows[row][column]))
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        for row in range(column + 1, size):
+            factor = rows[row][column] / rows[column][column]
+            rows[row] = [a - factor * b for a, b in zip(rows[row], rows[column])]
+
+    # Substitute back and undo the scaling
+    solution = [0.0] * size
+    for row in reversed(range(size)):
+        known = sum(rows[row][j] * solution[j] for j in range(row + 1, size))
+        solution[row] = (rows[row][size] - known) / rows[row][row]
+    return [value / scale ** power for power, value in enumerate(solution)]
+
+
+def polynomial(coefficients, x):
+    return sum(coefficient * x ** power for power, coefficient in enumerate(coefficients))
+
+
+def converter_bow(inputs, currents):
+    """A converter's current less its best-fit line over 0.01 to 0.29 V, as a
+    polynomial in (v - 0.15 V): the coefficients in A/V^n from n = 0, and the
+    fit's largest error in percent of the line's full-scale current."""
+    span = [index for index, x in enumerate(inputs) if FIT_LOW - 1e-9 <= x <= FIT_HIGH + 1e-9]
+    if len(span) < 2 * (BOW_DEGREE + 1):
+        raise MeasureError(f"the transfer sweep holds {len(span)} points from {FIT_LOW} to {FIT_HIGH} V, too few for the bow")
+    xs = [inputs[index] for index in span]
+    slope, intercept = measure.line_fit(xs, [currents[index] for index in span])
+    if slope <= 0:
+        raise MeasureError("a converter current does not rise with its input")
+    residuals = [currents[index] - (slope * inputs[index] + intercept) for index in span]
+    offsets = [x - BOW_CENTRE for x in xs]
+    coefficients = polynomial_fit(offsets, residuals, BOW_DEGREE)
+    error = max(abs(residual - polynomial(coefficients, x)) for x, residual in zip(offsets, residuals))
+    return coefficients, 100 * error / (slope * FULL_SCALE)
+
+
 # model runs
 
-def model_parameters(transfer, reference_slope, comparator, offset, integrator):
+def model_parameters(transfer, reference_slope, comparator, offset, integrator, input_bow, reference_bow):
     """The model's parameters from the block benches' figures, in SI units (delay in ns)."""
-    return {
+    if len(input_bow) != BOW_DEGREE + 1 or len(reference_bow) != BOW_DEGREE + 1:
+        raise MeasureError(f"a bow needs {BOW_DEGREE + 1} coefficients")
+    parameters = {
         "REFERENCE_SLOPE": reference_slope,
         "REFERENCE_OFFSET": 1e-3 * transfer["offset_reference_mv"],
         "MIRROR_ERROR": 1e-2 * transfer["mirror_error_pct"],
@@ -140,6 +207,10 @@ def model_parameters(transfer, reference_slope, comparator, offset, integrator):
         "COMPARATOR_OFFSET": offset,
         "COMPARATOR_KICK": 1e-3 * max(comparator["kick_inp_mv"], comparator["kick_inn_mv"]),
     }
+    for power in range(BOW_DEGREE + 1):
+        parameters[f"INPUT_BOW_{power}"] = input_bow[power]
+        parameters[f"REFERENCE_BOW_{power}"] = reference_bow[power]
+    return parameters
 
 
 def compile_model(folder, parameters):
@@ -154,15 +225,96 @@ def compile_model(folder, parameters):
     return program
 
 
-def run_model(program, low, high, points):
-    """Inputs and codes of the model over a ramp, each conversion after its own reset."""
-    print(f"model: running the model at {points} inputs", flush=True)
-    result = subprocess.run(["vvp", "-n", program, f"+low={low:.9g}", f"+high={high:.9g}", f"+points={points}"],
-                            capture_output=True, text=True)
-    found = [line.split()[1:] for line in result.stdout.splitlines() if line.startswith("conversion ")]
-    if result.returncode != 0 or len(found) != points:
-        raise MeasureError(f"the model gave {len(found)} of {points} codes: {result.stdout[-300:]}")
-    return [float(vin) for vin, _ in found], [int(code) for _, code in found]
+def read_conversions(text, inputs):
+    """Codes from the testbench's lines "conversion VIN CODE", one for each input in order."""
+    found = []
+    for line in text.splitlines():
+        if not line.startswith("conversion "):
+            continue
+        try:
+            vin, code = line.split()[1:]
+            found.append((float(vin), int(code)))
+        except ValueError:
+            raise MeasureError(f"the model printed a garbled line: {line.strip()}")
+    if len(found) != len(inputs):
+        raise MeasureError(f"the model gave {len(found)} of {len(inputs)} codes: {text[-300:]}")
+    for (converted, code), vin in zip(found, inputs):
+        if abs(converted - vin) > 1e-11:
+            raise MeasureError(f"the model converted {converted} V where {vin} V was asked for")
+        if not 0 <= code < CODES:
+            raise MeasureError(f"the model gave code {code} at {vin} V")
+    return [code for _, code in found]
+
+
+def run_model(program, folder, inputs):
+    """The model's first code after reset at each input, all in one run."""
+    path = os.path.join(folder, "model_inputs.txt")
+    with open(path, "w") as handle:
+        handle.writelines(f"{vin:.17g}\n" for vin in inputs)
+    print(f"model: converting {len(inputs)} inputs in the model", flush=True)
+    result = subprocess.run(["vvp", "-n", program, f"+inputs={path}"], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise MeasureError(f"vvp failed: {(result.stdout + result.stderr)[-300:]}")
+    return read_conversions(result.stdout, inputs)
+
+
+# transition levels
+
+def check_monotonic(codes):
+    """Fail where a higher input of {input: code} reads a lower code."""
+    points = sorted(codes.items())
+    for (low, low_code), (high, high_code) in zip(points, points[1:]):
+        if high_code < low_code:
+            raise MeasureError(f"the model is not monotonic: code {low_code} at {low:.9g} V, "
+                               f"{high_code} at {high:.9g} V")
+
+
+def bisect_levels(convert, grid, grid_codes, steps=BISECTION_STEPS):
+    """Transition levels T[k] (the lowest input that reads k or more) of every
+    code above the grid's first, by bisection. Each step converts the
+    midpoints of all brackets in one call of convert(inputs), which returns
+    their codes. Every input converted so far must read in order, or else a
+    bracket may hold a level of the wrong code, so the bisection fails. A
+    code that falls back over a span narrower than the converted points
+    passes unseen."""
+    if len(grid) != len(grid_codes) or len(grid) < 2:
+        raise MeasureError("the bisection grid and its codes differ in length")
+    if any(b <= a for a, b in zip(grid, grid[1:])):
+        raise MeasureError("the bisection grid does not rise")
+    seen = dict(zip(grid, grid_codes))
+    check_monotonic(seen)
+    if grid_codes[-1] != CODES - 1 or grid_codes[0] > CODES // 8:
+        raise MeasureError(f"the grid reads {grid_codes[0]} to {grid_codes[-1]}, not the whole range")
+
+    # Bracket each level between neighbouring grid points
+    brackets = {}
+    for k in range(grid_codes[0] + 1, CODES):
+        upper = next(index for index, code in enumerate(grid_codes) if code >= k)
+        brackets[k] = (grid[upper - 1], grid[upper])
+
+    # Halve every bracket, converting each distinct midpoint once
+    for step in range(steps):
+        print(f"model: bisection step {step + 1} of {steps}", flush=True)
+        midpoints = sorted({(low + high) / 2 for low, high in brackets.values()})
+        codes = convert(midpoints)
+        if len(codes) != len(midpoints):
+            raise MeasureError(f"{len(codes)} codes for {len(midpoints)} midpoints")
+        seen.update(zip(midpoints, codes))
+        check_monotonic(seen)
+        for k, (low, high) in brackets.items():
+            middle = (low + high) / 2
+            brackets[k] = (low, middle) if seen[middle] >= k else (middle, high)
+
+    ks = sorted(brackets)
+    return ks, [sum(brackets[k]) / 2 for k in ks]
+
+
+def nearest_levels(points, ks, levels):
+    """The transition level nearest each point, each level once, in order of k."""
+    if not ks or len(ks) != len(levels):
+        raise MeasureError("no transition levels to choose from")
+    chosen = sorted({min(range(len(ks)), key=lambda index: abs(levels[index] - point)) for point in points})
+    return [ks[index] for index in chosen], [levels[index] for index in chosen]
 
 
 # linearity
@@ -173,30 +325,30 @@ def best_fit_inl(inputs, codes):
     return max(abs(code - (slope * vin + intercept)) for vin, code in zip(inputs, codes))
 
 
-def transition_levels(inputs, codes):
-    """Code transition levels from a uniform ramp by the histogram method:
-    T[k] lies past every ramp point that reads below k. Levels below the
-    ramp's first code lie outside it and are left out."""
-    if len(inputs) < 2 * CODES or len(inputs) != len(codes):
-        raise MeasureError(f"a ramp of {len(inputs)} points is too short for transition levels")
-    step = (inputs[-1] - inputs[0]) / (len(inputs) - 1)
-    if step <= 0 or any(abs(b - a - step) > 1e-3 * step for a, b in zip(inputs, inputs[1:])):
-        raise MeasureError("the ramp is not uniform")
-    first = min(codes)
-    if codes[0] != first or codes[-1] != CODES - 1 or first > CODES // 8:
-        raise MeasureError(f"the ramp reads {codes[0]} to {codes[-1]}, not the whole range")
-    ks = list(range(first + 1, CODES))
-    return ks, [inputs[0] + step * (sum(1 for code in codes if code < k) - 0.5) for k in ks]
+def level_inl(ks, levels):
+    """INL of each level from the least-squares line of T[k] on k, in its own LSB."""
+    width, start = measure.line_fit(ks, levels)
+    if width <= 0:
+        raise MeasureError("the transition levels do not rise")
+    return [(level - (start + width * k)) / width for k, level in zip(ks, levels)]
+
+
+def level_dnl(ks, levels):
+    """DNL of each code between consecutive levels, against the mean code width."""
+    if len(ks) < 2 or len(ks) != len(levels) or any(b != a + 1 for a, b in zip(ks, ks[1:])):
+        raise MeasureError("DNL needs the levels of consecutive codes")
+    mean_width = (levels[-1] - levels[0]) / (ks[-1] - ks[0])
+    if mean_width <= 0:
+        raise MeasureError("the transition levels do not rise")
+    return [(b - a) / mean_width - 1 for a, b in zip(levels, levels[1:])]
 
 
 def static_figures(ks, levels):
     """Offset, gain error, DNL and INL from transition levels, by the
     independently based line of IEEE Std 1241 (least squares on T[k])."""
     width, start = measure.line_fit(ks, levels)
-    if width <= 0:
-        raise MeasureError("the transition levels do not rise")
-    inl = [(level - (start + width * k)) / width for k, level in zip(ks, levels)]
-    dnl = [(b - a) / width - 1 for a, b in zip(levels, levels[1:])]
+    inl = level_inl(ks, levels)
+    dnl = level_dnl(ks, levels)
     return {
         "offset_lsb": start / LSB,
         "gain_error_pct": 100 * (LSB / width - 1),
@@ -207,14 +359,89 @@ def static_figures(ks, levels):
     }
 
 
+def write_levels(path, ks, levels):
+    """k, T[k] in V, INL and DNL in LSB. The top code has no upper level,
+    so its DNL is written as nan."""
+    inl = level_inl(ks, levels)
+    dnl = level_dnl(ks, levels) + [math.nan]
+    with open(path, "w") as handle:
+        handle.writelines(f"{k} {level:.12g} {a:.6g} {b:.6g}\n" for k, level, a, b in zip(ks, levels, inl, dnl))
+
+
+def linearity(convert, folder):
+    """Raw-code INL over the short ramp, INL by the levels nearest the ramp's
+    points, and the IEEE Std 1241 figures over every level."""
+    grid = [FULL_SCALE * index / SHORT_RAMP for index in range(GRID_POINTS)]
+    grid_codes = convert(grid)
+    short_inputs, short_codes = grid[:SHORT_RAMP], grid_codes[:SHORT_RAMP]
+    ks, levels = bisect_levels(convert, grid, grid_codes)
+
+    # Keep the ramp and the levels for the datasheet's plots
+    with open(os.path.join(folder, "model_short.txt"), "w") as handle:
+        handle.writelines(f"{vin:.12g} {code}\n" for vin, code in zip(short_inputs, short_codes))
+    write_levels(os.path.join(folder, "model_levels.txt"), ks, levels)
+
+    figures = {
+        "inl_lsb": max(abs(value) for value in level_inl(*nearest_levels(short_inputs, ks, levels))),
+        "raw_inl_lsb": best_fit_inl(short_inputs, short_codes),
+    }
+    figures.update(static_figures(ks, levels))
+    return figures
+
+
+# range
+
+def largest_magnitude(values):
+    if not values:
+        raise MeasureError("no values to choose from")
+    return max(values, key=abs)
+
+
+def input_label(vin):
+    """An input as a figure's suffix: 0.21 V reads 0p21."""
+    return f"{vin:g}".replace(".", "p").replace("-", "m")
+
+
+def range_figures(inputs, transistor_codes, model_codes):
+    """Model code less transistor code, and transistor code less 256 vin / vref,
+    each the one of largest magnitude, and every input's codes."""
+    if not inputs or not len(inputs) == len(transistor_codes) == len(model_codes):
+        raise MeasureError("the range run needs one transistor and one model code for each input")
+    errors = [code - CODES * vin / FULL_SCALE for vin, code in zip(inputs, transistor_codes)]
+    figures = {
+        "range_code_difference": largest_magnitude([model - transistor for model, transistor
+                                                    in zip(model_codes, transistor_codes)]),
+        "range_code_error": largest_magnitude(errors),
+    }
+    for vin, transistor, model, error in zip(inputs, transistor_codes, model_codes, errors):
+        label = input_label(vin)
+        figures[f"transistor_code_{label}"] = transistor
+        figures[f"model_code_{label}"] = model
+        figures[f"code_error_{label}"] = error
+    return figures
+
+
+def range_setting(text):
+    """The bench's range parameter, 0 or 1."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"range must be 0 or 1, not {text!r}")
+    if value not in (0, 1):
+        raise MeasureError(f"range must be 0 or 1, not {text!r}")
+    return int(value)
+
+
 # bench
 
-def run(folder, header, netlist, vin):
+def run(folder, header, netlist, vin, range_run):
     transfer_dir = simulate("transfer", "benches/transfer.sp", header, netlist, folder)
     transfer = measure.report_transfer(transfer_dir)
     data = measure.read_columns(os.path.join(transfer_dir, "transfer.txt"), ["iin", "iref", "irev", "gate_a", "gate_b"])
-    span = [index for index, x in enumerate(data["x"]) if 0.01 - 1e-9 <= x <= 0.29 + 1e-9]
+    span = [index for index, x in enumerate(data["x"]) if FIT_LOW - 1e-9 <= x <= FIT_HIGH + 1e-9]
     reference_slope, _ = measure.line_fit([data["x"][i] for i in span], [data["iref"][i] for i in span])
+    input_bow, input_fit_error = converter_bow(data["x"], data["iin"])
+    reference_bow, reference_fit_error = converter_bow(data["x"], data["iref"])
 
     comparator = measure.report_comparator(simulate("comparator", "benches/comparator.sp", header, netlist, folder))
     if "decision_ns" not in comparator:
@@ -227,32 +454,35 @@ def run(folder, header, netlist, vin):
 
     integrator = measure.report_integrator(simulate("integrator", "benches/integrator.sp", header, netlist, folder))
 
-    conversion_dir = simulate("conversion", "benches/conversion.sp", header, netlist, folder,
-                              {"vin": vin, "vlow": vin, "single": 1})
-    transistor_code = first_code(conversion_dir)
+    # Transistor conversions, one after another
+    if range_run:
+        transistor_codes = [first_code(simulate(f"conversion_{input_label(point)}", "benches/conversion.sp",
+                                                header, netlist, folder, {"vin": point, "change": 1}))
+                            for point in RANGE_INPUTS]
+    else:
+        transistor_code = first_code(simulate("conversion", "benches/conversion.sp", header, netlist, folder,
+                                              {"vin": vin}))
 
-    parameters = model_parameters(transfer, reference_slope, comparator, offset, integrator)
+    parameters = model_parameters(transfer, reference_slope, comparator, offset, integrator, input_bow, reference_bow)
     program = compile_model(folder, parameters)
-    _, (model_code,) = run_model(program, vin, vin, 1)
-    short_inputs, short_codes = run_model(program, 0.0, FULL_SCALE * (SHORT_RAMP - 1) / SHORT_RAMP, SHORT_RAMP)
-    fine_inputs, fine_codes = run_model(program, 0.0, FINE_TOP, FINE_RAMP)
 
-    # Keep both ramps for the datasheet's plots
-    for name, inputs, codes in (("model_short.txt", short_inputs, short_codes),
-                                ("model_ramp.txt", fine_inputs, fine_codes)):
-        with open(os.path.join(folder, name), "w") as handle:
-            handle.writelines(f"{vin:.12g} {code}\n" for vin, code in zip(inputs, codes))
+    def convert(inputs):
+        return run_model(program, folder, inputs)
 
-    figures = {
-        "code_difference": model_code - transistor_code,
-        "model_code": model_code,
-        "transistor_code": transistor_code,
-        "inl_lsb": best_fit_inl(short_inputs, short_codes),
-    }
-    figures.update(static_figures(*transition_levels(fine_inputs, fine_codes)))
+    if range_run:
+        figures = range_figures(RANGE_INPUTS, transistor_codes, convert(RANGE_INPUTS))
+    else:
+        (model_code,) = convert([vin])
+        figures = {
+            "code_difference": model_code - transistor_code,
+            "model_code": model_code,
+            "transistor_code": transistor_code,
+        }
+        figures.update(linearity(convert, folder))
     figures.update({
         "slope_ratio": parameters["SLOPE_RATIO"],
         "reference_slope_ua_per_v": 1e6 * reference_slope,
+        "bow_fit_error_pct": max(input_fit_error, reference_fit_error),
         "comparator_offset_mv": 1e3 * offset,
         "comparator_delay_ns": parameters["COMPARATOR_DELAY"],
         "comparator_kick_mv": 1e3 * parameters["COMPARATOR_KICK"],
@@ -270,9 +500,10 @@ def main():
     except KeyError as missing:
         print(f"model: {missing} is not set; run this bench through signoff", file=sys.stderr)
         return 2
-    vin = float(os.environ.get("SIGNOFF_VIN", DEFAULT_INPUT))
     try:
-        figures = run(folder, header, netlist, vin)
+        vin = float(os.environ.get("SIGNOFF_VIN", DEFAULT_INPUT))
+        range_run = range_setting(os.environ.get("SIGNOFF_RANGE", "0"))
+        figures = run(folder, header, netlist, vin, range_run)
     except (MeasureError, OSError, KeyError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

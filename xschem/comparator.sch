@@ -6,10 +6,12 @@ S {}
 E {}
 T {comparator: StrongARM, NAND SR latch, steering drivers} 0 -700 0 0 0.5 0.5 {}
 T {q is high after a rising clk edge that found inp above inn, and holds for the whole period.
+While en is low the clock is gated off and q is held low.
 The drivers rise fast and fall slowly, so q and qb overlap high at each change.} 0 -640 0 0 0.25 0.25 {}
 C {iopin.sym} -300 -500 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -470 0 0 {name=p2 lab=vss}
 C {iopin.sym} -300 -440 0 0 {name=p3 lab=clk}
+C {iopin.sym} -300 -425 0 0 {name=p8 lab=en}
 C {iopin.sym} -300 -410 0 0 {name=p4 lab=inp}
 C {iopin.sym} -300 -380 0 0 {name=p5 lab=inn}
 C {iopin.sym} -300 -350 0 0 {name=p6 lab=q}
@@ -18,7 +20,7 @@ C {iopin.sym} -300 -320 0 0 {name=p7 lab=qb}
 T {clocked tail, minimum length: evaluation within 2 ns at ss_cold} 60 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=Mt l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 0 {name=l1 lab=tail}
-C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=clk}
+C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=clk_g}
 C {lab_pin.sym} 20 -270 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 -300 0 0 {name=l4 lab=vss}
 
@@ -61,24 +63,24 @@ C {lab_pin.sym} 1220 -100 0 0 {name=l28 lab=vdd}
 T {precharge, small: the low clock phase lasts 50 ns} 60 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=M7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 0 {name=l29 lab=vdd}
-C {lab_pin.sym} -20 100 0 0 {name=l30 lab=clk}
+C {lab_pin.sym} -20 100 0 0 {name=l30 lab=clk_g}
 C {lab_pin.sym} 20 130 0 0 {name=l31 lab=outn}
 C {lab_pin.sym} 20 100 0 0 {name=l32 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 100 0 0 {name=M8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 70 0 0 {name=l33 lab=vdd}
-C {lab_pin.sym} 380 100 0 0 {name=l34 lab=clk}
+C {lab_pin.sym} 380 100 0 0 {name=l34 lab=clk_g}
 C {lab_pin.sym} 420 130 0 0 {name=l35 lab=outp}
 C {lab_pin.sym} 420 100 0 0 {name=l36 lab=vdd}
 
 T {precharge of the pair drains, clears the last decision} 860 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 100 0 0 {name=M9 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 70 0 0 {name=l37 lab=vdd}
-C {lab_pin.sym} 780 100 0 0 {name=l38 lab=clk}
+C {lab_pin.sym} 780 100 0 0 {name=l38 lab=clk_g}
 C {lab_pin.sym} 820 130 0 0 {name=l39 lab=dp}
 C {lab_pin.sym} 820 100 0 0 {name=l40 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 100 0 0 {name=M10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 70 0 0 {name=l41 lab=vdd}
-C {lab_pin.sym} 1180 100 0 0 {name=l42 lab=clk}
+C {lab_pin.sym} 1180 100 0 0 {name=l42 lab=clk_g}
 C {lab_pin.sym} 1220 130 0 0 {name=l43 lab=dn}
 C {lab_pin.sym} 1220 100 0 0 {name=l44 lab=vdd}
 
@@ -105,7 +107,7 @@ C {lab_pin.sym} 1180 300 0 0 {name=l58 lab=outn}
 C {lab_pin.sym} 1220 330 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 1220 300 0 0 {name=l60 lab=vss}
 
-T {NAND for latch_qb, as M11 to M14} 60 460 0 0 0.2 0.2 {}
+T {NAND for latch_qb, as M11 to M14, with en as a third input: en low holds q low} 60 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=M15 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 470 0 0 {name=l61 lab=vdd}
 C {lab_pin.sym} -20 500 0 0 {name=l62 lab=outp}
@@ -124,7 +126,7 @@ C {lab_pin.sym} 820 500 0 0 {name=l72 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 500 0 0 {name=M18 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 470 0 0 {name=l73 lab=reset_mid}
 C {lab_pin.sym} 1180 500 0 0 {name=l74 lab=outp}
-C {lab_pin.sym} 1220 530 0 0 {name=l75 lab=vss}
+C {lab_pin.sym} 1220 530 0 0 {name=l75 lab=hold_mid}
 C {lab_pin.sym} 1220 500 0 0 {name=l76 lab=vss}
 
 T {q buffer: pull-down favoured, so q_n falls fast and q rises fast} 60 660 0 0 0.2 0.2 {}
@@ -172,6 +174,52 @@ C {lab_pin.sym} 1220 870 0 0 {name=l105 lab=qb}
 C {lab_pin.sym} 1180 900 0 0 {name=l106 lab=qb_n}
 C {lab_pin.sym} 1220 930 0 0 {name=l107 lab=vss}
 C {lab_pin.sym} 1220 900 0 0 {name=l108 lab=vss}
+
+T {en input of the latch_qb NAND, as M15 and M18} 1660 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 500 0 0 {name=M27 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 470 0 0 {name=l113 lab=vdd}
+C {lab_pin.sym} 1580 500 0 0 {name=l114 lab=en}
+C {lab_pin.sym} 1620 530 0 0 {name=l115 lab=latch_qb}
+C {lab_pin.sym} 1620 500 0 0 {name=l116 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 500 0 0 {name=M28 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 470 0 0 {name=l117 lab=hold_mid}
+C {lab_pin.sym} 1980 500 0 0 {name=l118 lab=en}
+C {lab_pin.sym} 2020 530 0 0 {name=l119 lab=vss}
+C {lab_pin.sym} 2020 500 0 0 {name=l120 lab=vss}
+
+T {clock gate, NAND of clk and en. int_reset moves en at falling clock edges, but rst_n clears it at any time, and the runt pulse that this can leave on clk_g is harmless because en also holds q low} 60 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1300 0 0 {name=Mg1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1270 0 0 {name=l121 lab=vdd}
+C {lab_pin.sym} -20 1300 0 0 {name=l122 lab=clk}
+C {lab_pin.sym} 20 1330 0 0 {name=l123 lab=clk_gn}
+C {lab_pin.sym} 20 1300 0 0 {name=l124 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1300 0 0 {name=Mg2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1270 0 0 {name=l125 lab=vdd}
+C {lab_pin.sym} 380 1300 0 0 {name=l126 lab=en}
+C {lab_pin.sym} 420 1330 0 0 {name=l127 lab=clk_gn}
+C {lab_pin.sym} 420 1300 0 0 {name=l128 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1300 0 0 {name=Mg3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1270 0 0 {name=l129 lab=clk_gn}
+C {lab_pin.sym} 780 1300 0 0 {name=l130 lab=clk}
+C {lab_pin.sym} 820 1330 0 0 {name=l131 lab=gate_mid}
+C {lab_pin.sym} 820 1300 0 0 {name=l132 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1300 0 0 {name=Mg4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1270 0 0 {name=l133 lab=gate_mid}
+C {lab_pin.sym} 1180 1300 0 0 {name=l134 lab=en}
+C {lab_pin.sym} 1220 1330 0 0 {name=l135 lab=vss}
+C {lab_pin.sym} 1220 1300 0 0 {name=l136 lab=vss}
+
+T {gated clock driver: tail and four precharge gates, about 3 um of gate} 60 1460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=Mg5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1470 0 0 {name=l137 lab=vdd}
+C {lab_pin.sym} -20 1500 0 0 {name=l138 lab=clk_gn}
+C {lab_pin.sym} 20 1530 0 0 {name=l139 lab=clk_g}
+C {lab_pin.sym} 20 1500 0 0 {name=l140 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1500 0 0 {name=Mg6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1470 0 0 {name=l141 lab=clk_g}
+C {lab_pin.sym} 380 1500 0 0 {name=l142 lab=clk_gn}
+C {lab_pin.sym} 420 1530 0 0 {name=l143 lab=vss}
+C {lab_pin.sym} 420 1500 0 0 {name=l144 lab=vss}
 
 T {wire loads, routes to the steering pair} 60 1060 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 1100 0 0 {name=Cw1 model=cparasitic C=5f spiceprefix=X}

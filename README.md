@@ -163,7 +163,7 @@ clone:
 
 | Command | What it does |
 |---|---|
-| `make convert` | Builds the netlists and the decimator model, then runs one transistor-level conversion at the typical corner and prints the code. Set the input with `make convert VIN=0.2` (default 0.15 V). |
+| `make convert` | Builds what a conversion needs, then simulates one transistor-level conversion at the typical corner and prints the code, 256 vin/vref and the supply current. Set the input with `make convert VIN=0.2` (default 0.15 V). |
 | `make test` | Builds everything (netlists, decimator model, layout and extraction), runs the measurement and layout-rule tests, then `signoff run` on signoff/vi_core.toml and on signoff/iglootelemetry.toml. This is what CI runs, through .ci/run. |
 | `make layout` | Draws vi_core with Magic into build/layout/vi_core.gds (a few seconds). `make pex` then writes the extraction that the benches simulate, and `make layout-png` the picture above. |
 | `make crossings` | Runs the shortest bench of each block at the crossings of doc/crossings.rst, outside CI (`make -j2 crossings` took 5 minutes on 2026-12-24). |
@@ -174,11 +174,19 @@ clone:
 | `make flow` | Takes the decimator through the stock OpenROAD flow on sg13g2_stdcell (flow/run.sh) and prints the routing violations, the setup slack at the slow corner and the hold slack at the fast corner, each with a 5 % derate. |
 | `make datasheet` | Draws the datasheet's plots (doc/*.png) from the last `signoff run` of signoff/iglootelemetry.toml, through tools/datasheet.py. |
 
-`make convert` first converts 0.075 V after a reset, then VIN after a second
-reset of 15 us, and prints code_low and code for the two. In the CI run of the
-Results, each bench's runs took the CPU time below. Each ngspice run has one
-thread, and the flow up to four (NUM_CORES in flow/config.mk). A run's time is
-read from the times of its files.
+`make convert` reads the code, its error from 256 vin/vref and the supply
+current from the run's folder under build/signoff/convert, and keeps signoff's
+own output in build/signoff/convert.log. signoff judges its rows at whatever
+input you give, so rows written for 0.15 V are reported there as missed. That
+does not make the command fail. It fails only when the simulation did not run
+or left no code, and then shows the end of signoff's log. A VIN that is not a
+number from 0 to 0.3 is refused with a one-line error before anything is
+built. make exits with status 2 on any failure, and its last line names the
+script's own status (Error 2 for a refused VIN, Error 1 for a failed
+simulation). `make convert VIN=0.2` printed code 171 (256 vin/vref 170.67)
+and 64.6 uA on 2026-12-25 at 01:35 UTC, after 2 min 35 s of simulation on one
+core of an otherwise idle machine. Bringing the build up to date after a
+schematic change took 4 s more, and building from a clean clone about 20 s.
 
 | Bench | Runs | CPU time |
 |---|---|---|
@@ -215,8 +223,8 @@ Polarity at each inverter:
 
 | Signal | High means |
 |---|---|
-| int_reset (decimator out) | integrator held at vth: while rst_n is low and for 16 clocks after |
-| rstb (adc_analog in, kit inverter from int_reset) | reset gate open, the loop runs |
+| int_reset (decimator out) | integrator held at vth, comparator clock gated off, q held low: while rst_n is low and until the falling clock edge after the 16th rising edge that follows |
+| rstb (adc_analog in, kit inverter from int_reset) | reset gate open, comparator clocked, the loop runs |
 | rst (inside adc_analog, kit inverter from rstb) | reset gate NMOS on |
 | q (adc_analog out, kit inverter from the comparator's qb) | the reference current was taken from int this period; counted as a one |
 
@@ -225,9 +233,16 @@ at least 15 us after the change. The PMOS mirrors settle slowly at low input:
 a step from 0.075 V to 0.01 V leaves 417 nA of error 2.4 us later and 12.5 nA
 after 15 us at tt (design notes, channel change at low input).
 
-After rst_n rises, the loop runs free for 4 clocks and conversions of 256
-clocks follow back to back. A conversion that counts 256 ones repeats the
-reset sequence before the next one. A stopped clock needs rst_n again.
+After rst_n rises, the integrator is held for 16 clocks and released on the
+next falling edge. The decision of the first rising edge after that is the
+first one counted, and conversions of 256 clocks follow back to back. The
+first code after reset starts from int at vth, so it is a true quantiser
+(ideally ceil(255.5 vin/vref), plus a small gain term from vth's step when the
+gate opens). Each later code carries the residue that the one before it left
+in C_int, so it is within one code of 256 Iin/Irev, the converters' own
+ratio, and the codes are exact in their sum. A conversion that counts 256
+ones repeats the reset sequence before the next one. A stopped clock needs
+rst_n again.
 
 ## Records
 
