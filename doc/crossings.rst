@@ -127,7 +127,10 @@ figure at the three corners.
 
 Every figure is within its limit except the charge per steering change at
 ss_bcs, -0.57 fC on the extraction, which misses as it does at ss_cold
-(-0.58 fC in the CI run of the README) and is on the pending list with it.
+(-0.58 fC in the CI run of df88f3a, on the bias cell that these crossings
+simulated, and -0.38 fC with the stronger vth follower in the CI run of the
+README) and is on the pending list with it. The crossings were not run again
+on the stronger follower or the count from the release.
 The extraction costs 0.7 to 0.8 degrees of phase margin at 0.29 V. The
 reversal mirror's fitted error, mirror_error_pct, reads -0.64 % at ff_low and
 -0.71 % at ff_wcs. It comes from the mirror's low currents, where it never

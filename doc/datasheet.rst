@@ -95,7 +95,8 @@ the chip's logic instantiates beside it.
    * - int_reset
      - decimator
      - out
-     - high while rst_n is low and for 16 clocks after it rises
+     - high while rst_n is low, and after it rises until the falling edge
+       that follows the 16th rising edge
 
 Operating conditions
 --------------------
@@ -146,8 +147,8 @@ through kit inverters.
 Electrical characteristics
 --------------------------
 
-The figures below come from the CI run of commit df88f3a (.ci/run on a clean clone with an empty HOME, 2026-12-24, 19:59 to 20:51 UTC). The source column says what was
-simulated. Extracted means vi_core from its extracted layout (capacitance
+The figures below come from the CI run of commit 030b6cb (.ci/run on a clean clone with an empty HOME, pinned to two cores, 2026-12-25, 02:00 to 02:47 UTC).
+The source column says what was simulated. Extracted means vi_core from its extracted layout (capacitance
 only, make pex) with the bias cell, integrator, comparator and kit cells from
 their schematics with estimated wire loads and the kit's junction areas.
 Model means rtl/adc_model.sv with the parameters of the block benches at the
@@ -185,14 +186,19 @@ best-case passives) unless a corner is named.
      - 128
      -
      - extracted
+   * - Code at 0.075 V
+     - every corner
+     - 65
+     -
+     - extracted
    * - Code minus 256 vin/vref
-     - 0.01 to 0.29 V, tt
-     - -0.2 to 0.53
+     - 0.01, 0.07, 0.125, 0.21 and 0.29 V, tt
+     - 0.27 to 0.8
      - code
      - extracted
-   * - Code minus 247.47 at 0.29 V
-     - every corner
-     - -0.47 to 0.53
+   * - Code minus 256 vin/vref
+     - 0.15 and 0.29 V, every corner
+     - 0 to 0.53
      - code
      - extracted
    * - Gain ratio sigma/mean
@@ -237,7 +243,7 @@ best-case passives) unless a corner is named.
      - extracted
    * - Supply current
      - vin = 0.3 V, tt
-     - 57.4
+     - 66.6
      - uA
      - extracted
    * - Code change from a 1.26 to 1.14 V supply step
@@ -252,7 +258,7 @@ best-case passives) unless a corner is named.
      - extracted
    * - Comparator decision time
      - 1 mV overdrive
-     - 0.93
+     - 1.03
      - ns
      - extracted
    * - Comparator kick on vth
@@ -262,7 +268,7 @@ best-case passives) unless a corner is named.
      - extracted
    * - Charge per steering change into int
      - ss_cold (tt, ff_hot)
-     - -0.58 (-0.30, -0.10)
+     - -0.38 (-0.11, +0.06)
      - fC
      - extracted
    * - Code noise, one conversion
@@ -276,33 +282,38 @@ best-case passives) unless a corner is named.
      - code
      - model
    * - Model code minus transistor code
-     - 0.01 to 0.29 V, tt
-     - -1 to 0
+     - 0.01, 0.07, 0.125, 0.21 and 0.29 V, tt
+     - 0
      - code
      - model
-   * - INL, best-fit line through 64 codes
+   * - INL, transition levels nearest 64 inputs, from their best-fit line
      - first codes after reset
-     - 1.05 to 1.16
+     - 0.09 to 0.18
      - LSB
      - model
-   * - INL from transition levels (IEEE 1241)
+   * - Raw codes of those 64 inputs from their best-fit line
      - first codes after reset
-     - 0.60 to 0.79
+     - 0.65 to 0.94
      - LSB
      - model
-   * - DNL from transition levels (IEEE 1241)
+   * - INL from every transition level (IEEE 1241)
      - first codes after reset
-     - 0.88 to 0.94
+     - 0.09 to 0.19
+     - LSB
+     - model
+   * - DNL from every transition level (IEEE 1241)
+     - first codes after reset
+     - 0.11 to 0.16
      - LSB
      - model
    * - Offset
      - IEEE 1241, independently based
-     - -0.37 to -0.28
+     - -0.99 to -0.82
      - LSB
      - model
    * - Gain error
      - IEEE 1241, independently based
-     - 0.08 to 0.73
+     - -0.04 to 0.55
      - %
      - model
    * - Missing codes
@@ -311,7 +322,7 @@ best-case passives) unless a corner is named.
      -
      - model
    * - Decimator testbench failures
-     - 37 checks
+     - 54 checks
      - 0
      -
      - RTL
@@ -327,15 +338,17 @@ best-case passives) unless a corner is named.
      - flow
 
 The charge per steering change is outside the project's own limit of 0.2 fC
-at tt and ss_cold. At ss_cold the 256 changes of a conversion at 0.15 V move
-the code by about -0.3 of an LSB, which the code rows above include. The
-model's INL of 1.05 to 1.16 LSB misses the specification's stretch goal of
-0.5 LSB. It is the nature of the first code after reset, which the model and
-the transistors share: the count over 256 clocks is N vin/vref less the
-change of int's residue between the start and the end of the count, and each
-end can lie anywhere within one step, so the code error spans about one code
-either way and its pattern repeats across the range (model_codes.png). The
-transistor code agrees with the model at every input that was compared.
+at ss_cold. There the 256 changes of a conversion at 0.15 V move the code by
+about -0.2 of an LSB, which the code rows above include. The count starts at
+the release of the reset gate, from int at vth, so the first code after
+reset is a true quantiser, ideally ceil(255.5 vin/vref) (Timing). Its INL
+from the transition levels nearest the 64 ramp inputs, 0.09 to 0.18 LSB, is
+within the specification's stretch goal of 0.5 LSB. The raw codes of those
+inputs read 0.65 to 0.94 LSB from their line only because the inputs sit on
+code transitions. The offset is the intercept of the line through the
+levels at code 0, and the gain error its slope against one LSB, where an
+ideal ceil(255.5 vin/vref) reads -1.00 LSB and -0.2 %. The transistor code
+agrees with the model at every input that was compared (model_codes.png).
 
 Noise
 -----
@@ -399,14 +412,15 @@ left out and counts as drift of the offset between conversions.
      -
 
 The bench fails unless the rppd resistors of the core show a noise
-contribution of their own in ngspice's device listing. A copy of the CI run's
-noise deck at tt with the listing taken at 1 kHz and 10 kHz instead (run on
+contribution of their own in ngspice's device listing. A copy of the noise
+deck of the CI run of df88f3a at tt with the listing taken at 1 kHz and 10 kHz instead (run on
 2026-12-24 at 20:58 UTC, not kept) gave 2.75e-25 and 2.73e-25 A2/Hz from the
 core's rppd devices in the input converter's output, against 4kT/R of
 2.76e-25 A2/Hz for 60 kOhm at 27 C. Flicker noise
 of the OTA's input pair dominates below 1/T, so the code noise of about
-0.03 LSB is a tenth of the 0.29 LSB of quantisation noise. The figures come
-from the same CI run as the table above (extracted core).
+0.03 LSB is a tenth of the 0.29 LSB of quantisation noise. The figures of
+the table come from the same CI run as the electrical characteristics
+(extracted core).
 
 Typical curves
 --------------
@@ -418,9 +432,13 @@ Typical curves
 
 .. figure:: model_codes.png
 
-   The first code after reset over a ramp of 4506 inputs from 0 to 0.33 V,
-   from the model with the parameters of the tt block benches, and INL and
-   DNL from its code transition levels.
+   The model's first code after reset against its transition levels at tt,
+   INL from those levels at every corner and DNL at tt, each from the model
+   with the parameters of that corner's block benches (CI run of 030b6cb).
+   The spikes between codes 117 and 139 (DNL over 0.03 LSB at some
+   corner) lie where the model's comparator kick, held at its peak as
+   hysteresis, makes the first code fall back by one over spans of a few
+   microvolts, as a kick sweep of the model showed (design review, SR2).
 
 .. figure:: loop_gain.png
 
@@ -445,24 +463,29 @@ Timing
    * - Event
      - Clocks after rst_n rises
      - Time at 10 MHz
-   * - int_reset falls, the loop runs free
-     - 16
-     - 1.6 us
-   * - counting starts
-     - 20
-     - 2.0 us
+   * - int_reset falls on a falling edge, the reset gate opens
+     - 16.5
+     - 1.65 us
+   * - first counted decision, at the next rising edge
+     - 17
+     - 1.7 us
    * - first code loaded, done high for one clock
-     - 276
-     - 27.6 us
+     - 273
+     - 27.3 us
    * - each later code
      - every 256
      - 25.6 us
 
-The decimator samples q on the falling clock edge, halfway through the period
-in which that decision steers the reference current. Conversions follow each
-other without a reset, since the integrator's residue stays within one step
-of its trip level. code holds its value between loads, and reads 0 while
-rst_n is low.
+While int_reset is high the comparator's clock is gated off and q is held
+low, so no decision taken with int tied to vth steers charge. The gate opens
+half a period before the first counted edge, and int starts from vth plus
+the input charge of that half period, so the first code after reset is a
+true quantiser, ideally ceil(255.5 vin/vref). The decimator samples q on the
+falling clock edge, halfway through the period in which that decision steers
+the reference current. Conversions follow each other without a reset. Each
+later code carries the residue that the one before it left in C_int, so it
+lies within one code of 256 Iin/Irev, and any run of codes is exact in its
+sum. code holds its value between loads, and reads 0 while rst_n is low.
 
 Using it
 --------
@@ -487,8 +510,8 @@ Changing the input
 
 Overload
    An input above vref counts 256 ones and reads 255. The decimator then
-   repeats the 16 + 4 clock reset before the next conversion, so the next
-   code starts from the trip level. Inputs within about one LSB of vref can
+   repeats the 16-clock reset and the release before the next conversion, so
+   the next code starts from the trip level. Inputs within about one LSB of vref can
    count 256 as well and take the same path.
 
 Stopped clock
@@ -516,10 +539,14 @@ rtl/adc_model.sv is a model of adc_analog for chip-level simulation. It has
 adc_analog's signal pins (real vin and vref, clk, rstb, q), leaves out the
 supplies, and runs around the same rtl/decimator.sv. Each clock period the
 integrator gains the input converter's charge and loses the reversed
-reference charge while q is high. The comparator decides against its
-offset, with its kick held at its peak as hysteresis, and its decision
-steers the current after its delay. Each change of q adds the charge that
-the integrator bench measures, and int is clamped at the edges of its window.
+reference charge while q is high. Each converter's current is its
+least-squares line plus its bow, a quartic in (v - 0.15 V) fitted to the
+transfer bench's residual from that line at the same corner. The comparator
+decides against its offset, with its kick held at its peak as hysteresis, and
+its decision steers the current after its delay. Each change of q adds the
+charge that the integrator bench measures, and int is clamped at the edges of
+its window. While rstb is low, int is held at the trip level and q is low,
+and integration starts again when rstb rises.
 
 .. list-table::
    :header-rows: 1
@@ -539,6 +566,9 @@ the integrator bench measures, and int is clamped at the edges of its window.
    * - INPUT_ZERO_CURRENT
      - input converter's current at 0 V, the floor of its current
      - transfer bench
+   * - INPUT_BOW_0 to _4, REFERENCE_BOW_0 to _4
+     - each converter's residual from its line, A/V^n
+     - transfer bench, least-squares quartic from 0.01 to 0.29 V
    * - CAPACITANCE, CHARGE_PER_CHANGE
      - capacitance at int, charge that one steering change puts into int
      - integrator bench
@@ -553,18 +583,32 @@ The model bench (tools/model.py, signoff bench model) runs the transfer,
 comparator, integrator and conversion decks through signoff's header and
 cells at one corner, builds the model with the parameters that they give,
 and prints the model's code minus the transistors' first code after reset.
-It also reports the model's linearity by two methods:
+It also reports the model's linearity from its code transition levels T[k],
+the lowest input that reads k or more. The model converts a grid of inputs
+4 LSB apart from 0 to 0.328 V, brackets every level between two grid points
+and halves all brackets together 16 times, to 6e-5 LSB. The bench stops if
+any two inputs converted so far read out of order. A code that falls back
+over a span narrower than the converted points is not seen (design review,
+SR2).
 
-* model.inl_lsb is the largest distance of a code from the least-squares
-  line through the first codes after reset at 64 inputs, 0.3 i/64 V for i = 0
-  to 63 (0.3 V itself is overload and reads 255).
-* From a fine ramp of 4506 inputs from 0 to 0.33 V, the code transition
-  levels T[k] are found by the histogram method, and offset, gain error, DNL
-  and INL follow from the least-squares line through T[k], the
-  independently based terms of IEEE Std 1241. Levels below the ramp's first
-  code (code 1 at 0 V at some corners) are left out.
+* model.inl_lsb takes the level nearest each of 64 inputs, 0.3 i/64 V for
+  i = 0 to 63, and gives the largest distance of those levels from their own
+  least-squares line, in LSB.
+* model.raw_inl_lsb is the largest distance of the raw codes at those 64
+  inputs from their least-squares line. The inputs sit on code transitions,
+  so it reads about one code even for an ideal quantiser.
+* Offset, gain error, DNL (model.dnl_lsb) and INL over every level follow
+  from the least-squares line through T[k], the independently based terms of
+  IEEE Std 1241. Levels below the grid's first code (code 1 at 0 V) are left
+  out.
 
-In the CI run of commit df88f3a (.ci/run on a clean clone with an empty HOME, 2026-12-24, 19:59 to 20:51 UTC), the model bench gave:
+With range 1 the bench converts 0.01, 0.07, 0.125, 0.21 and 0.29 V on
+transistors instead, each after a channel change from 0.075 V under a 15 us
+reset, and compares the model's codes with them.
+
+In the CI run of commit 030b6cb (.ci/run on a clean clone with an empty
+HOME, pinned to two cores, 2026-12-25, 02:00 to 02:47 UTC), the model bench
+gave:
 
 .. list-table::
    :header-rows: 1
@@ -581,6 +625,30 @@ In the CI run of commit df88f3a (.ci/run on a clean clone with an empty HOME, 20
      - 128
      - 128
      - 129
+   * - model.inl_lsb (LSB)
+     - 0.093
+     - 0.180
+     - 0.100
+   * - model.raw_inl_lsb (LSB)
+     - 0.94
+     - 0.84
+     - 0.65
+   * - model.dnl_lsb (LSB)
+     - 0.128
+     - 0.114
+     - 0.159
+   * - INL from every level (LSB)
+     - 0.095
+     - 0.191
+     - 0.108
+   * - Offset (LSB), gain error (%)
+     - -0.92, -0.04
+     - -0.99, -0.03
+     - -0.82, 0.55
+   * - Line and bow from either converter's current (% FS)
+     - 0.0013
+     - 0.0012
+     - 0.0060
    * - SLOPE_RATIO
      - 1.00060
      - 1.00052
@@ -590,45 +658,49 @@ In the CI run of commit df88f3a (.ci/run on a clean clone with an empty HOME, 20
      - 15.21
      - 18.16
    * - COMPARATOR_OFFSET (mV)
-     - -0.30
+     - -0.20
+     - -0.11
      - -0.21
-     - -0.41
    * - COMPARATOR_DELAY (ns)
-     - 0.70
-     - 0.93
-     - 0.62
+     - 0.77
+     - 1.03
+     - 0.67
    * - COMPARATOR_KICK (mV)
-     - 1.53
-     - 1.01
+     - 1.50
+     - 1.00
      - 2.25
    * - CHARGE_PER_CHANGE (fC)
-     - -0.30
-     - -0.58
-     - -0.10
+     - -0.11
+     - -0.38
+     - +0.06
    * - CAPACITANCE (pF)
      - 20.2
      - 22.2
      - 18.2
 
-At tt the model agrees with the transistors at 0.01, 0.07, 0.21 and 0.29 V
-(codes 8, 60, 179 and 248) and reads one code low at 0.125 V (106 against
-107). The kit's mismatch model has no gradients, so the common-centroid
-placement of the core improves silicon and not these simulated figures.
+At tt the model agrees with the transistors at all five range inputs, 0.01,
+0.07, 0.125, 0.21 and 0.29 V (codes 9, 60, 107, 180 and 248, 0.27 to 0.8
+over 256 vin/vref). The gain error of 0.55 % at ff_hot is SLOPE_RATIO there,
+0.68 % high and most of that the reversal mirror's error of -0.63 %
+(transfer bench), less the ceiling's 0.2 %. The kit's mismatch model has
+no gradients, so the common-centroid placement of the core improves silicon
+and not these simulated figures.
 
 Decimator
 ---------
 
 flow/run.sh takes rtl/decimator.sv through the stock OpenROAD flow scripts on
 sg13g2_stdcell to a routed, filled layout in build/flow. In the CI run above it
-took 84 s. Synthesis gives 144 cells, 29 of them flip-flops. After clock tree
-and timing repair the block has 176 cells of 2,829 um2 in a core of 8,317 um2
-on a die of 127.2 by 127.2 um (the flow's own reports in that run).
+took 78 s. Synthesis gives 146 cells, 30 of them flip-flops. After clock tree
+and timing repair the block has 176 cells of 2,881 um2 in a core of 8,448 um2
+on a die of 16,483 um2 (the flow's own reports in that run).
 Detailed routing ends with 0 violations. Timed
 on the routed extraction one corner at a time, with a 100 ns clock, 5 %
 early and late derates, 20 ns port budgets and 0.2 and 0.05 ns of clock
 uncertainty, the worst setup slack at the slow corner (1.08 V, 125 C) is
-28.9 ns. It is set by the half-period path into the falling-edge register
-that samples the decision. The worst hold slack at the fast corner (1.32 V,
+28.9 ns. The flow's finish report puts half-period paths there: rst_n's
+recovery at the falling-edge register that samples the decision, and
+int_reset's output from the falling-edge register that releases the gate. The worst hold slack at the fast corner (1.32 V,
 -40 C) is 0.138 ns after the flow's hold repair.
 
 Changes from the original design
@@ -680,8 +752,9 @@ The bias (not in the thesis)
 
 The decimator (chapter IV, section IV.3)
    The thesis counts the comparator's output. The decimator here also resets
-   the integrator to vth for 16 clocks, lets the loop run free for 4 clocks
-   before counting, repeats that reset after an overload, and holds the code
+   the integrator to vth for 16 clocks with the comparator's clock gated
+   off, opens the gate on a falling edge and counts from the next rising
+   edge, repeats that reset after an overload, and holds the code
    at 255 for a count of 256, so that the first code after reset is bounded
    (design review, DR5 and DR7). It goes through the kit's stock OpenROAD
    flow.

@@ -109,8 +109,10 @@ Findings of the first review
      - Conversion run time and CI wall time in the README. With the model
        bench, the logic benches, the flow and the circuit fault that reruns
        the model bench, the clean-clone runs of 4a23973 and df88f3a took
-       47 min 4 s and 51 min 34 s on 8 cores, over the 30 minutes that the
-       specification aims at (open, listed as ci_wall_time).
+       47 min 4 s and 51 min 34 s on 8 cores. After LR3 the run of 030b6cb
+       took 46 min 47 s pinned to two cores (85.4 CPU-minutes), still over
+       the 30 minutes that the specification aims at (open, listed as
+       ci_wall_time).
    * - DR10
      - Thirty samples cannot show 0.2 % at a 0.2 % design.
      - Stretch
@@ -380,7 +382,9 @@ Figures marked est. are hand estimates.
        is gated off and q held low until then (design notes, counting from
        the release).
      - Model rows model_inl (stretch) and model_dnl at every corner, and
-       code_range on transistors (see the README's results).
+       code_range on transistors. In the CI run of 030b6cb: model_inl
+       0.18 LSB at ss_cold (at most 0.5), model_dnl 0.16 LSB at ff_hot (at
+       most 0.2), code_range 0.8 at tt (at most 1). Met.
    * - LR2
      - model_inl measured the raw codes of a ramp whose points sit on code
        transitions, so an ideal quantiser read anything from 0 to 0.5 LSB.
@@ -389,7 +393,8 @@ Figures marked est. are hand estimates.
        64 ramp points, found by bisection on the model, against the
        best-fit line through those levels. The raw figure is printed as
        raw_inl_lsb, and dnl_lsb from every transition level.
-     - model bench, rows model_inl and model_dnl (see the README's results).
+     - model bench, rows model_inl and model_dnl, met in the CI run of
+       030b6cb (0.09 to 0.18 LSB and 0.11 to 0.16 LSB over the corners).
    * - LR3
      - .ci/run took 256 CPU-minutes, over two hours on a 2-core machine.
      - Blocks landing
@@ -397,7 +402,10 @@ Figures marked est. are hand estimates.
        the five range inputs in one model run, the fault aimed at a row
        of the typical corner, and trapezoidal integration at reltol 5e-4
        for the conversion deck alone.
-     - The README's CPU table and the 2-core clean-clone CI run.
+     - The README's CPU table and the clean-clone CI run of 030b6cb pinned
+       to two cores: 85.4 CPU-minutes and 46 min 47 s of wall time (under
+       120 and 90 minutes). Met; the specification's aim of 30 minutes is
+       still open (ci_wall_time).
    * - LR4
      - `make convert` judged the conversion bench's rows at the user's
        input and stopped with an error after printing the code.
@@ -416,7 +424,8 @@ Figures marked est. are hand estimates.
        same.
      - logic_bench checks the held q and the first counted edge (met).
        code_range, code_midscale_error and code_fullscale_error on
-       transistors.
+       transistors, met in the CI run of 030b6cb: 0.8, 0 and 0.53 at
+       their worst.
    * - BR2
      - Even with one conversion a run, the sign-off costs about 135
        CPU-minutes (est.).
@@ -424,14 +433,18 @@ Figures marked est. are hand estimates.
      - As LR3. The solver settings were measured on one conversion at
        three corners and inputs and kept only where no code moved (design
        notes, solver settings).
-     - The README's CPU table.
+     - The README's CPU table: 85.4 CPU-minutes in the CI run of 030b6cb.
+       Met.
    * - BR5
      - The model's input current was a straight line, but the converters'
        bow is 0.22 LSB at ss_cold.
      - Margin
      - The model takes each converter's residual from its best-fit line at
        the same corner as a polynomial (tools/model.py).
-     - model_inl and model_dnl at every corner.
+     - model_inl and model_dnl at every corner, and model_bow_fit (the
+       line and bow that the model takes, at most 0.02 % from either
+       converter's current): 0.006 % at ff_hot in the CI run of 030b6cb.
+       Met.
 
 Findings of the review of the count from the release
 ----------------------------------------------------

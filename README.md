@@ -71,8 +71,9 @@ Drawing vi_core).
 
 The datasheet (doc/datasheet.rst) gives the figures as a user needs them.
 The tables below are spec/table.md from the `signoff run` of each
-configuration that .ci/run made on a clean clone of commit df88f3a with an
-empty HOME, on 2026-12-24 from 19:59 to 20:51 UTC. vi_core is drawn: every
+configuration that .ci/run made on a clean clone of commit 030b6cb with an
+empty HOME, pinned to two cores (`taskset -c 0,1`), on 2026-12-25 from 02:00
+to 02:47 UTC. vi_core is drawn: every
 bench simulates its extraction (make pex), with the capacitance that Magic
 extracted, and the other blocks from their schematics with estimated wire
 loads and the kit's junction areas. signoff's Status column reads "met on the
@@ -86,50 +87,55 @@ signoff/iglootelemetry.toml ended in SIGNOFF OPEN:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain ratio: sigma of input over reference slope, through the reversal mirror | at most 0.003 | 0.0016519 |  | tt, sigma/mean of 30 samples | 0.0016519 | 0.0016519 | met on the schematic |
-| Gain ratio, stretch goal | at most 0.002 | 0.0016519 |  | tt, sigma/mean of 30 samples | 0.0016519 | 0.0016519 | met on the schematic (stretch) |
+| Gain ratio: sigma of input over reference slope, through the reversal mirror | at most 0.003 | 0.0016509 |  | tt, sigma/mean of 30 samples | 0.0016509 | 0.0016509 | met on the schematic |
+| Gain ratio, stretch goal | at most 0.002 | 0.0016509 |  | tt, sigma/mean of 30 samples | 0.0016509 | 0.0016509 | met on the schematic (stretch) |
 | Input converter offset sigma | at most 1.5 | 0.88766 | mV | tt, sigma of 30 samples | 0.88766 | 0.88766 | met on the schematic |
 | Code of a 256-clock conversion at 0.15 V, typical | at least 127, at most 129 | 128 |  | tt | 128 | 128 | met on the schematic |
 | Code of a 256-clock conversion at 0.15 V, every corner | at least 125, at most 131 | 128 |  | tt | 128 | 128 | met on the schematic |
-| Input converter current from its best-fit line | at most 0.2 | 0.086324 | % | ss_cold | 0.012882 | 0.086324 | met on the schematic |
-| Reference converter current from its best-fit line | at most 0.2 | 0.088738 | % | ss_cold | 0.023069 | 0.088738 | met on the schematic |
+| Input converter current from its best-fit line | at most 0.2 | 0.086322 | % | ss_cold | 0.012885 | 0.086322 | met on the schematic |
+| Reference converter current from its best-fit line | at most 0.2 | 0.088734 | % | ss_cold | 0.023069 | 0.088734 | met on the schematic |
 | Input converter phase margin | at least 55 | 69.597 | deg | ff_hot vin=0.29 | 69.597 | 86.45 | met on the schematic |
 | Reference converter phase margin | at least 55 | 69.587 | deg | ff_hot vin=0.29 | 69.587 | 86.44 | met on the schematic |
-| Supply current at full-scale input, typical | at most 120 | 57.382 | uA | tt vin=0.3 | 57.382 | 57.382 | met on the schematic |
+| Supply current at full-scale input, typical | at most 120 | 66.571 | uA | tt vin=0.3 | 66.571 | 66.571 | met on the schematic |
 | Bias current 20 us after a 10 us supply ramp, over its operating-point value | at least 0.95, at most 1.05 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Model code minus transistor code at 0.15 V, same corner | at least -2, at most 2 | 1 |  | ff_hot | 0 | 1 | met on the schematic |
-| Model INL over a 64-point ramp | at most 0.5 | 1.1611 | LSB | ff_hot | 1.046 | 1.1611 | missed on the schematic (stretch) |
+| Model INL over a 64-point ramp | at most 0.5 | 0.17963 | LSB | ss_cold | 0.093023 | 0.17963 | met on the schematic (stretch) |
 | Decimator self-checking bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing violations of the decimator | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Decimator setup slack, slow and fast corners | at least 0 | 28.926 | ns | tt | 28.926 | 28.926 | met |
+| Decimator setup slack, slow and fast corners | at least 0 | 28.9 | ns | tt | 28.9 | 28.9 | met |
 | Decimator hold slack, slow and fast corners | at least 0 | 0.138 | ns | tt | 0.138 | 0.138 | met |
-| Code of the first conversion after reset at 0.075 V; catches an inverted reset gate or bit | at least 61, at most 67 | 64 |  | tt | 64 | 64 | met on the schematic |
-| Code minus 256 vin/vref across the range, typical, after a channel change under a 15 us reset | at least -1, at most 1 | 0.53333 |  | tt vin=0.29 | -0.2 | 0.53333 | met on the schematic |
-| Code minus 247.47 at 0.29 V, every corner, the tolerance the corners have at 0.15 V | at least -3, at most 3 | 0.53333 |  | tt vin=0.29 | -0.46667 | 0.53333 | met on the schematic |
-| Static code error at 0.29 V, 256 Iin(0.29 V) over Irev(0.3 V), less 247.47 | at least -1, at most 1 | 0.48399 |  | ff_hot | 0.14917 | 0.48399 | met on the schematic |
+| Code of the first conversion after reset at 0.075 V; catches an inverted reset gate or bit | at least 61, at most 67 | 65 |  | tt vin=0.075 | 65 | 65 | met on the schematic |
+| Code minus 256 vin/vref at 0.15 V, every corner | at least -1, at most 1 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Code minus 256 vin/vref at 0.29 V, every corner | at least -1, at most 1 | 0.53333 |  | tt vin=0.29 | 0.53333 | 0.53333 | met on the schematic |
+| Transistor code minus 256 vin/vref at 0.01, 0.07, 0.125, 0.21 and 0.29 V, typical, each after a channel change under a 15 us reset; the largest | at least -1, at most 1 | 0.8 |  | tt range=1 | 0.8 | 0.8 | met on the schematic |
+| Code minus 247.47 at 0.29 V, every corner, the tolerance the corners have at 0.15 V | at least -3, at most 3 | 0.53333 |  | tt vin=0.29 | 0.53333 | 0.53333 | met on the schematic |
+| Static code error at 0.29 V, 256 Iin(0.29 V) over Irev(0.3 V), less 247.47 | at least -1, at most 1 | 0.48398 |  | ff_hot | 0.14917 | 0.48398 | met on the schematic |
 | Code change from a 1.26 to 1.14 V supply step halfway through a conversion at 0.15 V | at least -1, at most 1 | 0 |  | tt supply_step=1 | 0 | 0 | met on the schematic |
-| Peak excursion of vth in a clock period after a rising edge; 5 mV between int and dump moves a code by at most 0.2 | at most 5 | 2.2504 | mV | ff_hot | 1.0148 | 2.2504 | met on the schematic |
-| Rising clock edge to decision at 1 mV overdrive, slower polarity; a fifth of the 50 ns half period | at most 10 | 0.9263 | ns | ss_cold | 0.62261 | 0.9263 | met on the schematic |
+| Peak excursion of vth in a clock period after a rising edge; 5 mV between int and dump moves a code by at most 0.2 | at most 5 | 2.2536 | mV | ff_hot | 1.0034 | 2.2536 | met on the schematic |
+| Rising clock edge to decision at 1 mV overdrive, slower polarity; a fifth of the 50 ns half period | at most 10 | 1.0283 | ns | ss_cold | 0.66713 | 1.0283 | met on the schematic |
 | Input converter phase margin, 5 degrees over the specification's 55 kept for the drawn core's wiring | at least 60 | 69.597 | deg | ff_hot vin=0.29 | 69.597 | 86.45 | met on the schematic |
-| Charge each steering change puts into int; the 256 changes of a conversion at 0.15 V then move the code by a tenth of an LSB | at least -0.2, at most 0.2 | -0.58034 | fC | ss_cold | -0.58034 | -0.095892 | missed on the schematic |
-| Input converter current at 0 V input, under half an LSB | at most 10 | 7.7342 | nA | ff_hot | 0.091236 | 7.7342 | met on the schematic |
+| Charge each steering change puts into int; the 256 changes of a conversion at 0.15 V then move the code by a tenth of an LSB | at least -0.2, at most 0.2 | -0.37764 | fC | ss_cold | -0.37764 | 0.062457 | missed on the schematic |
+| Input converter current at 0 V input, under half an LSB | at most 10 | 7.7332 | nA | ff_hot | 0.09118 | 7.7332 | met on the schematic |
 | Start-up device current 20 us after the supply ramp, in percent of the bias current | at most 1 | 0.05114 | % | ff_hot | 1.4994e-07 | 0.05114 | met on the schematic |
-| Model code minus transistor code across the range, first code after reset, typical | at least -2, at most 2 | -1 |  | tt vin=0.125 | -1 | 0 | met on the schematic |
+| Model code minus transistor code at the five inputs of code_range, typical; the largest | at least -2, at most 2 | 0 |  | tt range=1 | 0 | 0 | met on the schematic |
+| Model DNL from every code transition level found by bisection | at most 0.2 | 0.1587 | LSB | ff_hot | 0.11405 | 0.1587 | met on the schematic |
+| Largest distance of either converter's current from its line plus the quartic bow that the model takes, percent of full scale (0.05 LSB) | at most 0.02 | 0.0060279 | % | ff_hot | 0.0011822 | 0.0060279 | met on the schematic |
 | Code noise of one conversion at 0.15 V, estimated from .noise of both converters and the reversal mirror; under the 0.29 LSB of quantisation | at most 0.25 | 0.032413 | LSB | ff_hot | 0.02783 | 0.032413 | met on the schematic |
 | Model code at 0.15 V from the parameters of the block benches, every corner, the tolerance of code_corners | at least 125, at most 131 | 129 |  | ff_hot | 128 | 129 | met on the schematic |
+| Model code at 0.15 V from the parameters of the block benches, typical, the tolerance of code_typical | at least 127, at most 129 | 128 |  | tt | 128 | 128 | met on the schematic |
 
 The one missed row, the charge per steering change, stands in
-signoff/pending with its figures. Its three attempts are in the design notes.
-The stretch row model_inl is printed as missed: the first code after reset
-carries the change of int's residue over the count, which spans about one
-code either way (datasheet, Electrical characteristics). The crossings, which
-CI does not run, are in doc/crossings.rst.
+signoff/pending with its figures (-0.38 fC at ss_cold). Its three attempts
+are in the design notes. The stretch row model_inl is met: 0.18 LSB at
+ss_cold, from the transition levels of the model, whose count now starts at
+the release of the reset gate. The crossings, which CI does not run, are in
+doc/crossings.rst.
 
 The three planted faults were caught: decimator_early_load by
-decimator_bench (13 failed checks), startup_disconnected by startup (at tt
-and ss_cold), and reversal_output_short by model_code (123 to 124 at every
-corner, against at least 125).
+decimator_bench (18 failed checks), startup_disconnected by startup (at tt
+and ss_cold), and reversal_output_short by model_code_typical (123 at tt,
+against at least 127).
 
 signoff/vi_core.toml, the drawn core alone, ended in SIGNOFF PASS: zero
 errors in the kit's KLayout DRC deck, LVS matched, the extraction written,
@@ -141,16 +147,20 @@ Only a last line of SIGNOFF PASS means signed off. The models configuration
 ends in SIGNOFF OPEN while rows stand in signoff/pending, which lists every
 row not yet met.
 
-Each configuration took, in that CI run (bash's time around `signoff run`):
+Each configuration took, in that CI run (bash's time around `signoff run`,
+user plus system time for CPU):
 
 | Configuration | Wall time | CPU time |
 |---|---|---|
-| signoff/vi_core.toml | 13 s | 31 s |
-| signoff/iglootelemetry.toml | 50 min 57 s | 256 min |
+| signoff/vi_core.toml | 20 s | 32 s |
+| signoff/iglootelemetry.toml | 46 min 0 s | 84.2 min |
 
-CI as a whole took 51 min 34 s of wall time on 8 cores, over the 30 minutes that
-the specification aims at; signoff/pending lists it (ci_wall_time). The
-table took 33.2 min and the planted faults 17.8 min after it.
+CI as a whole took 46 min 47 s of wall time on two cores and 85.4 min of CPU
+time (/usr/bin/time around .ci/run: 5072 s user, 41 s system). That is under
+CI's limit of 120 minutes and under the 90 minutes that the two-core run is
+held to, but over the 30 minutes that the specification aims at;
+signoff/pending lists it (ci_wall_time). The table took 39.5 min and the
+planted faults 6.5 min after it.
 
 ## Using it
 
@@ -188,23 +198,32 @@ and 64.6 uA on 2026-12-25 at 01:35 UTC, after 2 min 35 s of simulation on one
 core of an otherwise idle machine. Bringing the build up to date after a
 schematic change took 4 s more, and building from a clean clone about 20 s.
 
+The CI run of the Results spent its CPU time as below. A run's time is read
+from the times of its files in build/signoff: from its deck or command being
+written to its last output. ngspice runs one thread, and signoff ran two
+runs at a time on the two cores, so that is its CPU time. The flow runs up to
+four threads, and its figure is wall time.
+
 | Bench | Runs | CPU time |
 |---|---|---|
-| conversion | 14 | 148 min, 8.4 to 10.8 min a run, 14.3 to 15.3 min with the supply step |
-| model | 8 (3 corners at 0.15 V, 5 inputs at tt) | 71 min, 8.3 to 9.5 min a run, about half of it the transistor conversion |
-| integrator | 3 | 6.2 min |
-| comparator | 3 | 2.2 min |
-| logic_flow | 1 | 84 s of wall time |
-| transfer | 33, 30 of them mismatch samples | under 1 min |
-| startup, stability, noise | 3, 6 and 3 | under 1 min |
+| conversion | 13: 3 corners at 0.075, 0.15 and 0.29 V, 3 with the supply step, tt at 0.3 V | 33.5 min, 1.7 to 2.5 min a run, 3.7 to 4.4 min with the supply step |
+| model | 4: 3 corners at 0.15 V, one run of the 5 range inputs at tt | 34.2 min, 6.1 to 6.7 min a run at 0.15 V (3.8 min of block benches, 2.4 min of conversion), 15.1 min for the range |
+| integrator | 3 | 5.3 min |
+| comparator | 3 | 2.1 min |
+| logic_flow | 1 | 1.3 min of wall time |
+| transfer | 33, 30 of them mismatch samples | 0.5 min |
+| startup, stability, noise | 3, 6 and 3 | 0.5 min |
 | logic_bench, logic_reset | 1 each | under 1 s each |
+| Sum of the table's runs | 71 | 77.3 min |
+| planted faults | reversal_output_short (make all, then the model bench at tt), startup_disconnected (3 corners), decimator_early_load | 6.5 min, 0.4 min and under 1 s |
 | core_transfer, layout_rules (vi_core.toml) | 3 and 1 | under 1 min |
 
-The planted faults rerun their rows after the table: reversal_output_short
-rebuilds the layout and extraction (make all) and runs the model bench at
-the three corners, which is most of their 17.8 min. The CI run of 4a23973,
-with the same sources but for the datasheet and one testbench task, took
-47 min 4 s (table 29.8 min, faults 16.3 min) and gave the same table.
+The sum of the runs, 84.2 min with the faults, agrees with bash's CPU time
+of `signoff run` on signoff/iglootelemetry.toml; the rest of .ci/run's 85.4
+min is the build and the tests. The run of df88f3a, before one conversion a
+run, the range in one model run, the fault aimed at the typical corner and
+the trapezoidal solver, took 256 CPU-minutes (design notes, solver settings
+for the conversion).
 
 ## Interface
 
@@ -252,6 +271,9 @@ These transistor runs at the typical corner are kept outside CI. Each ran
 shown (one `--at` each), on 2026-12-24 from 07:59 to 08:05 UTC, on the
 sources of commit 1b8440e. None of them has the 15 us reset that a channel
 change needs: the input steps during the repeated reset or without one.
+They were recorded before the count started at the release of the reset
+gate and were not run again since, with the decimator, comparator gating
+and bias cell of today.
 
 | Run | Parameters | First code | Second code | Expected |
 |---|---|---|---|---|
