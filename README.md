@@ -160,7 +160,10 @@ time (/usr/bin/time around .ci/run: 5072 s user, 41 s system). That is under
 CI's limit of 120 minutes and under the 90 minutes that the two-core run is
 held to, but over the 30 minutes that the specification aims at;
 signoff/pending lists it (ci_wall_time). The table took 39.5 min and the
-planted faults 6.5 min after it.
+planted faults 6.5 min after it. The same run on a clean clone of d0b814e,
+which changes only the documents and the reasons in signoff/pending, gave
+the same figure in every row on 2026-12-25 from 02:50 to 03:38 UTC, in
+47 min 59 s and 88.4 CPU-minutes.
 
 ## Using it
 
