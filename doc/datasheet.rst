@@ -505,7 +505,8 @@ Changing the input
    Change vin (a new channel) only while rst_n is low, and keep rst_n low for
    at least 15 us after the change. The PMOS mirrors settle slowly at low
    input. A step from 0.075 V to 0.01 V leaves 417 nA of error 2.4 us later
-   and 12.5 nA after 15 us at tt. Every code row of the table was simulated
+   and 12.5 nA after 15 us at tt (design notes, channel change at low
+   input). Every code row of the table was simulated
    with this reset.
 
 Overload
@@ -530,7 +531,8 @@ Negative input
    The PMOS mirror still recovers slowly from zero current, so after a
    negative input treat the next conversion as a channel change and hold
    rst_n low for 15 us. A step from -0.05 V to 0.15 V 0.5 us before a
-   conversion, without that reset, read 102 instead of 128 (README, Records).
+   conversion, without that reset, read 102 instead of 128 (README, Records;
+   recorded before the count started at the release, not run again).
 
 Real-number model
 -----------------

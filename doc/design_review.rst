@@ -43,9 +43,11 @@ Findings of the first review
      - dump held at vth by its own follower, steering gates that make before
        they break.
      - The integrator bench prints the charge per change at every corner.
-       Project row charge_per_change, at most 0.2 fC either way: met at
-       ff_hot, missed at tt and ss_cold on the extracted core in the CI run of
-       the README (open, listed with its figures and three attempts, CR3).
+       Project row charge_per_change, at most 0.2 fC either way: met at tt
+       (-0.11 fC) and ff_hot (+0.06 fC), missed at ss_cold (-0.38 fC) on the
+       extracted core in the CI run of 030b6cb, after the vth follower was
+       strengthened (open, listed with its figures and three attempts,
+       CR3).
    * - DR4
      - A long-channel follower puts the OTA output near 0.08 V at ff_hot, and
        the second stage leaves saturation.
@@ -60,15 +62,20 @@ Findings of the first review
    * - DR5
      - The first code after reset has no bounded start.
      - Blocks
-     - int_reset from rst_n low through 16 clocks after it, 4 free clocks,
-       conversions from a rising edge, vth and dump followers of 6 uA.
-     - code_typical, which is itself a code after reset (met), and the
-       recorded run of the first against the second code at 0.15 V: 129 then
-       128 (README, records). The decimator's testbench checks int_reset for
-       16 clocks, the 4 free clocks and the first codes after reset on the
-       model, and the model bench compares the model's first code after
-       reset with the transistors' at every corner and across the range at
-       tt: 0 to 1 code apart (met, datasheet).
+     - int_reset from rst_n low through the falling edge after the 16th
+       clock after it, the comparator's clock gated off and q held low until
+       then, and the count from the next rising edge (LR1, BR1); vth's
+       follower three times its former size, 13.5 uA idle.
+     - code_typical, code_midscale_error and code_fullscale_error, codes
+       after reset, met in the CI run of 030b6cb (128 at 0.15 V and 248 at
+       0.29 V at every corner). The decimator's testbench checks int_reset,
+       the held q and the first counted edge on the model (54 checks, 0
+       failures in that run). The model bench compares the model's first
+       code after reset with the transistors' at every corner and at the
+       five range inputs at tt: 0 to 1 code apart (met, datasheet). The
+       recorded run of the first against the second code (129 then 128,
+       README, records) was made before the count from the release and not
+       run again.
    * - DR6
      - The start-up figure passes a bias that never starts.
      - Blocks
@@ -265,9 +272,9 @@ except where its figure is marked as an estimate.
      - Steering pair of 1/0.5 um in place of 4/2 um (design notes, charge
        per steering change).
      - The integrator bench prints charge_per_change_fc and irev_swing_mv at
-       every corner. Project row charge_per_change: met at ff_hot, missed at
-       tt and ss_cold, on the extracted core in the CI run of the README
-       (open, listed with three attempts).
+       every corner. Project row charge_per_change: met at tt and ff_hot,
+       missed at ss_cold (-0.38 fC), on the extracted core in the CI run of
+       030b6cb (open, listed with three attempts).
    * - CR4
      - vth follows vdd/2 while C_int returns to vss, so a supply step costs
        about one code for 50 mV (estimate).
@@ -324,8 +331,9 @@ charge errors of a hundredth of a count show.
      - Margin
      - None yet. A follower offset that does not depend on vdd, or a vth
        that takes int's split, would remove it.
-     - Project row supply_step, now at every corner (see the README's
-       results).
+     - Project row supply_step, now at every corner: 0 codes at each in
+       the CI run of 030b6cb, with the strengthened vth follower (met; the
+       cause itself is not removed).
    * - AR2
      - The pending entry for the charge per change said the bench was not
        built, while the bench runs and the row misses at tt and ss_cold.

@@ -175,7 +175,7 @@ C {lab_pin.sym} 1180 900 0 0 {name=l106 lab=qb_n}
 C {lab_pin.sym} 1220 930 0 0 {name=l107 lab=vss}
 C {lab_pin.sym} 1220 900 0 0 {name=l108 lab=vss}
 
-T {en input of the latch_qb NAND, as M15 and M18} 1660 460 0 0 0.2 0.2 {}
+T {en input of the latch_qb NAND, sized as M15 and M18 so that the NAND's edges and the latch's balance are unchanged} 1660 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 500 0 0 {name=M27 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 470 0 0 {name=l113 lab=vdd}
 C {lab_pin.sym} 1580 500 0 0 {name=l114 lab=en}
@@ -187,7 +187,7 @@ C {lab_pin.sym} 1980 500 0 0 {name=l118 lab=en}
 C {lab_pin.sym} 2020 530 0 0 {name=l119 lab=vss}
 C {lab_pin.sym} 2020 500 0 0 {name=l120 lab=vss}
 
-T {clock gate, NAND of clk and en. int_reset moves en at falling clock edges, but rst_n clears it at any time, and the runt pulse that this can leave on clk_g is harmless because en also holds q low} 60 1260 0 0 0.2 0.2 {}
+T {clock gate, NAND of clk and en, 1 um devices: its only load is the driver below, and the decision time at 1 mV stays near 1 ns at ss_cold through it. int_reset moves en at falling clock edges, but rst_n clears it at any time, and the runt pulse that this can leave on clk_g is harmless because en also holds q low} 60 1260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1300 0 0 {name=Mg1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1270 0 0 {name=l121 lab=vdd}
 C {lab_pin.sym} -20 1300 0 0 {name=l122 lab=clk}
@@ -209,7 +209,7 @@ C {lab_pin.sym} 1180 1300 0 0 {name=l134 lab=en}
 C {lab_pin.sym} 1220 1330 0 0 {name=l135 lab=vss}
 C {lab_pin.sym} 1220 1300 0 0 {name=l136 lab=vss}
 
-T {gated clock driver: tail and four precharge gates, about 3 um of gate} 60 1460 0 0 0.2 0.2 {}
+T {gated clock driver: it drives the tail and four precharge gates, about 3 um of gate; PMOS twice the NMOS for equal edges} 60 1460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=Mg5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1470 0 0 {name=l137 lab=vdd}
 C {lab_pin.sym} -20 1500 0 0 {name=l138 lab=clk_gn}
