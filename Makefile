@@ -20,7 +20,7 @@ all: netlists logic layout pex
 # vi_core drawn by its Magic script, then the EXTBlock marker that Magic
 # leaves out of the rppd resistors
 layout: $(LAYOUT_GDS)
-$(LAYOUT_GDS): layout/vi_core.tcl layout/extblock.py
+$(LAYOUT_GDS): layout/vi_core.tcl layout/draw.tcl layout/extblock.py
 	@mkdir -p $(@D)
 	rm -f $@
 	VI_CORE_GDS=$(abspath $@) magic -dnull -noconsole -rcfile $(MAGICRC) layout/vi_core.tcl > $(@D)/magic.log 2>&1 || true
