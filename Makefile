@@ -10,31 +10,35 @@ NETLISTS = $(CELLS:%=$(BUILD)/netlist/%.spice)
 
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON = $(or $(PYTHON_EXE),python3)
+# drawn blocks: each has a Magic script layout/NAME.tcl and a sign-off of
+# its own, signoff/NAME.toml, whose cell NAME is simulated from its extraction
+DRAWN = vi_core
+LAYOUTS = $(DRAWN:%=$(BUILD)/layout/%.gds)
+PEXES = $(DRAWN:%=$(BUILD)/layout/%_pex.spice)
 LAYOUT_GDS = $(BUILD)/layout/vi_core.gds
-PEX = $(BUILD)/layout/vi_core_pex.spice
 
 .PHONY: all netlists layout pex layout-png test convert tian model flow datasheet clean
 
 all: netlists logic layout pex
 
-# vi_core drawn by its Magic script, then the EXTBlock marker that Magic
+# each block drawn by its Magic script, then the EXTBlock marker that Magic
 # leaves out of the rppd resistors
-layout: $(LAYOUT_GDS)
-$(LAYOUT_GDS): layout/vi_core.tcl layout/draw.tcl layout/extblock.py
+layout: $(LAYOUTS)
+$(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
 	@mkdir -p $(@D)
 	rm -f $@
-	VI_CORE_GDS=$(abspath $@) magic -dnull -noconsole -rcfile $(MAGICRC) layout/vi_core.tcl > $(@D)/magic.log 2>&1 || true
-	@test -s $@ || { tail -20 $(@D)/magic.log; echo "$@: Magic wrote no layout"; exit 1; }
+	LAYOUT_GDS=$(abspath $@) magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl > $(@D)/$*_magic.log 2>&1 || true
+	@test -s $@ || { tail -20 $(@D)/$*_magic.log; echo "$@: Magic wrote no layout"; exit 1; }
 	$(KLAYOUT_PYTHON) layout/extblock.py $@
 
 # the extraction that the benches simulate: signoff's match and Magic's
 # netlist, with each device's fingers merged as the schematic writes them and
 # the junction areas that Magic overstates left to the kit's MOS wrapper
 # (layout/pex.py)
-pex: $(PEX)
-$(PEX): $(LAYOUT_GDS) $(NETLISTS) spice/vi_core.spice layout/pex.py
-	signoff extract -D pex= signoff/iglootelemetry.toml vi_core
-	python3 layout/pex.py $(BUILD)/extracted/vi_core.spice $@
+pex: $(PEXES)
+$(BUILD)/layout/%_pex.spice: $(BUILD)/layout/%.gds signoff/%.toml $(NETLISTS) spice/vi_core.spice layout/pex.py
+	signoff extract -D pex= signoff/$*.toml $*
+	python3 layout/pex.py $(BUILD)/extracted/$*.spice $@
 
 # the picture of the layout in the README, from KLayout
 layout-png: doc/vi_core_layout.png

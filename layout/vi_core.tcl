@@ -374,12 +374,12 @@ proc core {} {
 }
 
 # Draw the core and write it where the Makefile asks; an error writes nothing
-if {[info exists ::env(VI_CORE_GDS)]} {
+if {[info exists ::env(LAYOUT_GDS)]} {
     if {[catch {core} message]} {
         puts "vi_core.tcl: $message"
     } else {
         load vi_core
-        gds write $::env(VI_CORE_GDS)
+        gds write $::env(LAYOUT_GDS)
     }
     quit -noprompt
 }
