@@ -12,7 +12,7 @@
 
 * supplies and bias
 Vdd vdd 0 {vdd}
-xbias vdd 0 ibias_a ibias_b vcp vth dump bias
+xbias vdd 0 ibias_a ibias_b vcp vth ib_d bias
 
 * input at 32/65 of the reference, reference through the reversal mirror
 Vin source 0 {0.3 * 32 / 65}
@@ -22,7 +22,11 @@ Rref refsource vref 1k
 xcore vdd 0 vin vref int iref iref irev ibias_a ibias_b vcp vi_core
 
 * integrator, reset released halfway through a high period
-xint vdd 0 int irev dump q qb rst rstb vth integrator
+xint vdd 0 int irev q qb rst rstb vth ib_d integrator
+
+* estimated routes between the blocks
+Cwint int 0 50f
+Cwirev irev 0 20f
 Vrst rst_source 0 pwl(0 0 2000n 0 2001n {vdd})
 Rrst rst_source rstb 1k
 xrst rst rstb vdd 0 sg13g2_inv_1
@@ -86,7 +90,7 @@ Rinp inp_source inp 1k
 Iprobe 0 int pwl(0 0 15480n 0 15481n {probe} 15505n {probe} 15506n 0)
 
 .control
-save v(int) v(irev) v(q)
+save v(int) v(irev) v(q) v(xint.dump) v(vth)
 tran 0.1n 15.55u 0 0.5n
 wrdata integrator.txt v(int) v(irev) v(q)
 

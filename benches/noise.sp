@@ -2,7 +2,7 @@
 
 * supplies and bias
 Vdd vdd 0 {vdd}
-xbias vdd 0 ibias_a ibias_b vcp vth dump bias
+xbias vdd 0 ibias_a ibias_b vcp vth ib_d bias
 
 * half scale, both inputs through 1 kOhm
 Vin source_a 0 dc 0.15 ac 1
@@ -14,7 +14,7 @@ Rref source_b vref 1k
 xcore vdd 0 vin vref iin iref iref irev ibias_a ibias_b vcp vi_core
 Viin iin hold 0
 Virev steer irev 0
-xint vdd 0 hold steer dump q qb rst rstb vth integrator
+xint vdd 0 hold steer q qb rst rstb vth ib_d integrator
 
 * steering from int, reset gate closed
 Rq vdd q 1k

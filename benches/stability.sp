@@ -3,7 +3,7 @@
 
 * supplies and bias
 Vdd vdd 0 {vdd}
-xbias vdd 0 ibias_a ibias_b vcp vth dump bias
+xbias vdd 0 ibias_a ibias_b vcp vth ib_d bias
 
 * both inputs through 1 kOhm, each with its own small signal
 Vin source_a 0 dc {vin} ac 1
@@ -13,7 +13,7 @@ Rref source_b vref 1k
 
 * converter A into int, converter B through the reversal mirror and steering pair
 xcore vdd 0 vin vref hold iref iref irev ibias_a ibias_b vcp vi_core
-xint vdd 0 hold irev dump q qb rst rstb vth integrator
+xint vdd 0 hold irev q qb rst rstb vth ib_d integrator
 
 * steering from int, reset gate closed
 Rq vdd q 1k

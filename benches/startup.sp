@@ -1,10 +1,15 @@
 * startup: bias from a 10 us supply ramp, loaded by its blocks
 
+* the other blocks, which a configuration that lists them replaces
+.include $ROOT/build/layout/vi_core_pex.spice
+.include $ROOT/build/netlist/integrator.spice
+.include $ROOT/build/netlist/comparator.spice
+
 * supply ramp; op uses the full dc value
 Vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 
 * bias, with an ammeter on the input converter's bias current
-xbias vdd 0 ib_a ibias_b vcp vth dump bias
+xbias vdd 0 ib_a ibias_b vcp vth ib_d bias
 Vib ibias_a ib_a 0
 
 * converters at half scale into the integrator, reset closed
@@ -13,7 +18,7 @@ Rin source vin 1k
 Vref refsource 0 0.3
 Rref refsource vref 1k
 xcore vdd 0 vin vref int iref iref irev ibias_a ibias_b vcp vi_core
-xint vdd 0 int irev dump q qb rst rstb vth integrator
+xint vdd 0 int irev q qb rst rstb vth ib_d integrator
 Rrst vdd rst 1k
 Rrstb rstb 0 1k
 Rq q 0 1k
@@ -25,6 +30,13 @@ Rclock clock 0 1k
 
 * temperature in kelvin, for the designed current
 Btemp kelvin 0 v=temper+273.15
+
+* copy of the start-up device Msu on its gate and drain voltages, with an
+* ammeter: an extracted bias cell numbers its devices, so Msu has no name there
+Esu su_copy 0 xbias.su 0 1
+Epg pg_copy 0 xbias.pg 0 1
+Vsu pg_copy pg_sense 0
+xsu pg_sense su_copy 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 
 * core gates near their running values, for the reference point
 .nodeset v(xbias.ng)=0.31 v(xbias.pg)={vdd-0.49}
@@ -38,8 +50,8 @@ let kelvin = v(kelvin)
 wrdata startup_op.txt bias kelvin
 
 * ramp, bias current and start-up device current
-save i(Vib) @n.xbias.xmsu.nsg13_lv_nmos[ids]
+save i(Vib) i(Vsu)
 tran 20n 60u
-wrdata startup.txt i(Vib) @n.xbias.xmsu.nsg13_lv_nmos[ids]
+wrdata startup.txt i(Vib) i(Vsu)
 .endc
 .end

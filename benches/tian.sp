@@ -4,7 +4,7 @@
 
 * supplies and bias
 Vdd vdd 0 {vdd}
-xbias vdd 0 ibias_a ibias_b vcp vth dump bias
+xbias vdd 0 ibias_a ibias_b vcp vth ib_d bias
 
 * both inputs through 1 kOhm, as in the stability bench
 Vin source_a 0 dc {vin} ac 0
@@ -14,7 +14,7 @@ Rref source_b vref 1k
 
 * vi_core with converter A opened between src and the gate of M2
 xcore vdd 0 vin vref hold iref iref irev ibias_a ibias_b vcp src fb vi_core_tian
-xint vdd 0 hold irev dump q qb rst rstb vth integrator
+xint vdd 0 hold irev q qb rst rstb vth ib_d integrator
 
 * probe: series source from the follower side to the feedback gate, shunt source into src
 Vprobe src fb dc 0 ac 1

@@ -2,7 +2,7 @@
 
 * supplies and bias
 Vdd vdd 0 {vdd}
-xbias vdd 0 ibias_a ibias_b vcp vth dump bias
+xbias vdd 0 ibias_a ibias_b vcp vth ib_d bias
 
 * both inputs through 1 kOhm from one sweep
 Vin source 0 0.15
@@ -14,7 +14,7 @@ xcore vdd 0 vin vref iin iref irev_in irev ibias_a ibias_b vcp vi_core
 Viin iin hold 0
 Viref iref irev_in 0
 Virev steer irev 0
-xint vdd 0 hold steer dump q qb rst rstb vth integrator
+xint vdd 0 hold steer q qb rst rstb vth ib_d integrator
 
 * steering from int, reset gate closed
 Rq vdd q 1k
