@@ -443,3 +443,26 @@ def test_first_code_rejects_missing_and_garbled_files(tmp_path):
     (tmp_path / "conversion.txt").write_text("0 1 2\nnot numbers here\n")
     with pytest.raises(MeasureError):
         model.first_code(str(tmp_path))
+
+
+def test_compose_deck_drops_included_copies_of_listed_cells():
+    text = model.compose_deck(os.path.join(CASES, "deck_cells.sp"), "header.spice",
+                              os.path.join(CASES, "flat_cells.spice"))
+    lines = text.splitlines()
+    assert ".subckt other a b" in lines
+    assert "R2 a b 2k" in lines
+    assert "R9 vin iin 9k" not in lines
+    assert not any(line.startswith(".subckt vi_core") for line in lines)
+
+
+def test_compose_deck_keeps_every_cell_that_the_netlist_lacks():
+    text = model.compose_deck(os.path.join(CASES, "deck_cells.sp"), "header.spice",
+                              os.path.join(CASES, "schematic_cells.spice"))
+    assert "R2 a b 2k" in text.splitlines()
+
+
+def test_without_cells_drops_only_the_named_cells():
+    lines = [".subckt a x", "R1 x 0 1", ".ends", ".subckt b y", "R2 y 0 2", ".ends", "V1 x 0 1"]
+    assert model.without_cells(lines, {"a"}) == [".subckt b y", "R2 y 0 2", ".ends", "V1 x 0 1"]
+    assert model.without_cells(lines, {"b"}) == [".subckt a x", "R1 x 0 1", ".ends", "V1 x 0 1"]
+    assert model.without_cells(lines, set()) == lines

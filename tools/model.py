@@ -46,28 +46,40 @@ SWEEP_SPREAD = 4
 
 def compose_deck(deck, header, netlist, overrides=None):
     """A block bench as a deck of its own: the corner's header and cells, the
-    project's own includes inlined, parameters overridden, one thread."""
+    project's own includes inlined without the cells that the netlist already
+    holds, parameters overridden, one thread."""
     overrides = dict(overrides or {})
     with open(deck) as handle:
         lines = handle.read().splitlines()
-
-    # Probe the extracted core by its flat net names, as signoff does
-    with open(netlist) as handle:
-        flat = not re.search(r"^\.subckt\s+vi_conv\s", handle.read(), re.IGNORECASE | re.MULTILINE)
-    if flat:
-        lines = [re.sub(r"\bxcore\.(x\w+)\.(\w+)", r"xcore.\1_\2", line) for line in lines]
     if not lines or not lines[0].startswith("*"):
         raise MeasureError(f"{deck}: no title line")
-    out = [lines[0], f".include {header}", f".include {netlist}"]
+    with open(netlist) as handle:
+        cells_text = handle.read()
+    listed = set(name.lower() for name in SUBCKT.findall(cells_text))
+
+    # Inline the includes, dropping copies of listed cells as signoff does
+    body = []
     for line in lines[1:]:
         include = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
-        parameter = re.match(r"\s*\.param\s+(\w+)\s*=", line, re.IGNORECASE)
         if include:
-            path = os.path.normpath(os.path.join(os.path.dirname(deck), include.group(1)))
+            path = include.group(1).replace("$ROOT", ROOT)
+            path = os.path.normpath(os.path.join(os.path.dirname(deck), path))
             with open(path) as handle:
-                out += [text for text in handle.read().splitlines()
-                        if not re.match(r"\s*\.include\s", text, re.IGNORECASE)]
-        elif parameter and parameter.group(1) in overrides:
+                text = handle.read()
+            cells_text += text
+            body += without_cells([line for line in text.splitlines()
+                                   if not re.match(r"\s*\.include\s", line, re.IGNORECASE)], listed)
+        else:
+            body.append(line)
+
+    # Probe an extracted core by its flat net names, as signoff does
+    flat = not re.search(r"^\.subckt\s+vi_conv\s", cells_text, re.IGNORECASE | re.MULTILINE)
+    out = [lines[0], f".include {header}", f".include {netlist}"]
+    for line in body:
+        parameter = re.match(r"\s*\.param\s+(\w+)\s*=", line, re.IGNORECASE)
+        if flat:
+            line = re.sub(r"\bxcore\.(x\w+)\.(\w+)", r"xcore.\1_\2", line)
+        if parameter and parameter.group(1) in overrides:
             name = parameter.group(1)
             out.append(f".param {name}={overrides.pop(name)}")
         else:
@@ -77,6 +89,24 @@ def compose_deck(deck, header, netlist, overrides=None):
     if overrides:
         raise MeasureError(f"{deck}: no .param for {', '.join(sorted(overrides))}")
     return "\n".join(out) + "\n"
+
+
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+
+
+def without_cells(lines, names):
+    """Lines with the .subckt blocks of the named cells left out."""
+    kept = []
+    skipping = False
+    for line in lines:
+        start = re.match(r"\s*\.subckt\s+(\S+)", line, re.IGNORECASE)
+        if start and start.group(1).lower() in names:
+            skipping = True
+        if not skipping:
+            kept.append(line)
+        if skipping and re.match(r"\s*\.ends\b", line, re.IGNORECASE):
+            skipping = False
+    return kept
 
 
 def simulate(name, deck, header, netlist, folder, overrides=None):
