@@ -11,11 +11,12 @@ NETLISTS = $(CELLS:%=$(BUILD)/netlist/%.spice)
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON = $(or $(PYTHON_EXE),python3)
 # drawn blocks: each has a Magic script layout/NAME.tcl and a sign-off of
-# its own, signoff/NAME.toml, whose cell NAME is simulated from its extraction
-DRAWN = vi_core
+# its own, signoff/NAME.toml, whose cell NAME is simulated from its
+# extraction. The leaves come first; the macro adc_analog places them.
+LEAVES = vi_core bias integrator comparator
+DRAWN = $(LEAVES) adc_analog
 LAYOUTS = $(DRAWN:%=$(BUILD)/layout/%.gds)
 PEXES = $(DRAWN:%=$(BUILD)/layout/%_pex.spice)
-LAYOUT_GDS = $(BUILD)/layout/vi_core.gds
 
 .PHONY: all netlists layout pex layout-png test convert tian model flow datasheet clean
 
@@ -31,19 +32,22 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
 	@test -s $@ || { tail -20 $(@D)/$*_magic.log; echo "$@: Magic wrote no layout"; exit 1; }
 	$(KLAYOUT_PYTHON) layout/extblock.py $@
 
+# the macro reads the leaves' layouts
+$(BUILD)/layout/adc_analog.gds: $(LEAVES:%=$(BUILD)/layout/%.gds)
+
 # the extraction that the benches simulate: signoff's match and Magic's
 # netlist, with each device's fingers merged as the schematic writes them and
 # the junction areas that Magic overstates left to the kit's MOS wrapper
 # (layout/pex.py)
 pex: $(PEXES)
-$(BUILD)/layout/%_pex.spice: $(BUILD)/layout/%.gds signoff/%.toml $(NETLISTS) spice/vi_core.spice layout/pex.py
+$(BUILD)/layout/%_pex.spice: $(BUILD)/layout/%.gds signoff/%.toml $(NETLISTS) spice/vi_core.spice spice/adc_analog.spice layout/pex.py
 	signoff extract -D pex= signoff/$*.toml $*
 	python3 layout/pex.py $(BUILD)/extracted/$*.spice $@
 
-# the picture of the layout in the README, from KLayout
-layout-png: doc/vi_core_layout.png
-doc/vi_core_layout.png: $(LAYOUT_GDS) layout/render.py
-	$(KLAYOUT_PYTHON) layout/render.py $< vi_core $@
+# the pictures of the layouts in the README, from KLayout
+layout-png: $(DRAWN:%=doc/%_layout.png)
+doc/%_layout.png: $(BUILD)/layout/%.gds layout/render.py
+	$(KLAYOUT_PYTHON) layout/render.py $< $* $@
 
 netlists: $(NETLISTS)
 
@@ -78,8 +82,10 @@ tian: netlists $(TIAN_NETLIST)
 test: SHELL = /bin/bash
 test: all
 	python3 -m pytest -q tests
-	time signoff run signoff/vi_core.toml
-	time signoff run signoff/iglootelemetry.toml
+	for config in $(DRAWN) iglootelemetry; do \
+	    echo "signoff run signoff/$$config.toml"; \
+	    time signoff run signoff/$$config.toml || exit 1; \
+	done
 
 # one transistor-level conversion at the typical corner (tools/convert.py).
 # VIN reaches the script through the environment, so that no word of it is

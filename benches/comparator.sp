@@ -1,5 +1,12 @@
 * comparator: decision time and kickback on int and vth
 
+* the drawn blocks, each from its own extraction; a configuration that lists
+* one of them puts its own netlist in place of the copy
+.include $ROOT/build/layout/vi_core_pex.spice
+.include $ROOT/build/layout/bias_pex.spice
+.include $ROOT/build/layout/integrator_pex.spice
+.include $ROOT/build/layout/comparator_pex.spice
+
 .param overdrive=1m
 .param sweep=0
 .csparam supply={vdd}
@@ -9,14 +16,14 @@
 Vdd vdd 0 {vdd}
 
 * bias and both converters at zero input, as loads of bias and int
-xbias vdd 0 ibias_a ibias_b vcp vth dump bias
+xbias vdd 0 ibias_a ibias_b vcp vth ib_d bias
 Vin source 0 0
 Rin source vin 1k
 Rref source vref 1k
 xcore vdd 0 vin vref int iref iref irev ibias_a ibias_b vcp vi_core
 
 * integrator with its reset gate open
-xint vdd 0 int irev dump qs qsb rst rstb vth integrator
+xint vdd 0 int irev qs qsb rst rstb vth ib_d integrator
 Rrst rst 0 1k
 Rrstb vdd rstb 1k
 
@@ -28,6 +35,10 @@ xq q qsb vdd 0 sg13g2_inv_1
 Vclock clock_source 0 pulse(0 {vdd} 50n 100p 100p 49.9n 100n)
 Rclock clock_source clock_in 1k
 xclock clk clock_in vdd 0 sg13g2_buf_1
+
+* estimated routes from the comparator to the integrator's steering pair
+Cqs qs 0 5f
+Cqsb qsb 0 5f
 
 * int through 1 kOhm from vth plus the overdrive: + for edges 0 to 5, - for 6
 * to 11, + for 12 to 17, then alternating, so that every edge from 18 on

@@ -24,10 +24,10 @@
 * 200 ns halfway through the second conversion
 Vdd vdd 0 pwl(0 {vdd + supply_step*(1.26 - vdd)} {reset_time + 39.925u} {vdd + supply_step*(1.26 - vdd)} {reset_time + 40.125u} {vdd + supply_step*(1.14 - vdd)})
 
-* clock through a kit buffer, shared by comparator and decimator
+* clock; the modulator's own buffer drives the comparator and, on clk, the
+* decimator
 Vclock clock_source 0 pulse(0 {vdd} 50n 100p 100p 49.9n 100n)
 Rclock clock_source clock_in 1k
-xclock clk clock_in vdd 0 sg13g2_buf_1
 
 * rst_n low for 5 us with vdd steady. With change 1 the run starts from the
 * operating point at vold, the input steps to vin 75 ns in, and rst_n stays
@@ -42,7 +42,7 @@ Vref vref_source 0 {vref}
 Rref vref_source vref 1k
 
 * modulator
-xadc vdd 0 vin vref clk rstb q adc_analog
+xadc vdd 0 vin vref clock_in rstb q clk adc_analog
 
 * decimator
 abridge_in [q rst_n clk] [bit_d rst_n_d clk_d] to_digital

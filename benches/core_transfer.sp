@@ -1,10 +1,10 @@
-* core_transfer: vi_core alone in the sign-off of the drawn core, fed and
-* loaded as in the transfer bench: the bias cell and the integrator are
-* their schematics, included here since vi_core is this configuration's
-* only cell
+* core_transfer: vi_core in its own sign-off, fed and loaded as in the transfer bench
 
-.include $ROOT/build/netlist/bias.spice
-.include $ROOT/build/netlist/integrator.spice
+* the drawn blocks, each from its own extraction; a configuration that lists
+* one of them puts its own netlist in place of the copy
+.include $ROOT/build/layout/vi_core_pex.spice
+.include $ROOT/build/layout/bias_pex.spice
+.include $ROOT/build/layout/integrator_pex.spice
 
 * supplies and bias
 Vdd vdd 0 {vdd}
@@ -30,6 +30,6 @@ Rrstb rstb 0 1k
 
 .control
 dc Vin 0 0.3 0.01
-wrdata transfer.txt i(Viin) i(Viref) i(Virev) v(xcore.xa.gate) v(xcore.xb.gate)
+wrdata transfer.txt i(Viin) i(Viref) i(Virev) v(xcore.xa_gate) v(xcore.xb_gate)
 .endc
 .end

@@ -1,5 +1,12 @@
 * integrator: charge per steering change
 
+* the drawn blocks, each from its own extraction; a configuration that lists
+* one of them puts its own netlist in place of the copy
+.include $ROOT/build/layout/vi_core_pex.spice
+.include $ROOT/build/layout/bias_pex.spice
+.include $ROOT/build/layout/integrator_pex.spice
+.include $ROOT/build/layout/comparator_pex.spice
+
 .param low={vdd/2 - 0.05}
 .param high={vdd/2 + 0.05}
 .param probe=10u
@@ -90,7 +97,7 @@ Rinp inp_source inp 1k
 Iprobe 0 int pwl(0 0 15480n 0 15481n {probe} 15505n {probe} 15506n 0)
 
 .control
-save v(int) v(irev) v(q) v(xint.dump) v(vth)
+save v(int) v(irev) v(q)
 tran 0.1n 15.55u 0 0.5n
 wrdata integrator.txt v(int) v(irev) v(q)
 

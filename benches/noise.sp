@@ -1,5 +1,11 @@
 * noise: current noise of both converters into int
 
+* the drawn blocks, each from its own extraction; a configuration that lists
+* one of them puts its own netlist in place of the copy
+.include $ROOT/build/layout/vi_core_pex.spice
+.include $ROOT/build/layout/bias_pex.spice
+.include $ROOT/build/layout/integrator_pex.spice
+
 * supplies and bias
 Vdd vdd 0 {vdd}
 xbias vdd 0 ibias_a ibias_b vcp vth ib_d bias
@@ -38,7 +44,7 @@ let input_v = v(vin)
 let reference_v = v(vref)
 let iin = i(Viin)
 let irev = i(Virev)
-let resistance = v(xcore.xa.src) / i(Viin)
+let resistance = v(xcore.xa_src) / i(Viin)
 let kelvin = v(kelvin)
 wrdata noise_op.txt input_v reference_v iin irev resistance kelvin
 

@@ -1,5 +1,10 @@
 * stability: loop gain of both converters, loop closed
 
+* the drawn blocks, each from its own extraction; a configuration that lists
+* one of them puts its own netlist in place of the copy
+.include $ROOT/build/layout/vi_core_pex.spice
+.include $ROOT/build/layout/bias_pex.spice
+.include $ROOT/build/layout/integrator_pex.spice
 
 * supplies and bias
 Vdd vdd 0 {vdd}
@@ -29,8 +34,8 @@ ac dec 40 100 1g
 
 * Estimate each loop from the closed loop. It matches a Tian probe on phase
 * margin and crossover but reads the gain margin low (make tian).
-let loop_a = v(xcore.xa.src) / (v(vin) - v(xcore.xa.src))
-let loop_b = v(xcore.xb.src) / (v(vref) - v(xcore.xb.src))
+let loop_a = v(xcore.xa_src) / (v(vin) - v(xcore.xa_src))
+let loop_b = v(xcore.xb_src) / (v(vref) - v(xcore.xb_src))
 let re_a = real(loop_a)
 let im_a = imag(loop_a)
 let re_b = real(loop_b)

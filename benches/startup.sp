@@ -1,9 +1,11 @@
 * startup: bias from a 10 us supply ramp, loaded by its blocks
 
-* the other blocks, which a configuration that lists them replaces
+* the drawn blocks, each from its own extraction; a configuration that lists
+* one of them puts its own netlist in place of the copy
 .include $ROOT/build/layout/vi_core_pex.spice
-.include $ROOT/build/netlist/integrator.spice
-.include $ROOT/build/netlist/comparator.spice
+.include $ROOT/build/layout/bias_pex.spice
+.include $ROOT/build/layout/integrator_pex.spice
+.include $ROOT/build/layout/comparator_pex.spice
 
 * supply ramp; op uses the full dc value
 Vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})

@@ -1,6 +1,10 @@
 * tian: input converter loop gain by a Tian probe at the feedback gate
 
 .include ../build/netlist/vi_core_tian.spice
+* the drawn blocks, each from its own extraction; a configuration that lists
+* one of them puts its own netlist in place of the copy
+.include $ROOT/build/layout/bias_pex.spice
+.include $ROOT/build/layout/integrator_pex.spice
 
 * supplies and bias
 Vdd vdd 0 {vdd}

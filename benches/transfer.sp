@@ -1,5 +1,11 @@
 * transfer: both converters and the reversal mirror, swept together
 
+* the drawn blocks, each from its own extraction; a configuration that lists
+* one of them puts its own netlist in place of the copy
+.include $ROOT/build/layout/vi_core_pex.spice
+.include $ROOT/build/layout/bias_pex.spice
+.include $ROOT/build/layout/integrator_pex.spice
+
 * supplies and bias
 Vdd vdd 0 {vdd}
 xbias vdd 0 ibias_a ibias_b vcp vth ib_d bias
@@ -27,6 +33,6 @@ Rrstb rstb 0 1k
 
 .control
 dc Vin 0 0.3 0.01
-wrdata transfer.txt i(Viin) i(Viref) i(Virev) v(xcore.xa.gate) v(xcore.xb.gate)
+wrdata transfer.txt i(Viin) i(Viref) i(Virev) v(xcore.xa_gate) v(xcore.xb_gate)
 .endc
 .end

@@ -4,7 +4,9 @@
 Magic writes its rppd cells with poly, pSD and SalBlock but without EXTBlock,
 so neither the kit's decks nor Magic reading the GDS back see a resistor.
 Each cell whose name starts with rppd gets EXTBlock over its SalBlock
-(28/0), the resistor body, and the file is written back in place.
+(28/0), the resistor body, and the file is written back in place. A layout
+with no SalBlock at all has no resistor and is left as it is; SalBlock in no
+rppd cell is an error.
 Usage: extblock.py GDS
 """
 
@@ -34,8 +36,11 @@ def main(argv):
         cell.shapes(extblock).insert(db.Region(cell.shapes(salblock)).merged())
         marked += 1
     if marked == 0:
-        print(f"extblock: {argv[1]} has no rppd cell", file=sys.stderr)
-        return 1
+        if salblock is not None and any(not cell.shapes(salblock).is_empty() for cell in layout.each_cell()):
+            print(f"extblock: {argv[1]} has SalBlock but no rppd cell", file=sys.stderr)
+            return 1
+        print(f"extblock: {argv[1]} has no resistor")
+        return 0
     layout.write(argv[1])
     print(f"extblock: marked {marked} rppd cells in {argv[1]}")
     return 0

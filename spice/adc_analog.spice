@@ -1,10 +1,18 @@
 * adc_analog: modulator without its decimator
 
-.subckt adc_analog vdd vss vin vref clk rstb q
+.include vi_core.spice
+.include ../build/netlist/integrator.spice
+.include ../build/netlist/comparator.spice
+.include ../build/netlist/bias.spice
+
+.subckt adc_analog vdd vss vin vref clk rstb q clk_out
 xbias vdd vss ibias_a ibias_b vcp vth ib_d bias
 xcore vdd vss vin vref int iref iref irev ibias_a ibias_b vcp vi_core
 xint vdd vss int irev qs qsb rst rstb vth ib_d integrator
-xcmp vdd vss clk rstb int vth qs qsb comparator
+xcmp vdd vss clk_out rstb int vth qs qsb comparator
+
+* one kit buffer clocks the comparator and, through clk_out, the decimator
+xclock clk_out clk vdd vss sg13g2_buf_1
 
 * reset gate driver: rstb low closes the gate, rst high drives its NMOS
 xrst rst rstb vdd vss sg13g2_inv_1

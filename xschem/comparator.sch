@@ -17,24 +17,39 @@ C {iopin.sym} -300 -380 0 0 {name=p5 lab=inn}
 C {iopin.sym} -300 -350 0 0 {name=p6 lab=q}
 C {iopin.sym} -300 -320 0 0 {name=p7 lab=qb}
 
-T {clocked tail, minimum length: evaluation within 2 ns at ss_cold} 60 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=Mt l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clocked tail, minimum length: evaluation within 2 ns at ss_cold; as two 0.5 um halves, one in each mirrored half of the layout} 60 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=Mta l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 0 {name=l1 lab=tail}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=clk_g}
 C {lab_pin.sym} 20 -270 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 -300 0 0 {name=l4 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -300 0 0 {name=Mtb l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -330 0 0 {name=l153 lab=tail}
+C {lab_pin.sym} 180 -300 0 0 {name=l154 lab=clk_g}
+C {lab_pin.sym} 220 -270 0 0 {name=l155 lab=vss}
+C {lab_pin.sym} 220 -300 0 0 {name=l156 lab=vss}
 
-T {input pair, L = 1 um for a low threshold at 0.6 V common mode and 4 um2 for offset} 460 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -300 0 0 {name=M1 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {input pair, L = 1 um for a low threshold at 0.6 V common mode and 4 um2 a side for offset, as two 2/1 halves a side, drawn interdigitated M1a M2a M1b M2b} 460 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -300 0 0 {name=M1a l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -330 0 0 {name=l5 lab=dp}
 C {lab_pin.sym} 380 -300 0 0 {name=l6 lab=inp}
 C {lab_pin.sym} 420 -270 0 0 {name=l7 lab=tail}
 C {lab_pin.sym} 420 -300 0 0 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -300 0 0 {name=M2 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -300 0 0 {name=M1b l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -330 0 0 {name=l145 lab=dp}
+C {lab_pin.sym} 580 -300 0 0 {name=l146 lab=inp}
+C {lab_pin.sym} 620 -270 0 0 {name=l147 lab=tail}
+C {lab_pin.sym} 620 -300 0 0 {name=l148 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -300 0 0 {name=M2a l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -330 0 0 {name=l9 lab=dn}
 C {lab_pin.sym} 780 -300 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 820 -270 0 0 {name=l11 lab=tail}
 C {lab_pin.sym} 820 -300 0 0 {name=l12 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -300 0 0 {name=M2b l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 -330 0 0 {name=l149 lab=dn}
+C {lab_pin.sym} 980 -300 0 0 {name=l150 lab=inn}
+C {lab_pin.sym} 1020 -270 0 0 {name=l151 lab=tail}
+C {lab_pin.sym} 1020 -300 0 0 {name=l152 lab=vss}
 
 T {cross-coupled NMOS, L = 0.3 um against offset} 60 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=M3 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -220,11 +235,3 @@ C {lab_pin.sym} 420 1470 0 0 {name=l141 lab=clk_g}
 C {lab_pin.sym} 380 1500 0 0 {name=l142 lab=clk_gn}
 C {lab_pin.sym} 420 1530 0 0 {name=l143 lab=vss}
 C {lab_pin.sym} 420 1500 0 0 {name=l144 lab=vss}
-
-T {wire loads, routes to the steering pair} 60 1060 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1100 0 0 {name=Cw1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 1070 0 0 {name=l109 lab=q}
-C {lab_pin.sym} 0 1130 0 0 {name=l110 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 1100 0 0 {name=Cw2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 400 1070 0 0 {name=l111 lab=qb}
-C {lab_pin.sym} 400 1130 0 0 {name=l112 lab=vss}

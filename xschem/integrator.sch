@@ -6,7 +6,7 @@ S {}
 E {}
 T {integrator: C_int, steering pair, reset gate and dump driver} 0 -900 0 0 0.5 0.5 {}
 T {irev sinks the reversed reference current. With q high it is taken from int, with qb high from dump.
-dump follows int through a unity-gain buffer, so the steering node stands at int's level when q rises and no charge moves between them.
+dump follows int through its own driver, so the steering node stands within a few millivolts of int's level when q rises.
 rst and rstb tie int to vth through a transmission gate.} 0 -840 0 0 0.25 0.25 {}
 C {iopin.sym} -300 -700 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -670 0 0 {name=p2 lab=vss}
@@ -188,7 +188,7 @@ C {lab_pin.sym} 420 1130 0 0 {name=l256 lab=dump}
 C {lab_pin.sym} 380 1160 0 0 {name=l257 lab=lp}
 C {lab_pin.sym} 420 1190 0 0 {name=l258 lab=vss}
 C {lab_pin.sym} 420 1160 0 0 {name=l259 lab=vdd}
-T {dref hold, 14 um square (0.3 pF): the amplifier's only pole, near 15 MHz at tt, under the level shift's pole at the followers' gates} 860 1120 0 0 0.2 0.2 {}
+T {dref hold, 14 um square (0.3 pF): the loop's dominant pole, 1 to 4 MHz, for a crossover of 7 to 12 MHz with 68 degrees of phase margin or more at every corner} 860 1120 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 1160 0 0 {name=Cdr model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 1130 0 0 {name=l260 lab=dref}
 C {lab_pin.sym} 800 1190 0 0 {name=l261 lab=vss}
