@@ -36,9 +36,11 @@ Vclock clock_source 0 pulse(0 {vdd} 50n 100p 100p 49.9n 100n)
 Rclock clock_source clock_in 1k
 xclock clk clock_in vdd 0 sg13g2_buf_1
 
-* estimated routes from the comparator to the integrator's steering pair
+* routes from the comparator to the integrator's steering pair, at or above
+* what the drawn macro's extraction gives them (1.3 fF on qs; 11.3 fF on qsb,
+* which also reaches the decision inverter)
 Cqs qs 0 5f
-Cqsb qsb 0 5f
+Cqsb qsb 0 12f
 
 * int through 1 kOhm from vth plus the overdrive: + for edges 0 to 5, - for 6
 * to 11, + for 12 to 17, then alternating, so that every edge from 18 on

@@ -31,7 +31,8 @@ xcore vdd 0 vin vref int iref iref irev ibias_a ibias_b vcp vi_core
 * integrator, reset released halfway through a high period
 xint vdd 0 int irev q qb rst rstb vth ib_d integrator
 
-* estimated routes between the blocks
+* routes between the blocks, at or above what the drawn macro's extraction
+* gives them (42 fF on int, 4 fF on irev)
 Cwint int 0 50f
 Cwirev irev 0 20f
 Vrst rst_source 0 pwl(0 0 2000n 0 2001n {vdd})

@@ -32,10 +32,10 @@ into the integrator node int. The reference converter does the same with
 vref, and a cascoded NMOS mirror reverses its current. At each rising clock
 edge the comparator decides whether int is above vth. If it is, q is high for
 that clock period and the steering pair takes the reference current from
-int, otherwise from dump, which the bias cell holds at the level of vth. The
-decimator counts the ones over 256 clocks, so the code is 256 vin/vref
-within one code. A beta-multiplier bias cell with start-up feeds both
-converters and drives vth and dump.
+int, otherwise from dump, which a driver in the integrator holds at int's
+level. The decimator counts the ones over 256 clocks, so the code is 256
+vin/vref within one code. A beta-multiplier bias cell with start-up feeds
+both converters and the dump driver and drives vth.
 
 Pins
 ----
@@ -63,9 +63,14 @@ the chip's logic instantiates beside it.
      - analog in
      - 0.3 V reference
    * - clk
-     - adc_analog, decimator
+     - adc_analog
      - in
-     - 10 MHz clock. Drive both from one buffer so that they see the same edge.
+     - 10 MHz clock, into the macro's kit buffer (sg13g2_buf_1)
+   * - clk_out
+     - adc_analog
+     - out
+     - clk through that buffer, which also clocks the comparator. Clock the
+       decimator from it, so that both see the same edge.
    * - rstb
      - adc_analog
      - in
@@ -97,6 +102,44 @@ the chip's logic instantiates beside it.
      - out
      - high while rst_n is low, and after it rises until the falling edge
        that follows the 16th rising edge
+
+Macro
+-----
+
+.. image:: adc_analog_layout.png
+
+adc_analog is one drawn macro of 505.8 by 601.7 um (0.304 mm2): vi_core on
+top, and under it the integrator, the comparator and the bias cell, with the
+clock buffer and the two inverters under the comparator. Every pin is on
+metal at the macro's edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Edge
+     - Layer
+     - Place (um from the macro's lower left corner)
+   * - vin, vref
+     - top
+     - TopMetal1, 1.8 um wide
+     - x 231.4 and 316.9
+   * - vdd
+     - bottom
+     - Metal5 strap, 2.15 um high, the whole width
+     - y 0 to 2.15
+   * - vss
+     - left
+     - TopMetal1 strap, 2 um high, the whole width
+     - y 3.65 to 5.65
+   * - clk, clk_out, rstb, q
+     - bottom
+     - Metal4, 0.3 um wide
+     - x 233.7, 234.7, 235.7, 236.7
+
+Place the macro so that no other signal runs over it: its metal5 lanes run
+over vi_core, and int and vth are routed on Metal3 and Metal4 beside the
+integrator.
 
 Operating conditions
 --------------------
@@ -739,8 +782,9 @@ The reversal mirror (chapter IV, section IV.1)
    In the thesis the reference current discharges the capacitor through a
    switch. Here the reference converter's current is reversed by a cascoded
    NMOS mirror and steered between int and dump by a make-before-break pair,
-   with dump held at the level of vth, so that the steering node does not
-   jump at each change (design review, DR3).
+   with dump held at int's level by its own driver, so that the steering node
+   carries almost no charge out of int at each change (design review, DR3
+   and DD1 to DD9).
 
 The comparator (chapter III, sections III.2.6 and III.2.8)
    The dynamic comparator and NAND RS latch are kept as a StrongARM with a
@@ -750,7 +794,7 @@ The comparator (chapter III, sections III.2.6 and III.2.8)
 
 The bias (not in the thesis)
    A beta multiplier with a start-up device replaces ideal bias sources, and
-   its followers hold vth and dump.
+   its follower holds vth.
 
 The decimator (chapter IV, section IV.3)
    The thesis counts the comparator's output. The decimator here also resets

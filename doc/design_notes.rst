@@ -1055,3 +1055,318 @@ Solver settings for the conversion
     0.15 V at tt took 161 s against 296 s with the sign-off's settings,
     the two run side by side on the same deck on an otherwise idle machine
     at 01:08 UTC. Every other bench keeps the sign-off's settings.
+
+
+dump driven from int
+--------------------
+
+The steering node recharges at each rise of q from dump's level to int's, and
+a rise only follows a decision that found int above vth, so with dump held at
+vth the node took charge from int at every change (charge per change above).
+dump now comes from a driver in the integrator that follows int. A class-AB
+follower (Mfn, Mfp, the old dump devices of the bias cell) drives dump from a
+level shift around a node dref, and a five-transistor amplifier (Md1 to Md4)
+moves dref, held by Cdr, until dump stands at int's level. The follower takes
+the fast steps of dump's load when q changes, and the amplifier only has to
+track int's slow ramps. The bias cell gives one core current on a new port,
+ib_d, and no longer drives dump.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before, extracted core (fC)
+     - Driver, schematics (fC)
+     - Driver, drawn integrator (fC)
+     - Driver, drawn integrator and comparator (fC)
+   * - tt
+     - -0.11
+     - +0.041
+     - +0.075
+     - +0.34
+   * - ss_cold
+     - -0.38
+     - -0.097
+     - -0.092
+     - -0.15
+   * - ff_hot
+     - +0.06
+     - +0.070
+     - +0.121
+     - +0.54
+
+The first column is the CI run of 030b6cb. The second is `signoff sim
+signoff/iglootelemetry.toml integrator --corner C --samples 0` with the drawn
+core and the other blocks' schematics (2026-12-25, about 05:20 UTC), the third
+`signoff run signoff/integrator.toml` on the drawn integrator and bias cell
+with the comparator's schematic, and the last the same sign-off with the
+drawn comparator, on a clean clone at about 05:45 UTC. The row
+charge_per_change (at most 0.2 fC either way) was met with the comparator's
+schematic and is missed with the drawn comparator, so this fourth attempt
+leaves it on the pending list. The row now lives in the integrator's
+sign-off, whose bench is the same deck on the same extractions, so the
+models configuration no longer runs it a second time. Supply current rose by about 6 uA at tt (five core currents in
+the driver's bias, tail and level shift): 73.3 uA at 0.15 V on the drawn
+macro.
+
+q and qb overlap longer on the drawn comparator
+    The drawn comparator decides later and its drivers' slow edges are
+    slower still, so q and qb stay high together for 1.0 ns at a rise of q
+    and 0.7 ns at a fall at ff_hot, against 0.24 and 0.18 ns with its
+    schematic (copies of the integrator bench that saved q, qb, the clock
+    and dump, taking the crossings of vdd/2 after each clock edge). While
+    both switches conduct, int and dump are joined through them. dump is
+    within about 1 mV of int before a rise, but before a fall it has just
+    lost its load and stands 11.5 mV above int on average, so each fall
+    feeds int. Three changes were tried on copies of the drawn comparator's
+    and integrator's extractions in that bench. Pull-downs of q and qb
+    (M22, M26) two and three times as wide moved ff_hot only from +0.54 to
+    +0.49 and +0.46 fC. Pull-ups of q_n and qb_n three times as wide made
+    q fall before qb rose and read +2.6 fC at ff_hot. A sink that takes
+    about the reference current from dump while q is high, so that dump's
+    load never steps, read -1.27 fC at ff_hot and -1.05 fC at tt. None was
+    kept. The next step is a driver that holds dump at int's level through
+    the loss of its load, or drivers whose overlap stays near 0.2 ns on
+    the drawn comparator.
+
+Plain amplifier around an NMOS follower
+    The first driver was a five-transistor amplifier around an NMOS source
+    follower with a 1 uA sink. Its load diode sat near 0.65 V and its
+    output, the follower's gate, near 0.86 V, so the amplifier carried a
+    systematic offset of 9 mV: int stood 9 mV above dump at every rise of q
+    whatever int's level. dump also dropped 55 mV each time q fell and rose
+    50 mV each time it rose, because a follower with 1 uA had to take the
+    5 uA of its load through its own gate swing, and recovered over 20 to
+    40 ns. The row read -0.30 fC at tt and -0.36 fC at ss_cold (the bench
+    above with the schematic, and a copy of its deck that saved dump, int
+    and the follower's gate).
+
+Two-stage amplifier
+    A Miller-compensated amplifier with a PMOS output stage and a 30 kOhm
+    zero resistor removed the offset but could not hold dump against the
+    step of its load. At ss_cold dump swung between 0.39 and 0.75 V within
+    each period, and the row read -2.73 fC at ss_cold and -2.44 fC at
+    ff_hot (+0.087 fC at tt).
+
+Follower-type level shift
+    The review below (DD1) found the driver's loop gain only 10 to 21 dB,
+    because the level shift's current sources run near triode and load
+    dref. Source followers in place of the level shift's diodes take that
+    load off dref. In one-off AC runs of the reviewer's loop-break deck the
+    loop gain rose to 24.6 dB at tt and 27 dB at ss_cold but fell to 1.7 dB
+    at ff_hot, where dref settled at 0.517 V with the pair's tail at
+    0.457 V, so Md2 ran in triode. The diodes were kept. The driver's own
+    bench (benches/dump_driver.sp, in the integrator's sign-off) prints its
+    offset, the share of int's movement that dump follows and the loop gain
+    that share implies, and the row dump_offset_mismatch holds the offset's
+    sigma over 30 mismatch samples to 1.1 mV. It reads 1.79 mV
+    (`signoff sim signoff/integrator.toml dump_driver --corner tt --samples
+    30`), and the row stays on the pending list.
+
+Drawing the leaves
+------------------
+
+The integrator, the comparator and the bias cell are drawn as leaves by
+layout/integrator.tcl, layout/comparator.tcl and layout/bias.tcl in the style
+of vi_core, each with a sign-off of its own (signoff/integrator.toml,
+comparator.toml, bias.toml: DRC, LVS, extraction and one row). C_int's four
+57.7 um units and vth's two 60 um decoupling capacitors were first split into
+units that the kit's cap_cmim generator draws (30 um a side at most): sixteen
+28.85 um units for C_int and four 30 um units on each side of vth, in the
+schematics as in the layouts. The estimated wire loads left the leaf
+schematics, since LVS refuses ideal elements.
+
+The notes below were met while drawing the bias cell (layout/bias.tcl). DRC
+figures come from `signoff run signoff/bias.toml --only drc`, LVS from
+`signoff extract signoff/bias.toml bias` and bench figures from
+`signoff sim signoff/bias.toml startup --corner tt --out build/signoff/bias_tt`.
+
+MIM array plates left apart
+    The kit's cap_cmim generator with `nx 4` draws four units but joins
+    neither their Metal5 bottom plates nor their TopMetal1 top plates, and
+    the first match found 27 nets in the layout against 15 in the schematic,
+    with ten capacitors where the schematic has four groups. Each row's plate
+    tabs now run across the whole row, on Metal5 for the bottom plates and on
+    TopMetal1 for the top plates, which joins the units and takes them to
+    their metal4 risers.
+
+TopVia1 pads too close to the end of their TopMetal1 tab
+    The TopVia1 pad at each top-plate tab sat 0.2 um from the end of the
+    TopMetal1 tab, and DRC reported six TV1.d errors (0.42 um enclosure).
+    The tabs now run 0.5 um past the pad.
+
+Start-up pull-up too narrow for the generator's gate contacts
+    Msp1 and Msp2 are 0.15 um wide. With its gate contact bar on, the MOS
+    generator puts that bar's Metal1 0.145 um from the stripe contacts, and
+    the row's poly exit crossed the stripes' dog-bone diffusion, so DRC
+    reported M1.b, Gat.d and Cnt.f errors at the pair. Both devices are now
+    drawn alone without the bar (proc narrow), each gate leaving in poly
+    away from the band to a contact of its own.
+
+Start-up probe lost on the extraction
+    The startup bench saved `@n.xbias.xmsu.nsg13_lv_nmos[ids]`, and on the
+    extracted cell ngspice stopped with "no such vector", because Magic
+    numbers the devices of a flat extraction (Msu became X83). The bench now
+    measures a copy of Msu placed on the cell's su and pg nets through
+    voltage followers, with an ammeter in its drain. Net names survive the
+    extraction, so the same deck runs on the schematic and on the layout,
+    and the .nodeset on xbias.ng and xbias.pg still reaches its nets.
+
+The notes below were met while drawing the integrator (layout/integrator.tcl).
+DRC and LVS figures come from `signoff run signoff/integrator.toml --only
+drc,lvs`, coupling capacitances from build/layout/integrator_pex.spice as
+`make build/layout/integrator_pex.spice` writes it, and bench figures from
+`signoff sim signoff/integrator.toml integrator --corner tt --out
+build/signoff/integrator_tt`.
+
+TopVia1 pad too close to the end of int's TopMetal1 run
+    int leaves the MIM array on TopMetal1 and drops to metal4 through a
+    TopVia1 pad beside the NMOS row. The TopMetal1 run stopped 0.2 um past
+    the pad, and DRC reported six TV1.d errors (0.42 um enclosure). The run
+    is now 3 um tall and ends 0.7 um past the pad, as the bias cell's plate
+    tabs do.
+
+EXTBlock step refused a block without resistors
+    `make build/layout/integrator.gds` (and the comparator's) exited 1 after
+    Magic had written the GDS, because layout/extblock.py stopped with "has
+    no rppd cell" when it found nothing to mark. It now passes a layout with
+    no SalBlock at all and still fails one with SalBlock outside an rppd
+    cell.
+
+int coupled to qb through the steering switch's drain
+    In the first floorplan Ms2 sat left of Ms1 and the band held int below
+    qb and q. Ms1's int drop then crossed the qb track, and the extraction
+    gave 0.22 fF from int to qb (0.26 fC for a 1.2 V edge of qb). Ms1 is now
+    left of Ms2, and irev and int are the top two tracks of the band, right
+    under the pair's stripes, so that no q or qb drop crosses int. The same
+    extraction gives 0.009 fF from int to qb and 0.15 fF from int to q, and
+    the row's bench gives 0.075 fC a change at tt (0.041 fC on the
+    schematic).
+
+The notes below were met while drawing the comparator (layout/comparator.tcl).
+The offsets were read with a deck of the extracted comparator alone, fed from
+ideal sources with inn at 0.61 V and inp ramped 4 mV over 80 clock periods,
+taking the input difference at the first rise and the last fall of q (a
+one-off check, not kept). The decision figures are those of
+`signoff sim signoff/comparator.toml comparator --corner CORNER`.
+
+Offset of 17 mV from the track band
+    The first layout placed the StrongARM in one NMOS and one PMOS row on a
+    shared band of metal3 tracks, with the matched devices centred on one
+    axis. The rows matched the schematic in DRC and LVS, but the comparator
+    bench made 12 wrong decisions at tt with q always high, while the
+    schematic made none. The offset deck read -17.5 mV. The extraction showed
+    1.88 fF from clk_g to outp against 0.70 fF to outn (their tracks were
+    neighbours), and 8.7 fF from outn to vdd against 5.4 fF from outp.
+    Removing the clk_g capacitors alone moved the offset to +7.6 mV, so every
+    imbalance of a few tenths of a femtofarad on outp and outn costs
+    millivolts. Track order alone cannot balance a band in which the devices
+    are repeated rather than mirrored.
+
+    The StrongARM and the input side of the SR latch (M11 to M14, M28) are
+    now one half cell, placed twice with the second copy flipped, so that
+    every device and wire of outp, outn, dp and dn has its mirror image. The
+    input pair is then interdigitated (M1a M2a M1b M2b), and the tail device
+    is split into Mta and Mtb, one in each half. The nets that change sides
+    (inp and inn, dp and dn, outp and outn, latch_q and latch_qb) are
+    exchanged between two neighbouring tracks at the axis (proc twist). M28
+    moved into the half so that hold_mid stays local. Its copy in the left
+    half has every terminal at vss and is dropped as a dummy.
+
+Latch kick through neighbouring tracks
+    With the latch nodes on the tracks next to outp and outn in the half
+    cell, the offset deck showed 0.75 mV of hysteresis at ff_hot (first rise
+    of q at -0.62 mV, last fall at +0.13 mV), and the comparator bench made
+    3 wrong decisions at ff_hot. A vdd track now lies between the output
+    tracks and the latch tracks, and the hysteresis fell below 0.1 mV.
+
+Twist layers set the offset
+    Each twist takes one net over on metal4 and the other on metal2 along
+    the same path. On outp and outn this difference alone moved the offset
+    deck from -0.35 mV to +0.63 mV at tt, whereas the twists of the inputs and
+    the latch nodes moved it by under 0.01 mV. With the output twist's lower
+    net on metal4 the comparator bench left q high at -0.93 mV at ff_hot (7
+    wrong decisions). With it on metal2 the bench decides every edge at all
+    three corners. The offset deck then reads +0.65 mV at tt and +1.03 mV at
+    ff_hot against +0.1 mV for the schematic. That is the remaining weak
+    point of this layout, because the bench passes only where the kicks of
+    int and vth shift the threshold back. A twist that puts the same layers
+    on both nets would remove it.
+
+Slower decisions from the wiring
+    outp and outn carry about 16 fF of wiring each in the extraction. The
+    decision time at 1 mV is 2.1 ns at tt and 3.0 ns at ss_cold, against
+    0.77 ns for the schematic at tt. It is still under the 10 ns limit.
+
+Drawing the macro
+-----------------
+
+layout/adc_analog.tcl reads the four leaves' layouts and the kit's cells and
+places them: vi_core on top, and under it the integrator, the comparator and
+the bias cell in one row, with the clock buffer and the two inverters under
+the comparator. The integrator sits so that its irev port lies straight under
+the reversal mirror's output, and the steering node's route is a single
+metal4 run of 54 um. vi_core's channel ports are taken up to metal5 and down
+their own lanes over the core to a channel of metal3 tracks under it, which
+feeds the leaves' top edges. int and vth meet the comparator in the gap
+beside the integrator, clk reaches the comparator from the kit row under it,
+and q and qb cross the same gap once, away from int's and vth's drops. vin
+and vref leave on TopMetal1 at the top edge, the clock, reset and decision
+pins on metal4 at the bottom edge, vdd on a metal5 strap along the bottom
+edge and vss on a TopMetal1 strap above it. The macro is 505.8 by 601.7 um.
+
+Port positions read as the cell's corner
+    The first GDS put vin and vref on the same point, because Magic's
+    findlabel needs a box in the window and, without one, the script read
+    the cell's bounding box for every port. Each lookup now selects the top
+    cell first.
+
+TopVia1 drawn too small
+    The first match found vss joined to nothing but its own strap: every vss
+    connection ran through TopVia1, which was drawn as a 0.6 um square, and
+    Magic writes no cut from that. TopVia1 is now a 1.6 um square as in
+    vi_core, inside a TopMetal1 pad 2.8 um wide for the 0.42 um enclosure
+    (TV1.d), and the via3 and via4 stacks on metal3 ports got metal4 pads of
+    the minimum area (M4.d).
+
+Routes between the leaves
+    Benches that instantiate leaves (transfer, stability, noise, startup,
+    comparator, integrator and the driver's bench) include each leaf's own
+    extraction and keep estimated loads for the routes between leaves; the
+    conversion and the model's conversions instantiate the macro and
+    simulate its extraction, routes included. The estimates are kept at or
+    above what the macro's extraction gives the routes. The route's share is
+    the net's capacitance in build/layout/adc_analog_pex.spice less the
+    leaves' shares in their own extractions.
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Net
+         - Estimate in the bench (fF)
+         - Drawn route (fF)
+       * - int
+         - 50
+         - 42
+       * - irev
+         - 20
+         - 4
+       * - qs
+         - 5
+         - 1.3
+       * - qsb (also to the decision inverter)
+         - 12 (5 before)
+         - 11.3
+
+    The transfer, stability, noise and startup benches hold int and the
+    reversal output with sources or load only vth, which carries 10.8 pF
+    of its own, so their route loads were left out.
+
+Conversions slower on the macro
+    One conversion at 0.15 V at tt on the macro's extraction read 128 and
+    took 241 s of CPU (`signoff sim signoff/iglootelemetry.toml conversion
+    --corner tt --samples 0 --at vin=0.15 --at supply_step=0`, 2026-12-25,
+    05:35 UTC), against 161 s with vi_core alone drawn (solver settings,
+    above). The extractions of the comparator, the integrator and the bias
+    cell add their wiring's nodes and capacitors to every time step. Every
+    bench moved to the macro after that run.

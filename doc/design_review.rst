@@ -40,14 +40,15 @@ Findings of the first review
      - dump tied to vdd makes the steering node jump, and the charge it dumps
        bows the transfer by up to a code.
      - Blocks
-     - dump held at vth by its own follower, steering gates that make before
+     - dump held at int's level by a driver in the integrator (it was held
+       at vth by its own follower before), steering gates that make before
        they break.
      - The integrator bench prints the charge per change at every corner.
-       Project row charge_per_change, at most 0.2 fC either way: met at tt
-       (-0.11 fC) and ff_hot (+0.06 fC), missed at ss_cold (-0.38 fC) on the
-       extracted core in the CI run of 030b6cb, after the vth follower was
-       strengthened (open, listed with its figures and three attempts,
-       CR3).
+       Project row charge_per_change in the integrator's sign-off, at most
+       0.2 fC either way: met with the comparator's schematic, missed on
+       the drawn comparator (+0.54 fC at ff_hot), whose q and qb overlap
+       longer (open, listed with its figures and four attempts, CR3 and
+       DD1 to DD9).
    * - DR4
      - A long-channel follower puts the OTA output near 0.08 V at ff_hot, and
        the second stage leaves saturation.
@@ -443,6 +444,26 @@ Figures marked est. are hand estimates.
        notes, solver settings).
      - The README's CPU table: 85.4 CPU-minutes in the CI run of 030b6cb.
        Met.
+   * - BR3
+     - Listing the drawn macro would make the benches simulate Magic's raw
+       flat extraction, which on vi_core alone did not finish a conversion
+       in 25 minutes, and benches that instantiate leaves directly never see
+       the routes between them, so charge_per_change would lose its
+       estimated wire and read better than the silicon.
+     - Blocks limits by time-out
+     - The macro is listed in the models configuration with `extracted =`
+       on layout/pex.py's netlist of its extraction (fingers merged,
+       shorted dummies dropped, junctions bounded). The leaves are listed
+       only in their own sign-offs. Benches that instantiate leaves include
+       each leaf's extraction and keep estimated route loads at or above
+       the drawn routes (design notes, routes between the leaves).
+     - One conversion on the macro's extraction was timed first: code 128
+       at tt, 241 s of CPU. The conversion and model rows then ran on the
+       macro (README, results). charge_per_change runs on the drawn
+       integrator and comparator with a 20 fF route on irev against 4 fF
+       drawn, so it does not read better than the silicon: +0.54 fC at
+       ff_hot, missed and pending (design notes, dump driven from int).
+       Closed; the row itself is open.
    * - BR5
      - The model's input current was a straight line, but the converters'
        bow is 0.22 LSB at ss_cold.
@@ -453,6 +474,15 @@ Figures marked est. are hand estimates.
        line and bow that the model takes, at most 0.02 % from either
        converter's current): 0.006 % at ff_hot in the CI run of 030b6cb.
        Met.
+
+Minor findings of the same review, with their runs: C_int's units
+(57.7 um) and vth's decoupling capacitors (60 um) were larger than the kit's
+30 um cap_cmim generator, so they were split into sixteen 28.85 um units and
+four 30 um units on each side of vth, in the schematics and the layouts;
+C_int reads 20.3 to 22.3 pF in the integrator bench, as before (closed).
+Dropping the first conversion would have left code_quarter without its
+figure, so a conversion at 0.075 V stays at every corner (conversion bench,
+closed).
 
 Findings of the review of the count from the release
 ----------------------------------------------------
@@ -525,3 +555,105 @@ transistors.
      - Minor
      - The label now names the asynchronous case.
      - xschem/comparator.sch. Closed.
+
+Findings of the review of the dump driver
+-----------------------------------------
+
+The dump driver changes what drives the steering pair's second side, so one
+reviewer with no part in it read the schematic and its draft history and
+simulated it on its own: DC and AC decks of the driver with the loop broken
+at Md2's gate at six corners (the three signed-off and three crossings), 60
+mismatch samples at tt and ss_cold, overload, reset and start-up transients,
+and the integrator bench at the three crossings (`signoff sim
+crossings/crossings.toml integrator --corner C --samples 0`), about 12
+CPU-minutes in all. The figures below are the reviewer's, on the schematic of
+47904dc with the drawn core, unless a run says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - DD1
+     - The loop gain is only 9.5 to 21 dB. The level shift's sink Mld runs
+       in triode (lp at 68 to 133 mV) and its source Mlu nearly so at
+       ss_cold, and both load dref. dump sits 2.3 to 4.8 mV above int with
+       its load and follows 74 to 93 % of int's movement. The row is met
+       partly because this offset cancels the comparator's timing share.
+     - Margin
+     - Give Mld and Mlu room or take their currents off dref, towards
+       40 dB. Longer level-shift devices made it worse, and source followers
+       in place of the level shift's diodes put Md2 in triode at ff_hot
+       (design notes, follower-type level shift).
+     - benches/dump_driver.sp in the integrator's sign-off prints the
+       offset, the tracking and the loop gain they imply: 4.6 mV, 0.88 and
+       17.2 dB at tt on the drawn integrator (`signoff sim
+       signoff/integrator.toml dump_driver --corner tt --samples 0`). Open.
+   * - DD2
+     - Mismatch is not held by charge_per_change, which has no samples.
+       dump minus int has a sigma of 1.80 mV at tt and 1.54 mV at ss_cold.
+       At 0.024 fC a millivolt the row's sigma is about 0.04 fC, and
+       ss_cold reaches -0.21 fC at three sigma.
+     - Blocks a limit under mismatch
+     - A larger input pair (16/4), larger loads and level-shift mirrors,
+       towards a sigma under 0.6 mV.
+     - Row dump_offset_mismatch (sigma over 30 samples at most 1.1 mV, the
+       0.08 fC left at three sigma): 1.79 mV on the drawn integrator.
+       Open, listed in signoff/pending.
+   * - DD3
+     - At the crossings outside CI the row reads -0.174 fC at ss_bcs,
+       +0.003 fC at ff_low and +0.131 fC at ff_wcs.
+     - Margin
+     - DD1 and DD2.
+     - `make crossings` prints the figure. Open.
+   * - DD4
+     - The error at a rise of q depends on the input: dump minus int at the
+       rise differs by up to 3.5 mV (about 0.08 fC) between a full-scale
+       and a half-scale pattern, about 2.5 mV of it lag behind int's ramp
+       at tt. The row measures one input (32/65).
+     - Margin
+     - DD1, and more loop bandwidth or a budget for the lag.
+     - The conversion rows at 0.29 V hold the sum in codes (README,
+       results). Open.
+   * - DD5
+     - At ss_cold dump stays within 10 mV of its value at vth only for int
+       between about 0.55 and 0.64 V. During an overload each rise of q
+       then takes charge from int towards vth. Nothing locks, and dump
+       recovers within 140 ns of the reset.
+     - Minor
+     - None.
+     - The reviewer's overload and reset runs. Closed.
+   * - DD6
+     - Start-up from a supply ramp with ib_d at zero has no second
+       operating point: dump follows int once the core runs and settles by
+       12 to 14 us.
+     - Minor
+     - None.
+     - startup row and the reviewer's ramp runs. Closed.
+   * - DD7
+     - Phase margin is 68 to 91 degrees with crossover at 6.6 to 12 MHz at
+       all six corners, with and without load. The schematic's texts
+       overstated the bandwidth and the tracking.
+     - Minor
+     - Texts corrected in xschem/integrator.sch.
+     - The reviewer's AC runs. Closed.
+   * - DD8
+     - The driver adds five core currents, about 5.8 uA at tt and 9.2 uA at
+       ff_hot.
+     - Minor
+     - None.
+     - power row (at most 120 uA, README). Closed.
+   * - DD9
+     - Md1 loads int with about 0.21 pF and dref is a high-impedance node,
+       so 1 fF from q, qb or the clock would move it by about 4 mV.
+     - Minor
+     - q, qb and the clock kept off dref and int in the drawn integrator
+       and macro.
+     - The macro's extraction (build/layout/adc_analog_pex.spice): dref
+       has no capacitance to q, qb or either clock and 0.02 fF to rstb;
+       int has 0.19 fF to q, 0.10 fF to qb and 0.07 fF to the gated clock.
+       charge_per_change on the integrator's extraction. Closed.

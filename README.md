@@ -27,10 +27,11 @@ the integrator node `int`. The reference converter does the same with vref, and
 the cascoded NMOS mirror reverses its current. When the comparator decides
 that `int` is above vth, q goes high for one clock period and the steering pair
 takes the reference current from `int`; otherwise it takes it from `dump`,
-which the bias cell holds at the same voltage as vth. The decimator counts the
-ones over 256 clocks, so the code is 256 vin/vref. A bias cell (beta
-multiplier with start-up) feeds both converters, their cascodes and the vth and
-dump followers.
+which a driver in the integrator holds at int's level, so that the node
+between the switches does not carry charge out of `int` at each change. The
+decimator counts the ones over 256 clocks, so the code is 256 vin/vref. A bias
+cell (beta multiplier with start-up) feeds both converters, their cascodes,
+the vth follower and the dump driver.
 
 The datasheet, doc/datasheet.rst, is the user guide: pins, operating
 conditions, the electrical characteristics of the last CI run, noise, timing,
@@ -39,33 +40,52 @@ simulation, and what changed from the original design.
 
 ## Layout
 
-![vi_core layout](doc/vi_core_layout.png)
+![adc_analog layout](doc/adc_analog_layout.png)
 
-vi_core, the matched core, is drawn by layout/vi_core.tcl with the kit's own
-device generators in Magic (`make layout`, then `make layout-png` for the
-picture above). It measures 463.2 by 321.0 um (`make layout-png` prints the
-size), 0.149 mm2; signoff's figure vi_core.area_um2 read 1.4871e5 um2 in
-the CI run of the Results. The 16 rppd units of both converters and a dummy at
-each end lie in one row in common-centroid order, in one guard ring, with the
-array's axis as the core's axis of symmetry. The amplifiers sit on either side
-of the array, converter B's the mirror image of converter A's, each with its
-input pair in the order M1a M2a M2b M1b. Above them, each converter's PMOS
-mirror has its diode and output stacks in crossed places in every pair of
-rows, so that both stacks share the block's centre; the two mirrors are again
-mirror images. The reversal mirror below has each level's input and output
-device side by side, in alternating order from row to row, with a dummy at
-both ends of every row and substrate ties along both sides of every row.
-Every port is labelled on metal in the top cell.
+The whole modulator is drawn as one macro, adc_analog, by
+layout/adc_analog.tcl. It reads the four leaves' layouts and places vi_core
+on top and the integrator, the comparator and the bias cell in a row under
+it, with the kit's clock buffer and two inverters under the comparator. The
+integrator's steering pair sits straight under the reversal mirror's output,
+so the switched node's route is one metal4 run of 54 um. vi_core's ports
+are taken up to metal5 and down lanes over the core to a channel of metal3
+tracks that feeds the leaves; int and vth meet the comparator beside the
+integrator, away from the clock, which reaches the comparator from the kit
+row under it. The macro measures 505.8 by 601.7 um (0.304 mm2), and every
+pin is on metal at its edge:
 
-signoff/vi_core.toml signs the drawn core off alone: the kit's KLayout DRC
-deck, LVS against spice/vi_core.spice, the extraction with capacitance, the
-input converter's linearity on the core by itself at the three corners, and
-the project's rule script (tools/layout_rules.py) for the kit's latch-up rule
-LU.b and the specification's wide-metal spacing. signoff/iglootelemetry.toml
-simulates the same extraction wherever vi_core appears. The extraction that
-both simulate is Magic's with each device's fingers merged, its shorted
-dummies dropped and one junction area corrected (make pex; design notes,
-Drawing vi_core).
+| Pin | Edge | Layer | Direction |
+|---|---|---|---|
+| vin, vref | top, over vi_core's channels | TopMetal1 | in |
+| vdd | bottom, strap along the whole edge | Metal5 | supply |
+| vss | left, strap along the bottom | TopMetal1 | supply |
+| clk, clk_out, rstb, q | bottom, under the comparator | Metal4 | in, out, in, out |
+
+Each leaf is drawn by its own Magic script with the kit's device generators
+in the style of vi_core, and signed off alone: DRC, LVS against its
+schematic, the extraction with capacitance, and one row on that block
+(signoff/vi_core.toml, bias.toml, integrator.toml, comparator.toml).
+signoff/adc_analog.toml does the same for the macro, with a short reset run
+on its extraction. The extraction that the benches simulate is Magic's with
+each device's fingers merged, its shorted dummies dropped and overstated
+junction areas bounded (make pex; design notes, drawing vi_core).
+
+| Leaf | Size (um) | Matching |
+|---|---|---|
+| vi_core | 463.2 by 321.0 | resistor units of both converters in one common-centroid row with end dummies and one guard ring; mirror stacks in crossed places; input pairs M1a M2a M2b M1b; reversal mirror levels side by side with row dummies |
+| integrator | 205.2 by 256.1 | C_int's sixteen units in a 4 by 4 checkerboard of vdd and vss returns inside a ring of 20 dummies; the steering pair at the top corner under the irev port |
+| comparator | 60.5 by 45.5 | StrongARM and latch inputs as one half cell placed twice, mirrored; input pair interdigitated, dummies at the row ends |
+| bias | 169.0 by 130.4 | beta multiplier's mirrors interdigitated, its resistor units and the divider's each in one row with end dummies |
+
+signoff/vi_core.toml also runs the project's rule script
+(tools/layout_rules.py) for the kit's latch-up rule LU.b and the
+specification's wide-metal spacing on the core. signoff/iglootelemetry.toml
+lists the macro, with `extracted =` on its extraction, so every conversion
+simulates the drawn macro with its routes. Benches that instantiate a leaf
+include that leaf's own extraction and keep estimated loads, at or above the
+drawn ones, for the routes between leaves (design notes, drawing the macro).
+`make layout-png` writes the pictures doc/NAME_layout.png of the macro and
+each leaf.
 
 ## Results
 
@@ -177,8 +197,8 @@ clone:
 | Command | What it does |
 |---|---|
 | `make convert` | Builds what a conversion needs, then simulates one transistor-level conversion at the typical corner and prints the code, 256 vin/vref and the supply current. Set the input with `make convert VIN=0.2` (default 0.15 V). |
-| `make test` | Builds everything (netlists, decimator model, layout and extraction), runs the measurement and layout-rule tests, then `signoff run` on signoff/vi_core.toml and on signoff/iglootelemetry.toml. This is what CI runs, through .ci/run. |
-| `make layout` | Draws vi_core with Magic into build/layout/vi_core.gds (a few seconds). `make pex` then writes the extraction that the benches simulate, and `make layout-png` the picture above. |
+| `make test` | Builds everything (netlists, decimator model, layouts and extractions), runs the measurement and layout-rule tests, then `signoff run` on the four leaves' sign-offs, the macro's and signoff/iglootelemetry.toml. This is what CI runs, through .ci/run. |
+| `make layout` | Draws the four leaves and then the macro with Magic into build/layout/NAME.gds (a few seconds). `make pex` then writes the extractions that the benches simulate, and `make layout-png` the pictures. |
 | `make crossings` | Runs the shortest bench of each block at the crossings of doc/crossings.rst, outside CI (`make -j2 crossings` took 5 minutes on 2026-12-24). |
 | `make tian` | Checks the stability bench's loop gain against a Tian probe at the three corners, outside CI (design notes). |
 | `make model` | Runs the model bench at the typical corner: the transfer, comparator and integrator benches, one transistor conversion at 0.15 V, and the real-number model (rtl/adc_model.sv) built with the parameters that they give. It prints the model's and the transistors' codes, the model's INL over 64 inputs, and offset, gain error, DNL and INL from its code transition levels. |
@@ -235,7 +255,8 @@ for the conversion).
 | vdd, vss | adc_analog | supply | 1.14 to 1.26 V |
 | vin | adc_analog | in | 0 to 0.3 V, from a source of about 1 kOhm or less |
 | vref | adc_analog | in | 0.3 V reference |
-| clk | adc_analog, decimator | in | 10 MHz, from one kit buffer to both |
+| clk | adc_analog | in | 10 MHz |
+| clk_out | adc_analog | out | clk through the macro's kit buffer, which also clocks the comparator; clocks the decimator |
 | rst_n | decimator | in | active low; hold low at least 5 us after vdd is steady, and at least 15 us after the input changes |
 | decision | decimator | in | q of adc_analog |
 | code[7:0] | decimator | out | count of ones over 256 clocks, held at 255 for 256 |
@@ -304,19 +325,19 @@ PMOS (w times 0.34 um), and as = 12.7 pm2, ad = 9.1 pm2 for the four-finger
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells: vi_conv, rev_mirror, integrator, comparator, bias |
-| spice/ | vi_core (the matched core) and adc_analog, which join the leaf cells |
+| xschem/ | leaf cells: vi_conv, rev_mirror, integrator (with the dump driver), comparator, bias |
+| spice/ | vi_core (the matched core) and adc_analog (the macro), which join the leaf cells |
 | rtl/ | decimator, its d_cosim wrapper, and adc_model, the real-number model of adc_analog |
 | tb/ | the decimator's testbench and reset test, and model_tb, which runs the model for the model bench |
 | flow/ | the OpenROAD flow's design configuration, constraints and run script for the decimator |
-| benches/ | ngspice decks: transfer, stability, startup, comparator, integrator, conversion, noise, core_transfer (vi_core alone), and tian (outside CI) |
-| layout/ | vi_core.tcl, the Magic script that draws vi_core; extblock.py (EXTBlock on rppd), pex.py (the extraction that the benches simulate) and render.py (the picture) |
+| benches/ | ngspice decks: transfer, stability, startup, comparator, integrator, dump_driver, conversion, noise, core_transfer (vi_core alone), macro (the macro alone) and tian (outside CI) |
+| layout/ | the Magic scripts that draw vi_core, bias, integrator, comparator and the macro adc_analog, with their shared helpers (draw.tcl); extblock.py (EXTBlock on rppd), pex.py (the extraction that the benches simulate) and render.py (the pictures) |
 | tools/measure.py | the figures that the benches' post scripts print |
 | tools/model.py | the model bench |
 | tools/datasheet.py | the datasheet's plots |
 | tools/layout_rules.py | LU.b and wide-metal spacing measured on the drawn core |
 | tests/ | tests of the measurements and of the layout rules (their GDS cases are written by tests/cases/layout_rules/make_cases.py), and the planted faults |
-| signoff/ | the locked limits, the sign-off configuration, the cells and benches that it shares with the crossings (blocks.toml), vi_core.toml for the drawn core alone, and the pending list |
+| signoff/ | the locked limits, the sign-off configuration, the cells and benches that it shares with the crossings (blocks.toml), a sign-off for each drawn leaf (vi_core, bias, integrator, comparator) and for the macro (adc_analog), and the pending list |
 | crossings/ | corners beyond the signed-off three, for `make crossings` |
 | mk/ | make fragments: the decimator's d_cosim library, its Icarus benches and the crossings |
 | doc/ | datasheet and its plots, design review table, design notes and the crossing runs |
