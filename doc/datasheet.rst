@@ -190,10 +190,12 @@ through kit inverters.
 Electrical characteristics
 --------------------------
 
-The figures below come from the CI run of commit 030b6cb (.ci/run on a clean clone with an empty HOME, pinned to two cores, 2026-12-25, 02:00 to 02:47 UTC).
-The source column says what was simulated. Extracted means vi_core from its extracted layout (capacitance
-only, make pex) with the bias cell, integrator, comparator and kit cells from
-their schematics with estimated wire loads and the kit's junction areas.
+The figures below come from the CI run of commit 46b7100 (.ci/run on a clean
+clone with an empty HOME, pinned to two cores, 2026-12-25, 06:12 to
+07:25 UTC). The source column says what was simulated. Extracted means the
+drawn macro's extraction (capacitance only, make pex) for every conversion,
+and each drawn leaf's own extraction, with estimated loads at or above the
+drawn ones for the routes between leaves, for the block benches.
 Model means rtl/adc_model.sv with the parameters of the block benches at the
 same corner, and RTL and flow mean the decimator's testbenches and its
 OpenROAD run. Each figure is the worst of tt, ss_cold (1.14 V, -40 C, slow
@@ -236,7 +238,7 @@ best-case passives) unless a corner is named.
      - extracted
    * - Code minus 256 vin/vref
      - 0.01, 0.07, 0.125, 0.21 and 0.29 V, tt
-     - 0.27 to 0.8
+     - 0.47 to 1.33
      - code
      - extracted
    * - Code minus 256 vin/vref
@@ -256,17 +258,17 @@ best-case passives) unless a corner is named.
      - extracted
    * - Input converter linearity
      - 0.01 to 0.29 V
-     - 0.086
+     - 0.060
      - % FS
      - extracted
    * - Reference converter linearity
      - 0.01 to 0.29 V
-     - 0.089
+     - 0.062
      - % FS
      - extracted
    * - Reference converter offset (a gain error)
      - no mismatch
-     - -0.19 to -0.05
+     - -0.14 to -0.04
      - mV
      - extracted
    * - Reversal mirror error
@@ -276,7 +278,7 @@ best-case passives) unless a corner is named.
      - extracted
    * - Input converter current at 0 V
      - ff_hot
-     - 7.7
+     - 7.9
      - nA
      - extracted
    * - Phase margin of either converter loop
@@ -286,7 +288,7 @@ best-case passives) unless a corner is named.
      - extracted
    * - Supply current
      - vin = 0.3 V, tt
-     - 66.6
+     - 75.7
      - uA
      - extracted
    * - Code change from a 1.26 to 1.14 V supply step
@@ -301,7 +303,7 @@ best-case passives) unless a corner is named.
      - extracted
    * - Comparator decision time
      - 1 mV overdrive
-     - 1.03
+     - 3.08
      - ns
      - extracted
    * - Comparator kick on vth
@@ -310,8 +312,8 @@ best-case passives) unless a corner is named.
      - mV
      - extracted
    * - Charge per steering change into int
-     - ss_cold (tt, ff_hot)
-     - -0.38 (-0.11, +0.06)
+     - ff_hot (tt, ss_cold)
+     - +0.54 (+0.34, -0.15)
      - fC
      - extracted
    * - Code noise, one conversion
@@ -326,37 +328,37 @@ best-case passives) unless a corner is named.
      - model
    * - Model code minus transistor code
      - 0.01, 0.07, 0.125, 0.21 and 0.29 V, tt
-     - 0
+     - -1 to 0
      - code
      - model
    * - INL, transition levels nearest 64 inputs, from their best-fit line
      - first codes after reset
-     - 0.09 to 0.18
+     - 0.15 to 0.20
      - LSB
      - model
    * - Raw codes of those 64 inputs from their best-fit line
      - first codes after reset
-     - 0.65 to 0.94
+     - 0.63 to 0.92
      - LSB
      - model
    * - INL from every transition level (IEEE 1241)
      - first codes after reset
-     - 0.09 to 0.19
+     - 0.16 to 0.21
      - LSB
      - model
    * - DNL from every transition level (IEEE 1241)
      - first codes after reset
-     - 0.11 to 0.16
+     - 0.15 to 0.19
      - LSB
      - model
    * - Offset
      - IEEE 1241, independently based
-     - -0.99 to -0.82
+     - -1.01 to -0.89
      - LSB
      - model
    * - Gain error
      - IEEE 1241, independently based
-     - -0.04 to 0.55
+     - -0.04 to 0.56
      - %
      - model
    * - Missing codes
@@ -381,17 +383,21 @@ best-case passives) unless a corner is named.
      - flow
 
 The charge per steering change is outside the project's own limit of 0.2 fC
-at ss_cold. There the 256 changes of a conversion at 0.15 V move the code by
-about -0.2 of an LSB, which the code rows above include. The count starts at
+at tt and ff_hot. At ff_hot the changes of a conversion at 0.15 V move the
+code by about +0.3 of an LSB, which the code rows above include. The code
+minus 256 vin/vref reaches 1.27 and 1.33 at 0.07 and 0.125 V at tt, over
+the project's limit of one code, because the first code sits close to a
+code boundary there (design notes, rows that moved on the macro). The count starts at
 the release of the reset gate, from int at vth, so the first code after
 reset is a true quantiser, ideally ceil(255.5 vin/vref) (Timing). Its INL
-from the transition levels nearest the 64 ramp inputs, 0.09 to 0.18 LSB, is
+from the transition levels nearest the 64 ramp inputs, 0.15 to 0.20 LSB, is
 within the specification's stretch goal of 0.5 LSB. The raw codes of those
-inputs read 0.65 to 0.94 LSB from their line only because the inputs sit on
+inputs read 0.63 to 0.92 LSB from their line only because the inputs sit on
 code transitions. The offset is the intercept of the line through the
 levels at code 0, and the gain error its slope against one LSB, where an
 ideal ceil(255.5 vin/vref) reads -1.00 LSB and -0.2 %. The transistor code
-agrees with the model at every input that was compared (model_codes.png).
+agrees with the model within one code at every input that was compared
+(model_codes.png).
 
 Noise
 -----

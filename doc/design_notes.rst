@@ -1370,3 +1370,72 @@ Conversions slower on the macro
     above). The extractions of the comparator, the integrator and the bias
     cell add their wiring's nodes and capacitors to every time step. Every
     bench moved to the macro after that run.
+
+Beta multiplier drawn with narrower fingers
+    The bias cell's layout interleaves Mn1 with its five copies as one row
+    of 1 um fingers, and Mp1 with Mp2 as 1 um fingers, while Mn2 keeps
+    2 um fingers. LVS compares total widths, so it matched, but the narrow
+    fingers' thresholds move Mn1 against Mn2, and the core current at
+    ss_cold read 0.824 uA on the extraction against 0.719 uA on the
+    schematic (`signoff sim signoff/bias.toml startup --corner ss_cold`,
+    with and without `--schematic`). The schematic now gives the drawn
+    finger counts (ng=2 for Mn1 and its copies, ng=4 for Mp1 and Mp2), and
+    its run reads 0.824 uA as the extraction does. The stronger bias is
+    what moved the converters' linearity (next note).
+
+Rows that moved on the macro
+    Compared with the CI run of 030b6cb, where only vi_core was drawn, these
+    rows of signoff/iglootelemetry.toml moved when every bench took the
+    drawn leaves and every conversion the drawn macro (the table of the
+    README). The rest read as before to the printed digits.
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Row
+         - Before
+         - On the macro
+         - Cause
+       * - linearity_input, linearity_reference (ss_cold)
+         - 0.086, 0.089 %
+         - 0.060, 0.062 %
+         - the drawn bias cell's 15 % more current at ss_cold (previous
+           note)
+       * - power (tt, 0.3 V)
+         - 66.6 uA
+         - 75.7 uA
+         - the dump driver's five core currents
+       * - decision_time (ss_cold)
+         - 1.03 ns
+         - 3.08 ns
+         - the drawn comparator's wiring on outp and outn
+       * - code_range (tt)
+         - 0.8
+         - 1.33, missed
+         - 61 at 0.07 V and 108 at 0.125 V against 60 and 107
+       * - model_agreement_range (tt)
+         - 0
+         - -1
+         - the model sees the leaves but not the macro's routes
+       * - model_inl, model_dnl
+         - 0.18, 0.16 LSB
+         - 0.20, 0.19 LSB
+         - the charge per change that the model takes from the integrator
+           bench, now +0.34 fC at tt
+       * - fullscale_static (ff_hot)
+         - 0.48
+         - 0.51
+         - the drawn bias cell
+
+    code_range is the one row of the table that the macro took out of its
+    limit. The first code is ceil(255.5 vin/vref) plus the start residue,
+    and 0.07 and 0.125 V sit 0.38 and 0.54 of a step below a code boundary,
+    so a few tenths of a step more residue carry them over (design review,
+    SR1). At 0.125 V, a copy of the model's conversion deck whose dump was
+    an ideal copy of int read 107 again, so there the dump driver's charge
+    per change is the cause. At 0.07 V the same copy still read 61, and the
+    conversion bench at 0.07 V read 60 on the schematic and 61 on the macro
+    with the same start: int stood within 0.2 mV of vth 5 ns after the gate
+    opened in both (copies of the deck that saved int and vth, 2026-12-25,
+    about 06:45 UTC). The cause at 0.07 V was not found, and the row is on
+    the pending list.

@@ -413,8 +413,9 @@ Figures marked est. are hand estimates.
        for the conversion deck alone.
      - The README's CPU table and the clean-clone CI run of 030b6cb pinned
        to two cores: 85.4 CPU-minutes and 46 min 47 s of wall time (under
-       120 and 90 minutes). Met; the specification's aim of 30 minutes is
-       still open (ci_wall_time).
+       120 and 90 minutes). With the whole macro drawn, the run of 46b7100
+       took 133.7 CPU-minutes and 73 min 20 s (under 140 and 100). Met; the
+       specification's aim of 30 minutes is still open (ci_wall_time).
    * - LR4
      - `make convert` judged the conversion bench's rows at the user's
        input and stopped with an error after printing the code.
@@ -442,8 +443,9 @@ Figures marked est. are hand estimates.
      - As LR3. The solver settings were measured on one conversion at
        three corners and inputs and kept only where no code moved (design
        notes, solver settings).
-     - The README's CPU table: 85.4 CPU-minutes in the CI run of 030b6cb.
-       Met.
+     - The README's CPU table: 85.4 CPU-minutes in the CI run of 030b6cb,
+       133.7 in the run of 46b7100 with the macro drawn and the leaves
+       signed off alone. Met.
    * - BR3
      - Listing the drawn macro would make the benches simulate Magic's raw
        flat extraction, which on vi_core alone did not finish a conversion

@@ -91,35 +91,38 @@ each leaf.
 
 The datasheet (doc/datasheet.rst) gives the figures as a user needs them.
 The tables below are spec/table.md from the `signoff run` of each
-configuration that .ci/run made on a clean clone of commit 030b6cb with an
-empty HOME, pinned to two cores (`taskset -c 0,1`), on 2026-12-25 from 02:00
-to 02:47 UTC. vi_core is drawn: every
-bench simulates its extraction (make pex), with the capacitance that Magic
-extracted, and the other blocks from their schematics with estimated wire
-loads and the kit's junction areas. signoff's Status column reads "met on the
-schematic" for these rows, whose benches all hold schematic cells as well.
-The model rows compare rtl/adc_model.sv, built with the parameters of the
-block benches at each corner, with the first transistor code after reset.
-The decimator's rows come from RTL and from the OpenROAD flow. The rows
-after the flow's are the project's own.
+configuration that .ci/run made on a clean clone of commit 46b7100 with an
+empty HOME, pinned to two cores (`taskset -c 0,1`), on 2026-12-25 from
+06:12 to 07:25 UTC. Every conversion, including the model's, simulates the
+extraction of the drawn macro adc_analog, routes included (make pex). Every
+other bench includes each drawn leaf's own extraction, with estimated loads
+at or above the drawn ones for the routes between leaves. signoff's Status
+column reads "met on the schematic" where a bench also holds a kit cell
+(the conversion's decimator inverter, the comparator bench's buffer), whose
+schematic it takes from the kit. The model rows compare rtl/adc_model.sv,
+built with the parameters of the block benches at each corner, with the first
+transistor code after reset. The decimator's rows come from RTL and from the
+OpenROAD flow. The rows after the flow's are the project's own.
 
-signoff/iglootelemetry.toml ended in SIGNOFF OPEN:
+signoff/iglootelemetry.toml ended in SIGNOFF FAIL in that run, because one
+row that the macro moved, code_range, was not yet on the pending list. It
+stands there now with its figures:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain ratio: sigma of input over reference slope, through the reversal mirror | at most 0.003 | 0.0016509 |  | tt, sigma/mean of 30 samples | 0.0016509 | 0.0016509 | met on the schematic |
-| Gain ratio, stretch goal | at most 0.002 | 0.0016509 |  | tt, sigma/mean of 30 samples | 0.0016509 | 0.0016509 | met on the schematic (stretch) |
-| Input converter offset sigma | at most 1.5 | 0.88766 | mV | tt, sigma of 30 samples | 0.88766 | 0.88766 | met on the schematic |
+| Gain ratio: sigma of input over reference slope, through the reversal mirror | at most 0.003 | 0.0016481 |  | tt, sigma/mean of 30 samples | 0.0016481 | 0.0016481 | met |
+| Gain ratio, stretch goal | at most 0.002 | 0.0016481 |  | tt, sigma/mean of 30 samples | 0.0016481 | 0.0016481 | met (stretch) |
+| Input converter offset sigma | at most 1.5 | 0.8877 | mV | tt, sigma of 30 samples | 0.8877 | 0.8877 | met |
 | Code of a 256-clock conversion at 0.15 V, typical | at least 127, at most 129 | 128 |  | tt | 128 | 128 | met on the schematic |
 | Code of a 256-clock conversion at 0.15 V, every corner | at least 125, at most 131 | 128 |  | tt | 128 | 128 | met on the schematic |
-| Input converter current from its best-fit line | at most 0.2 | 0.086322 | % | ss_cold | 0.012885 | 0.086322 | met on the schematic |
-| Reference converter current from its best-fit line | at most 0.2 | 0.088734 | % | ss_cold | 0.023069 | 0.088734 | met on the schematic |
-| Input converter phase margin | at least 55 | 69.597 | deg | ff_hot vin=0.29 | 69.597 | 86.45 | met on the schematic |
-| Reference converter phase margin | at least 55 | 69.587 | deg | ff_hot vin=0.29 | 69.587 | 86.44 | met on the schematic |
-| Supply current at full-scale input, typical | at most 120 | 66.571 | uA | tt vin=0.3 | 66.571 | 66.571 | met on the schematic |
-| Bias current 20 us after a 10 us supply ramp, over its operating-point value | at least 0.95, at most 1.05 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Input converter current from its best-fit line | at most 0.2 | 0.060233 | % | ss_cold | 0.012868 | 0.060233 | met |
+| Reference converter current from its best-fit line | at most 0.2 | 0.061645 | % | ss_cold | 0.023092 | 0.061645 | met |
+| Input converter phase margin | at least 55 | 69.568 | deg | ff_hot vin=0.29 | 69.568 | 86.908 | met |
+| Reference converter phase margin | at least 55 | 69.556 | deg | ff_hot vin=0.29 | 69.556 | 86.897 | met |
+| Supply current at full-scale input, typical | at most 120 | 75.66 | uA | tt vin=0.3 | 75.66 | 75.66 | met on the schematic |
+| Bias current 20 us after a 10 us supply ramp, over its operating-point value | at least 0.95, at most 1.05 | 1 |  | tt | 1 | 1 | met |
 | Model code minus transistor code at 0.15 V, same corner | at least -2, at most 2 | 1 |  | ff_hot | 0 | 1 | met on the schematic |
-| Model INL over a 64-point ramp | at most 0.5 | 0.17963 | LSB | ss_cold | 0.093023 | 0.17963 | met on the schematic (stretch) |
+| Model INL over a 64-point ramp | at most 0.5 | 0.20002 | LSB | tt | 0.15105 | 0.20002 | met on the schematic (stretch) |
 | Decimator self-checking bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing violations of the decimator | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -128,62 +131,72 @@ signoff/iglootelemetry.toml ended in SIGNOFF OPEN:
 | Code of the first conversion after reset at 0.075 V; catches an inverted reset gate or bit | at least 61, at most 67 | 65 |  | tt vin=0.075 | 65 | 65 | met on the schematic |
 | Code minus 256 vin/vref at 0.15 V, every corner | at least -1, at most 1 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Code minus 256 vin/vref at 0.29 V, every corner | at least -1, at most 1 | 0.53333 |  | tt vin=0.29 | 0.53333 | 0.53333 | met on the schematic |
-| Transistor code minus 256 vin/vref at 0.01, 0.07, 0.125, 0.21 and 0.29 V, typical, each after a channel change under a 15 us reset; the largest | at least -1, at most 1 | 0.8 |  | tt range=1 | 0.8 | 0.8 | met on the schematic |
+| Transistor code minus 256 vin/vref at 0.01, 0.07, 0.125, 0.21 and 0.29 V, typical, each after a channel change under a 15 us reset; the largest | at least -1, at most 1 | 1.3333 |  | tt range=1 | 1.3333 | 1.3333 | missed on the schematic |
 | Code minus 247.47 at 0.29 V, every corner, the tolerance the corners have at 0.15 V | at least -3, at most 3 | 0.53333 |  | tt vin=0.29 | 0.53333 | 0.53333 | met on the schematic |
-| Static code error at 0.29 V, 256 Iin(0.29 V) over Irev(0.3 V), less 247.47 | at least -1, at most 1 | 0.48398 |  | ff_hot | 0.14917 | 0.48398 | met on the schematic |
+| Static code error at 0.29 V, 256 Iin(0.29 V) over Irev(0.3 V), less 247.47 | at least -1, at most 1 | 0.50694 |  | ff_hot | 0.15249 | 0.50694 | met |
 | Code change from a 1.26 to 1.14 V supply step halfway through a conversion at 0.15 V | at least -1, at most 1 | 0 |  | tt supply_step=1 | 0 | 0 | met on the schematic |
-| Peak excursion of vth in a clock period after a rising edge; 5 mV between int and dump moves a code by at most 0.2 | at most 5 | 2.2536 | mV | ff_hot | 1.0034 | 2.2536 | met on the schematic |
-| Rising clock edge to decision at 1 mV overdrive, slower polarity; a fifth of the 50 ns half period | at most 10 | 1.0283 | ns | ss_cold | 0.66713 | 1.0283 | met on the schematic |
-| Input converter phase margin, 5 degrees over the specification's 55 kept for the drawn core's wiring | at least 60 | 69.597 | deg | ff_hot vin=0.29 | 69.597 | 86.45 | met on the schematic |
-| Charge each steering change puts into int; the 256 changes of a conversion at 0.15 V then move the code by a tenth of an LSB | at least -0.2, at most 0.2 | -0.37764 | fC | ss_cold | -0.37764 | 0.062457 | missed on the schematic |
-| Input converter current at 0 V input, under half an LSB | at most 10 | 7.7332 | nA | ff_hot | 0.09118 | 7.7332 | met on the schematic |
-| Start-up device current 20 us after the supply ramp, in percent of the bias current | at most 1 | 0.05114 | % | ff_hot | 1.4994e-07 | 0.05114 | met on the schematic |
-| Model code minus transistor code at the five inputs of code_range, typical; the largest | at least -2, at most 2 | 0 |  | tt range=1 | 0 | 0 | met on the schematic |
-| Model DNL from every code transition level found by bisection | at most 0.2 | 0.1587 | LSB | ff_hot | 0.11405 | 0.1587 | met on the schematic |
-| Largest distance of either converter's current from its line plus the quartic bow that the model takes, percent of full scale (0.05 LSB) | at most 0.02 | 0.0060279 | % | ff_hot | 0.0011822 | 0.0060279 | met on the schematic |
-| Code noise of one conversion at 0.15 V, estimated from .noise of both converters and the reversal mirror; under the 0.29 LSB of quantisation | at most 0.25 | 0.032413 | LSB | ff_hot | 0.02783 | 0.032413 | met on the schematic |
+| Peak excursion of vth in a clock period after a rising edge; 5 mV between int and dump moves a code by at most 0.2 | at most 5 | 2.2739 | mV | ff_hot | 1.0296 | 2.2739 | met on the schematic |
+| Rising clock edge to decision at 1 mV overdrive, slower polarity; a fifth of the 50 ns half period | at most 10 | 3.0775 | ns | ss_cold | 1.7386 | 3.0775 | met on the schematic |
+| Input converter phase margin, 5 degrees over the specification's 55 kept for the drawn core's wiring | at least 60 | 69.568 | deg | ff_hot vin=0.29 | 69.568 | 86.908 | met |
+| Input converter current at 0 V input, under half an LSB | at most 10 | 7.8945 | nA | ff_hot | 0.11766 | 7.8945 | met |
+| Start-up device current 20 us after the supply ramp, in percent of the bias current | at most 1 | 0.052048 | % | ff_hot | 5.8342e-07 | 0.052048 | met |
+| Model code minus transistor code at the five inputs of code_range, typical; the largest | at least -2, at most 2 | -1 |  | tt range=1 | -1 | -1 | met on the schematic |
+| Model DNL from every code transition level found by bisection | at most 0.2 | 0.19442 | LSB | ff_hot | 0.1509 | 0.19442 | met on the schematic |
+| Largest distance of either converter's current from its line plus the quartic bow that the model takes, percent of full scale (0.05 LSB) | at most 0.02 | 0.0060482 | % | ff_hot | 0.00093512 | 0.0060482 | met on the schematic |
+| Code noise of one conversion at 0.15 V, estimated from .noise of both converters and the reversal mirror; under the 0.29 LSB of quantisation | at most 0.25 | 0.032414 | LSB | ff_hot | 0.027784 | 0.032414 | met |
 | Model code at 0.15 V from the parameters of the block benches, every corner, the tolerance of code_corners | at least 125, at most 131 | 129 |  | ff_hot | 128 | 129 | met on the schematic |
 | Model code at 0.15 V from the parameters of the block benches, typical, the tolerance of code_typical | at least 127, at most 129 | 128 |  | tt | 128 | 128 | met on the schematic |
 
-The one missed row, the charge per steering change, stands in
-signoff/pending with its figures (-0.38 fC at ss_cold). Its three attempts
-are in the design notes. The stretch row model_inl is met: 0.18 LSB at
-ss_cold, from the transition levels of the model, whose count now starts at
-the release of the reset gate. The crossings, which CI does not run, are in
-doc/crossings.rst.
+code_range reads 1.33 at 0.125 V and 1.27 at 0.07 V on the macro, against
+0.8 when only vi_core was drawn (design notes, rows that moved on the macro).
+The comparator's two rows now run in its own sign-off (below). The
+crossings, which CI does not run, are in doc/crossings.rst and were not run
+again on the macro.
 
-The three planted faults were caught: decimator_early_load by
-decimator_bench (18 failed checks), startup_disconnected by startup (at tt
-and ss_cold), and reversal_output_short by model_code_typical (123 at tt,
-against at least 127).
+The three planted faults of the models configuration were caught:
+decimator_early_load by decimator_bench (18 failed checks),
+startup_disconnected by startup (at tt and ss_cold; at ff_hot the core starts
+from its own leakage), and reversal_output_short by model_code_typical (123
+at tt, against at least 127).
 
-signoff/vi_core.toml, the drawn core alone, ended in SIGNOFF PASS: zero
-errors in the kit's KLayout DRC deck, LVS matched, the extraction written,
-the planted layout fault (tests/faults/resistor_unit_crossed.patch) caught by
-lvs, and its three rows met on the extraction (linearity_input 0.086 % at
-ss_cold, LU.b 17.6 um, no wide-metal spacing violation).
+The leaves' and the macro's own sign-offs, in the same run:
 
-Only a last line of SIGNOFF PASS means signed off. The models configuration
-ends in SIGNOFF OPEN while rows stand in signoff/pending, which lists every
-row not yet met.
+| Configuration | Verdict | Rows |
+|---|---|---|
+| signoff/vi_core.toml | SIGNOFF PASS | linearity_input 0.060 % at ss_cold (at most 0.2), LU.b 17.6 um (at most 20), no wide-metal spacing violation; the planted layout fault resistor_unit_crossed caught by lvs |
+| signoff/bias.toml | SIGNOFF PASS | startup 1.00 at every corner (0.95 to 1.05) |
+| signoff/integrator.toml | SIGNOFF OPEN | charge_per_change +0.34, -0.15 and +0.54 fC at tt, ss_cold and ff_hot (at most 0.2 either way), missed; dump_offset_mismatch 1.79 mV sigma over 30 samples at tt (at most 1.1), missed; both pending |
+| signoff/comparator.toml | SIGNOFF PASS | decision_time 3.08 ns at ss_cold (at most 10); comparator_kick 2.27 mV at ff_hot (at most 5) |
+| signoff/adc_analog.toml | SIGNOFF PASS | reset_hold 1.19 mV at ss_cold (within 5), reset_q_low 5 mV at ff_hot (at most 0.1 V) |
+
+Each of them had zero errors in the kit's KLayout DRC deck, LVS matched and
+the extraction was written.
+
+Only a last line of SIGNOFF PASS means signed off. A configuration ends in
+SIGNOFF OPEN while rows stand in signoff/pending, which lists every row not
+yet met.
 
 Each configuration took, in that CI run (bash's time around `signoff run`,
 user plus system time for CPU):
 
 | Configuration | Wall time | CPU time |
 |---|---|---|
-| signoff/vi_core.toml | 20 s | 32 s |
-| signoff/iglootelemetry.toml | 46 min 0 s | 84.2 min |
+| signoff/vi_core.toml | 21 s | 34 s |
+| signoff/bias.toml | 26 s | 44 s |
+| signoff/integrator.toml | 5 min 44 s | 9.3 min |
+| signoff/comparator.toml | 2 min 0 s | 3.1 min |
+| signoff/adc_analog.toml | 49 s | 1.5 min |
+| signoff/iglootelemetry.toml | 63 min 23 s | 117.8 min |
 
-CI as a whole took 46 min 47 s of wall time on two cores and 85.4 min of CPU
-time (/usr/bin/time around .ci/run: 5072 s user, 41 s system). That is under
-CI's limit of 120 minutes and under the 90 minutes that the two-core run is
-held to, but over the 30 minutes that the specification aims at;
-signoff/pending lists it (ci_wall_time). The table took 39.5 min and the
-planted faults 6.5 min after it. The same run on a clean clone of d0b814e,
-which changes only the documents and the reasons in signoff/pending, gave
-the same figure in every row on 2026-12-25 from 02:50 to 03:38 UTC, in
-47 min 59 s and 88.4 CPU-minutes.
+CI as a whole took 73 min 20 s of wall time on two cores and 133.7 min of
+CPU time (/usr/bin/time around .ci/run: 7968 s user, 54 s system). That is
+within the 140 CPU-minutes and the 100 minutes on two cores that the drawn
+macro's issue set, and under CI's limit of 120 minutes, but over the 30
+minutes that the specification aims at; signoff/pending lists it
+(ci_wall_time). The models configuration's table took 54.5 min and its
+planted faults 8.9 min. Its comparator bench (3.3 CPU-minutes) ran the same
+deck on the same extractions as the comparator's own sign-off, so its two
+rows now run there alone.
 
 ## Using it
 
@@ -227,26 +240,22 @@ written to its last output. ngspice runs one thread, and signoff ran two
 runs at a time on the two cores, so that is its CPU time. The flow runs up to
 four threads, and its figure is wall time.
 
-| Bench | Runs | CPU time |
+| Configuration and bench | Runs (corners, samples) | CPU time |
 |---|---|---|
-| conversion | 13: 3 corners at 0.075, 0.15 and 0.29 V, 3 with the supply step, tt at 0.3 V | 33.5 min, 1.7 to 2.5 min a run, 3.7 to 4.4 min with the supply step |
-| model | 4: 3 corners at 0.15 V, one run of the 5 range inputs at tt | 34.2 min, 6.1 to 6.7 min a run at 0.15 V (3.8 min of block benches, 2.4 min of conversion), 15.1 min for the range |
-| integrator | 3 | 5.3 min |
-| comparator | 3 | 2.1 min |
-| logic_flow | 1 | 1.3 min of wall time |
-| transfer | 33, 30 of them mismatch samples | 0.5 min |
-| startup, stability, noise | 3, 6 and 3 | 0.5 min |
-| logic_bench, logic_reset | 1 each | under 1 s each |
-| Sum of the table's runs | 71 | 77.3 min |
-| planted faults | reversal_output_short (make all, then the model bench at tt), startup_disconnected (3 corners), decimator_early_load | 6.5 min, 0.4 min and under 1 s |
-| core_transfer, layout_rules (vi_core.toml) | 3 and 1 | under 1 min |
+| iglootelemetry, conversion | 13: 3 corners at 0.075, 0.15 and 0.29 V, 3 with the supply step, tt at 0.3 V | 51.8 min, 2.6 to 3.9 min a run, 6.0 to 7.7 min with the supply step |
+| iglootelemetry, model | 4: 3 corners at 0.15 V, one run of the 5 range inputs at tt | 50.5 min, 8.1 to 10.1 min a run at 0.15 V, 23.4 min for the range |
+| integrator, integrator | 3 | 8.8 min |
+| iglootelemetry, comparator; comparator, comparator | 3 each | 3.3 and 3.0 min |
+| adc_analog, macro | 3 | 1.2 min |
+| iglootelemetry, logic_flow | 1 | 1.2 min of wall time |
+| iglootelemetry, transfer | 33, 30 of them mismatch samples | 0.8 min |
+| bias, startup; iglootelemetry, startup, stability, noise | 3, 3, 6 and 3 | 1.3 min |
+| integrator, dump_driver | 30 mismatch samples | 0.3 min |
+| vi_core, transfer and layout_rules | 3 and 1 | 0.3 min |
+| planted faults of the models configuration | reversal_output_short (make all, then the model bench at tt), startup_disconnected (3 corners), decimator_early_load | 8.9 min of wall time in all |
 
-The sum of the runs, 84.2 min with the faults, agrees with bash's CPU time
-of `signoff run` on signoff/iglootelemetry.toml; the rest of .ci/run's 85.4
-min is the build and the tests. The run of df88f3a, before one conversion a
-run, the range in one model run, the fault aimed at the typical corner and
-the trapezoidal solver, took 256 CPU-minutes (design notes, solver settings
-for the conversion).
+A conversion on the macro's extraction costs about 1.5 times what it cost
+with vi_core alone drawn (design notes, conversions slower on the macro).
 
 ## Interface
 
