@@ -104,26 +104,6 @@ proc c_int {ybottom} {
     return [list $spine [expr {$top + 2.5}]]
 }
 
-# Tab of a capacitor plate out to a metal4 pin at x1 + 1: bottom plates on
-# Metal5, top plates on TopMetal1 through a TopVia1 pad (as in bias.tcl)
-proc plate_tab {net plate x1 x2 y} {
-    if {$plate eq "bottom"} {
-        rect m5 $x1 [expr {$y - 1.5}] $x2 [expr {$y + 1.5}]
-    } else {
-        rect m6 [expr {$x1 - 0.5}] [expr {$y - 2.0}] $x2 [expr {$y + 2.0}]
-        rect via5 [expr {$x1 + 0.2}] [expr {$y - 0.8}] [expr {$x1 + 1.8}] [expr {$y + 0.8}]
-    }
-    rect via4 [expr {$x1 + 0.8}] [expr {$y - 0.2}] [expr {$x1 + 1.2}] [expr {$y + 0.2}]
-    pin $net [expr {$x1 + 1.0}] $y 4
-}
-
-# Port label over an area of metal at the block's edge
-proc edgeport {name layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make
-}
-
 # x within lo ... hi at least 0.6 um from every pin above y, whose metal4
 # drops come down into the band, for a metal4 riser from below
 proc clear_x {lo hi y} {
