@@ -108,7 +108,8 @@ Macro
 
 .. image:: adc_analog_layout.png
 
-adc_analog is one drawn macro of 505.8 by 601.7 um (0.304 mm2): vi_core on
+adc_analog is one drawn macro of 505.8 by 601.7 um (0.304 mm2, its GDS at
+commit 46b7100, `make layout`; the pin places below are its labels): vi_core on
 top, and under it the integrator, the comparator and the bias cell, with the
 clock buffer and the two inverters under the comparator. Every pin is on
 metal at the macro's edge.

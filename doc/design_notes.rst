@@ -1176,7 +1176,8 @@ units that the kit's cap_cmim generator draws (30 um a side at most): sixteen
 schematics as in the layouts. The estimated wire loads left the leaf
 schematics, since LVS refuses ideal elements.
 
-The notes below were met while drawing the bias cell (layout/bias.tcl). DRC
+The notes below were met while drawing the bias cell (layout/bias.tcl) on
+2026-12-25 before 05:20 UTC. DRC
 figures come from `signoff run signoff/bias.toml --only drc`, LVS from
 `signoff extract signoff/bias.toml bias` and bench figures from
 `signoff sim signoff/bias.toml startup --corner tt --out build/signoff/bias_tt`.
@@ -1212,8 +1213,8 @@ Start-up probe lost on the extraction
     extraction, so the same deck runs on the schematic and on the layout,
     and the .nodeset on xbias.ng and xbias.pg still reaches its nets.
 
-The notes below were met while drawing the integrator (layout/integrator.tcl).
-DRC and LVS figures come from `signoff run signoff/integrator.toml --only
+The notes below were met while drawing the integrator (layout/integrator.tcl)
+on 2026-12-25 before 05:35 UTC. DRC and LVS figures come from `signoff run signoff/integrator.toml --only
 drc,lvs`, coupling capacitances from build/layout/integrator_pex.spice as
 `make build/layout/integrator_pex.spice` writes it, and bench figures from
 `signoff sim signoff/integrator.toml integrator --corner tt --out
@@ -1243,8 +1244,8 @@ int coupled to qb through the steering switch's drain
     the row's bench gives 0.075 fC a change at tt (0.041 fC on the
     schematic).
 
-The notes below were met while drawing the comparator (layout/comparator.tcl).
-The offsets were read with a deck of the extracted comparator alone, fed from
+The notes below were met while drawing the comparator (layout/comparator.tcl)
+on 2026-12-25 before 05:35 UTC. The offsets were read with a deck of the extracted comparator alone, fed from
 ideal sources with inn at 0.61 V and inp ramped 4 mV over 80 clock periods,
 taking the input difference at the first rise and the last fall of q (a
 one-off check, not kept). The decision figures are those of
@@ -1337,7 +1338,8 @@ Routes between the leaves
     simulate its extraction, routes included. The estimates are kept at or
     above what the macro's extraction gives the routes. The route's share is
     the net's capacitance in build/layout/adc_analog_pex.spice less the
-    leaves' shares in their own extractions.
+    leaves' shares in their own extractions (make pex at 46b7100's layouts,
+    summed by a one-off script, 2026-12-25).
 
     .. list-table::
        :header-rows: 1

@@ -82,8 +82,9 @@ Findings of the first review
      - Blocks
      - Reference operating point with .nodeset and optran off, figure printed
        only near the designed current, start-up branch current printed.
-     - The planted fault startup_disconnected fails spec:startup at tt and
-       ss_cold. At ff_hot the core starts from its own leakage without the
+     - The planted fault startup_disconnected, now applied to the drawn
+       bias cell's layout and schematic alike, fails spec:startup at tt and
+       ss_cold (CI run of 87c75f9). At ff_hot the core starts from its own leakage without the
        start-up device, so the fault does not show there (design notes,
        pending key startup_fault_ff_hot). The project row startup_share holds
        the start-up device's current under 1 % of the bias current (met). It
@@ -118,9 +119,10 @@ Findings of the first review
        bench, the logic benches, the flow and the circuit fault that reruns
        the model bench, the clean-clone runs of 4a23973 and df88f3a took
        47 min 4 s and 51 min 34 s on 8 cores. After LR3 the run of 030b6cb
-       took 46 min 47 s pinned to two cores (85.4 CPU-minutes), still over
-       the 30 minutes that the specification aims at (open, listed as
-       ci_wall_time).
+       took 46 min 47 s pinned to two cores (85.4 CPU-minutes), and with
+       the whole macro drawn the run of 87c75f9 took 66 min 23 s
+       (118.3 CPU-minutes), still over the 30 minutes that the
+       specification aims at (open, listed as ci_wall_time).
    * - DR10
      - Thirty samples cannot show 0.2 % at a 0.2 % design.
      - Stretch
@@ -261,11 +263,15 @@ except where its figure is marked as an estimate.
        held below vth and codes read up to 1.6 high.
      - Blocks
      - 5.4 pF of MIM from vth to each rail, and a dump pull-up of twice the
-       width (design notes, comparator kick).
+       width (design notes, comparator kick); dump is now driven from int
+       (design notes, dump driven from int).
      - The comparator bench prints the kick on each input and the decision
        time at 1 mV overdrive at every corner. Project rows comparator_kick
-       (at most 5 mV) and decision_time (at most 10 ns), and code_range at
-       five inputs at tt (met).
+       (at most 5 mV) and decision_time (at most 10 ns), now in the drawn
+       comparator's sign-off: 2.27 mV and 3.08 ns at their worst in the CI
+       run of 87c75f9 (met). code_range at five inputs at tt: 1.33 on the
+       drawn macro in the CI runs of 46b7100 and 87c75f9 (missed, pending;
+       design notes, rows that moved on the macro).
    * - CR3
      - Every steering change swings irev by up to 212 mV, and its
        capacitance is recharged from int or dump.
@@ -273,9 +279,11 @@ except where its figure is marked as an estimate.
      - Steering pair of 1/0.5 um in place of 4/2 um (design notes, charge
        per steering change).
      - The integrator bench prints charge_per_change_fc and irev_swing_mv at
-       every corner. Project row charge_per_change: met at tt and ff_hot,
-       missed at ss_cold (-0.38 fC), on the extracted core in the CI run of
-       030b6cb (open, listed with three attempts).
+       every corner. Project row charge_per_change, in the integrator's
+       sign-off: +0.34, -0.15 and +0.54 fC at tt, ss_cold and ff_hot on the
+       drawn integrator and comparator in the CI runs of 46b7100 and
+       87c75f9 (-0.38 fC at ss_cold in the run of 030b6cb before). Open,
+       listed with four attempts (design notes, dump driven from int).
    * - CR4
      - vth follows vdd/2 while C_int returns to vss, so a supply step costs
        about one code for 50 mV (estimate).

@@ -51,8 +51,9 @@ so the switched node's route is one metal4 run of 54 um. vi_core's ports
 are taken up to metal5 and down lanes over the core to a channel of metal3
 tracks that feeds the leaves; int and vth meet the comparator beside the
 integrator, away from the clock, which reaches the comparator from the kit
-row under it. The macro measures 505.8 by 601.7 um (0.304 mm2), and every
-pin is on metal at its edge:
+row under it. The macro measures 505.8 by 601.7 um (0.304 mm2, as `make
+layout-png` printed it for the GDS of 46b7100), and every pin is on metal at
+its edge:
 
 | Pin | Edge | Layer | Direction |
 |---|---|---|---|
@@ -69,6 +70,9 @@ signoff/adc_analog.toml does the same for the macro, with a short reset run
 on its extraction. The extraction that the benches simulate is Magic's with
 each device's fingers merged, its shorted dummies dropped and overstated
 junction areas bounded (make pex; design notes, drawing vi_core).
+
+The leaves' sizes are the bounding boxes of their GDS at 46b7100 (`make
+layout`, read back with KLayout).
 
 | Leaf | Size (um) | Matching |
 |---|---|---|
