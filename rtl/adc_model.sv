@@ -38,6 +38,7 @@ module adc_model #(
   input  real  vref,
   input  logic clk,
   input  logic rstb,
+  input  logic en,
   output logic q
 );
 
@@ -53,8 +54,9 @@ module adc_model #(
   logic latched = 1'b0;
 
   // The comparator's latch is forced low while rstb is low, whatever
-  // decision is still on its way out
-  assign q = latched && rstb;
+  // decision is still on its way out. en low holds rstb low as well,
+  // through the decimator, and the model leaves out the bias's wake-up.
+  assign q = latched && rstb && en;
 
   // b(v) = b0 + b1 x + b2 x^2 + b3 x^3 + b4 x^4, x = v - 0.15 V
   function automatic real bow(input real v, input real b0, input real b1, input real b2,
