@@ -110,7 +110,7 @@ proc resistor_row {inst w l units x y first ends} {
 # capacitors above
 proc bias {} {
     block bias
-    set nets {vss vdd pg ng rs su su1 ib_a ib_b ib_d vcp lp hn mid vth}
+    set nets {vss vdd pg ng rs su su1 ib_a ib_b ib_d vcp lp hn mid vth en enb d12}
 
     # NMOS row: Mn1 and the sinks interdigitated, two 1 um fingers each
     set nmos {
@@ -120,6 +120,9 @@ proc bias {} {
         {Msu nmos 0.3 0.13 1 su pg vss}
         {Mdn nmos 2 0.5 1 hn hn mid}
         {Mon1 nmos 2 0.5 12 hn vdd vth}
+        {Mng nmos 1 0.5 1 enb ng vss}
+        {Mss nmos 1 0.5 1 enb su vss}
+        {Mdv nmos 2 0.5 1 en d12 vss}
     }
     lassign [mixed_row 0 0 up $nmos] xn ytop
     ties p 0 [expr {$xn + 0.5}] -1.5 vss
@@ -130,11 +133,12 @@ proc bias {} {
     set pmos {
         {interdigit Mpp pmos 1 4 pg {vdd pg vdd ng vdd ng vdd pg vdd}}
         {Mlu pmos 4 4 1 pg hn vdd}
-        {narrow Msp1 pmos 0.15 10 vss su1 vdd}
+        {narrow Msp1 pmos 0.15 10 enb su1 vdd}
         {narrow Msp2 pmos 0.15 10 vss su su1}
         {Mcp pmos 0.7 4 1 vcp vcp vdd}
         {Mdp pmos 4 0.5 1 lp lp mid}
         {Mop1 pmos 4 0.5 12 lp vss vth}
+        {Mpu pmos 1 0.5 1 en pg vdd}
     }
     set yp [expr {$above + 1.0}]
     lassign [mixed_row 0 $yp down $pmos] xp ytopp
@@ -145,7 +149,7 @@ proc bias {} {
     set xr [expr {max($xn, $xp) + 3.0}]
     set d [resistor_row Rs 1 28.8 10 [expr {$xr + 0.46}] -1.5 rs {10 vss}]
     set xd [expr {[lindex [dict get $d bounds] 2] + 3.0}]
-    set d [resistor_row Rd 0.5 57.6 12 [expr {$xd + 0.46}] -1.5 vdd {6 mid 12 vss}]
+    set d [resistor_row Rd 0.5 57.6 12 [expr {$xd + 0.46}] -1.5 vdd {6 mid 12 d12}]
     set xright [lindex [dict get $d bounds] 2]
     set ydiv [lindex [dict get $d bounds] 3]
 
@@ -199,11 +203,11 @@ proc bias {} {
         edgeport $net m4 [expr {$x - 1.0}] $ybottom [expr {$x + 1.0}] [expr {$ybottom + 2.0}]
     }
 
-    # vth and ib_d out to the left edge on metal3
+    # vth, ib_d, en and enb out to the left edge on metal3
     set xleft [expr {[dict get $riser pg] - 2.0}]
-    foreach net {vth ib_d} {
+    foreach net {vth ib_d en enb} {
         set y [lindex $::at(bias,$net) 0]
-        rect m3 $xleft [expr {$y - 0.15}] 30.0 [expr {$y + 0.15}]
+        rect m3 $xleft [expr {$y - 0.15}] [expr {$net in {en enb} ? max($xn, $xp) : 30.0}] [expr {$y + 0.15}]
         edgeport $net m3 $xleft [expr {$y - 0.15}] [expr {$xleft + 0.5}] [expr {$y + 0.15}]
     }
 
