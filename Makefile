@@ -18,7 +18,7 @@ DRAWN = $(LEAVES) adc_analog
 LAYOUTS = $(DRAWN:%=$(BUILD)/layout/%.gds)
 PEXES = $(DRAWN:%=$(BUILD)/layout/%_pex.spice)
 
-.PHONY: all netlists layout pex layout-png test convert tian model flow datasheet clean
+.PHONY: all netlists layout pex layout-png views test convert tian model flow datasheet clean
 
 all: netlists logic layout pex
 
@@ -48,6 +48,30 @@ $(BUILD)/layout/%_pex.spice: $(BUILD)/layout/%.gds signoff/%.toml $(NETLISTS) sp
 layout-png: $(DRAWN:%=doc/%_layout.png)
 doc/%_layout.png: $(BUILD)/layout/%.gds layout/render.py
 	$(KLAYOUT_PYTHON) layout/render.py $< $* $@
+
+# Views of the macro for the chip: its GDS, its LEF from Magic, a CDL netlist
+# from the schematics and the real-number model
+VIEWS = $(BUILD)/views
+views: $(VIEWS)/adc_analog.gds $(VIEWS)/adc_analog.lef $(VIEWS)/adc_analog.cdl $(VIEWS)/adc_model.sv
+
+$(VIEWS)/adc_analog.gds: $(BUILD)/layout/adc_analog.gds
+	@mkdir -p $(@D)
+	cp $< $@
+
+$(VIEWS)/adc_analog.lef: $(BUILD)/layout/adc_analog.gds layout/views.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	VIEWS_GDS=$(abspath $<) VIEWS_LEF=$(abspath $@) magic -dnull -noconsole -rcfile $(MAGICRC) layout/views.tcl > $(@D)/lef_magic.log 2>&1 || true
+	@test -s $@ || { tail -20 $(@D)/lef_magic.log; echo "$@: Magic wrote no LEF"; exit 1; }
+	@grep -q '^MACRO adc_analog' $@ && grep -q 'PIN en$$' $@ || { echo "$@: no macro adc_analog with its pins"; exit 1; }
+
+$(VIEWS)/adc_analog.cdl: spice/adc_analog.spice spice/vi_core.spice $(NETLISTS) layout/cdl.py
+	@mkdir -p $(@D)
+	python3 layout/cdl.py spice/adc_analog.spice adc_analog $@
+
+$(VIEWS)/adc_model.sv: rtl/adc_model.sv
+	@mkdir -p $(@D)
+	cp $< $@
 
 netlists: $(NETLISTS)
 

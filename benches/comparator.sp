@@ -16,7 +16,7 @@
 Vdd vdd 0 {vdd}
 
 * bias and both converters at zero input, as loads of bias and int
-xbias vdd 0 ibias_a ibias_b vcp vth ib_d bias
+xbias vdd 0 ibias_a ibias_b vcp vth ib_d vdd 0 bias
 Vin source 0 0
 Rin source vin 1k
 Rref source vref 1k

@@ -8,7 +8,7 @@
 
 * supplies and bias
 Vdd vdd 0 {vdd}
-xbias vdd 0 ibias_a ibias_b vcp vth ib_d bias
+xbias vdd 0 ibias_a ibias_b vcp vth ib_d vdd 0 bias
 
 * both inputs through 1 kOhm from one sweep
 Vin source 0 0.15

@@ -8,7 +8,7 @@
 
 * supplies and bias
 Vdd vdd 0 {vdd}
-xbias vdd 0 ibias_a ibias_b vcp vth ib_d bias
+xbias vdd 0 ibias_a ibias_b vcp vth ib_d vdd 0 bias
 
 * converters at half scale into int, which is held at vth plus dv
 Vin source 0 0.15

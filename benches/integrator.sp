@@ -19,7 +19,7 @@
 
 * supplies and bias
 Vdd vdd 0 {vdd}
-xbias vdd 0 ibias_a ibias_b vcp vth ib_d bias
+xbias vdd 0 ibias_a ibias_b vcp vth ib_d vdd 0 bias
 
 * input at 32/65 of the reference, reference through the reversal mirror
 Vin source 0 {0.3 * 32 / 65}

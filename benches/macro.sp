@@ -13,7 +13,7 @@ Rref vref_source vref 1k
 
 * rstb held low: reset gate closed, q held low
 Rrst rstb 0 1k
-xadc vdd 0 vin vref clock_in rstb q clk adc_analog
+xadc vdd 0 vin vref clock_in rstb q clk vdd adc_analog
 
 .control
 save xadc.int xadc.vth q

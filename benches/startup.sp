@@ -11,7 +11,7 @@
 Vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 
 * bias, with an ammeter on the input converter's bias current
-xbias vdd 0 ib_a ibias_b vcp vth ib_d bias
+xbias vdd 0 ib_a ibias_b vcp vth ib_d vdd 0 bias
 Vib ibias_a ib_a 0
 
 * converters at half scale into the integrator, reset closed

@@ -8,7 +8,7 @@
 
 * supplies and bias
 Vdd vdd 0 {vdd}
-xbias vdd 0 ibias_a ibias_b vcp vth ib_d bias
+xbias vdd 0 ibias_a ibias_b vcp vth ib_d vdd 0 bias
 
 * both inputs through 1 kOhm, as in the stability bench
 Vin source_a 0 dc {vin} ac 0

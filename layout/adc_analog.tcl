@@ -91,11 +91,11 @@ proc macro {} {
     place bias xbias $xb $yb A
 
     # kit cells under the comparator, abutted: clock buffer, reset inverter,
-    # decision inverter
+    # decision inverter, power-down inverter
     set ykit [expr {$yc + [lindex $comp 1] - 30.0}]
     set xk [expr {$xc + 4.0}]
     set kit_left $xk
-    foreach {cell inst} {sg13g2_buf_1 xclock sg13g2_inv_1 xrst sg13g2_inv_1 xq} {
+    foreach {cell inst} {sg13g2_buf_1 xclock sg13g2_inv_1 xrst sg13g2_inv_1 xq sg13g2_inv_1 xen} {
         place $cell $inst $xk $ykit A
         set kit($inst) $xk
         set xk [expr {$xk + [lindex [bbox $cell] 2] + 2.0}]
@@ -106,13 +106,13 @@ proc macro {} {
     foreach name {vin iin ibias_a vref iref ibias_b irev_in irev vdd vss vcp} {
         set at($name) [port_at vi_core $name 0 0]
     }
-    foreach name {irev int q qb rst rstb vth ib_d vss vdd} {
+    foreach name {irev int q qb rst rstb vth ib_d en enb vss vdd} {
         set at(int_$name) [port_at integrator $name $xi $yi]
     }
     foreach name {inp inn q qb clk en vss vdd} {
         set at(cmp_$name) [port_at comparator $name $xc $yc]
     }
-    foreach name {vth ib_d ib_a ib_b vcp vss vdd} {
+    foreach name {vth ib_d ib_a ib_b vcp en enb vss vdd} {
         set at(bias_$name) [port_at bias $name $xb $yb]
     }
 
@@ -161,13 +161,19 @@ proc macro {} {
     pin vth $gap2 [lindex $at(bias_vth) 1] 4
     pin ib_d $x_ibd [lindex $at(int_ib_d) 1] 4
     pin ib_d [expr {$gap2 + 1.0}] [lindex $at(bias_ib_d) 1] 4
-    band [expr {$row_top + 1.0}] {iref int ibias_a vcp ibias_b vth ib_d}
+
+    # enb rises from the bias cell's port to this channel for vi_core
+    set x_enb [expr {$gap2 + 2.0}]
+    set x_en [expr {$gap2 + 3.0}]
+    pin enb $x_enb [lindex $at(bias_enb) 1] 4
+    VI_CORE_ENB
+    band [expr {$row_top + 1.0}] {iref int ibias_a vcp ibias_b vth ib_d enb}
     drops
     tracks
 
     # stubs from the side ports to the gap's drops
     foreach {net port x} [list int cmp_inp $x_int vth int_vth $x_vth vth cmp_inn $x_vth ib_d int_ib_d $x_ibd \
-            vth bias_vth $gap2 ib_d bias_ib_d [expr {$gap2 + 1.0}]] {
+            vth bias_vth $gap2 ib_d bias_ib_d [expr {$gap2 + 1.0}] enb bias_enb $x_enb en bias_en $x_en] {
         lassign $at($port) xp yp
         hwire m3 $yp $xp $x
         cut via3 $x $yp
@@ -206,17 +212,21 @@ proc macro {} {
     # Bottom band under the comparator: clock, reset and decision nets
     set x_rst [expr {$gap + 6.0}]
     set x_rstb [expr {$gap + 7.0}]
+    INTEGRATOR_EN
     foreach {net port x} [list rst int_rst $x_rst rstb int_rstb $x_rstb] {
         lassign $at($port) xp yp
         hwire m3 $yp $xp $x
         cut via3 $x $yp
         pin $net $x $yp 4
     }
+    pin enb $x_enb [lindex $at(bias_enb) 1] 4
+    pin en $x_en [lindex $at(bias_en) 1] 4
     pin qb $x_qb [lindex $at(int_qb) 1] 4
     pin clk_out {*}$at(cmp_clk) 4
     pin rstb {*}$at(cmp_en) 4
     set ports_x [expr {$kit_right + 3.0}]
-    foreach {cell inst pins} {sg13g2_buf_1 xclock {A clk X clk_out} sg13g2_inv_1 xrst {A rstb Y rst} sg13g2_inv_1 xq {A qb Y q}} {
+    foreach {cell inst pins} {sg13g2_buf_1 xclock {A clk X clk_out} sg13g2_inv_1 xrst {A rstb Y rst} sg13g2_inv_1 xq {A qb Y q}
+            sg13g2_inv_1 xen {A en Y enb}} {
         foreach {name net} $pins {
             lassign [port_at $cell $name $kit($inst) $ykit] x y
             if {$name eq "Y"} { set y [expr {$ykit + 2.8}] }
@@ -227,16 +237,16 @@ proc macro {} {
     # Macro ports on the bottom edge, on metal4 drops from the band
     set bottom [expr {$yi + [lindex $integ 1] - 8.0}]
     set k 0
-    foreach net {clk clk_out rstb q} {
+    foreach net {clk clk_out rstb q en} {
         set x [expr {$ports_x + $k}]
         pin $net $x $bottom 4
         set edge_x($net) $x
         incr k
     }
-    band [expr {$ykit + 5.0}] {clk clk_out rst rstb qb q}
+    band [expr {$ykit + 5.0}] {clk clk_out rst rstb qb q en enb}
     drops
     tracks
-    foreach net {clk clk_out rstb q} {
+    foreach net {clk clk_out rstb q en} {
         portlabel $net m4 $edge_x($net) [expr {$bottom + 0.1}]
     }
 

@@ -352,25 +352,38 @@ def test_main_fails_without_data(tmp_path, monkeypatch, capsys):
 
 # conversion report
 
-def conversion_rows(words, idd=(40e-6, 60e-6)):
-    """A done pulse at the end of each 256-clock conversion; supply current steps after the first."""
+def conversion_rows(words, idd=(40e-6, 60e-6), clocks=256, en_rise=None, standby=None):
+    """A done pulse at the end of each conversion; supply current steps after
+    the first. With en_rise, en is low and the current standby before it."""
     period = 100e-9
-    ends = [30e-6 + index * 256 * period for index in range(len(words))]
-    rows = [(0.0, [0] * 9 + [-idd[0]])]
+    first = 5e-6 + clocks * period if en_rise is None else en_rise + 25e-6
+    ends = [first + index * clocks * period for index in range(len(words))]
+
+    def row(t, done, word, current):
+        bits = [1.2 if word >> weight & 1 else 0 for weight in range(10)]
+        en = 1.2 if en_rise is None or t >= en_rise else 0
+        if en_rise is not None and t <= en_rise:
+            current = standby
+        return (t, [done] + bits + [-current, en])
+
+    rows = [row(0.0, 0, 0, idd[0])]
+    if en_rise is not None:
+        rows += [row(en_rise - 1e-9, 0, 0, idd[0]), row(en_rise, 0, 0, idd[0]), row(en_rise + 1e-9, 0, 0, idd[0])]
     for index, (end, word) in enumerate(zip(ends, words)):
-        bits = [1.2 if word >> weight & 1 else 0 for weight in range(8)]
         current = idd[0] if index == 0 else idd[1]
-        rows += [(end - 1e-9, [0] + bits + [-current]),
-                 (end, [1.2] + bits + [-idd[1]]),
-                 (end + period, [1.2] + bits + [-idd[1]]),
-                 (end + period + 1e-9, [0] + bits + [-idd[1]])]
-    rows.append((ends[-1] + 2e-6, [0] + bits + [-idd[1]]))
+        rows += [row(end - 1e-9, 0, word, current), row(end, 1.2, word, idd[1]),
+                 row(end + period, 1.2, word, idd[1]), row(end + period + 1e-9, 0, word, idd[1])]
+    rows.append(row(ends[-1] + 2e-6, 0, words[-1], idd[1]))
     return rows
 
 
-def write_conversion(folder, words, vin=0.15, vref=0.3, supply_step=0):
-    write_columns(os.path.join(folder, "conversion.txt"), conversion_rows(words))
-    write_columns(os.path.join(folder, "conversion_inputs.txt"), [(vin, [vin, vref, supply_step])])
+def write_conversion(folder, words, vin=0.15, vref=0.3, supply_step=0, wake=0, resolution=0,
+                     en_time=4e-6, standby=0.4e-6):
+    clocks = 256 << resolution
+    rows = conversion_rows(words, clocks=clocks, en_rise=en_time if wake else None, standby=standby)
+    write_columns(os.path.join(folder, "conversion.txt"), rows)
+    write_columns(os.path.join(folder, "conversion_inputs.txt"),
+                  [(vin, [vin, vref, supply_step, wake, en_time, resolution])])
 
 
 def test_conversion_report_known_answer(tmp_path):
@@ -379,6 +392,7 @@ def test_conversion_report_known_answer(tmp_path):
     assert figures["code"] == 128
     assert figures["code_error"] == pytest.approx(0, abs=1e-9)
     assert "step_change_code" not in figures
+    assert "standby_ua" not in figures
     # the conversion draws 40 uA throughout, the time after it 60 uA
     assert figures["idd_ua"] == pytest.approx(40, rel=1e-3)
 
@@ -395,6 +409,22 @@ def test_conversion_code_error_scales_with_vref(tmp_path):
     assert measure.report_conversion(str(tmp_path))["code_error"] == pytest.approx(64)
 
 
+@pytest.mark.parametrize("resolution,code,error", [(1, 257, 1.0), (2, 510, -2.0)])
+def test_conversion_code_error_at_more_bits(tmp_path, resolution, code, error):
+    # 512 and 1024 clocks at 0.15 V are ideally 256 and 512
+    write_conversion(tmp_path, [code], resolution=resolution)
+    figures = measure.report_conversion(str(tmp_path))
+    assert figures["code"] == code
+    assert figures["code_error"] == pytest.approx(error, abs=1e-9)
+    assert figures["idd_ua"] == pytest.approx(40, rel=1e-3)
+
+
+def test_conversion_code_must_fit_its_resolution(tmp_path):
+    write_conversion(tmp_path, [300], resolution=0)
+    with pytest.raises(MeasureError):
+        measure.report_conversion(str(tmp_path))
+
+
 @pytest.mark.parametrize("second,change", [(126, -2), (131, 3)])
 def test_conversion_supply_step_change(tmp_path, second, change):
     write_conversion(tmp_path, [128, second], supply_step=1)
@@ -402,6 +432,38 @@ def test_conversion_supply_step_change(tmp_path, second, change):
     assert figures["step_change_code"] == change
     assert figures["code"] == 128
     assert figures["idd_ua"] == pytest.approx(40, rel=1e-3)
+
+
+@pytest.mark.parametrize("wake_code,difference", [(130, 2), (127, -1)])
+def test_conversion_wake_up(tmp_path, wake_code, difference):
+    # en rises at 4 us, the first code is done 25 us later; the code rows
+    # read the second code
+    write_conversion(tmp_path, [wake_code, 128], wake=1, en_time=4e-6, standby=0.4e-6)
+    figures = measure.report_conversion(str(tmp_path))
+    assert figures["code"] == 128
+    assert figures["wake_code"] == wake_code
+    assert figures["wake_code_difference"] == difference
+    assert figures["wake_time_us"] == pytest.approx(25, abs=1e-3)
+    assert figures["standby_ua"] == pytest.approx(0.4, rel=1e-3)
+    # the second conversion draws 60 uA
+    assert figures["idd_ua"] == pytest.approx(60, rel=1e-3)
+
+
+def test_conversion_wake_up_needs_en(tmp_path):
+    write_conversion(tmp_path, [128, 128], wake=1, en_time=4e-6)
+    rows = conversion_rows([128, 128], en_rise=4e-6, standby=0.4e-6)
+    # en never rises
+    write_columns(tmp_path / "conversion.txt", [(t, values[:-1] + [0]) for t, values in rows])
+    with pytest.raises(MeasureError):
+        measure.report_conversion(str(tmp_path))
+    # en rises too early for a standby window
+    write_conversion(tmp_path, [128, 128], wake=1, en_time=1e-6)
+    with pytest.raises(MeasureError):
+        measure.report_conversion(str(tmp_path))
+    # a wake-up run holds two conversions
+    write_conversion(tmp_path, [128], wake=1)
+    with pytest.raises(MeasureError):
+        measure.report_conversion(str(tmp_path))
 
 
 def test_conversion_report_needs_every_conversion(tmp_path):
@@ -424,7 +486,14 @@ def test_conversion_report_needs_its_inputs(tmp_path):
     write_columns(tmp_path / "conversion.txt", conversion_rows([64, 128]))
     with pytest.raises(MeasureError):
         measure.report_conversion(str(tmp_path))
-    write_columns(tmp_path / "conversion_inputs.txt", [(0.15, [0.15, 0.3, 0.5])])
+    write_columns(tmp_path / "conversion_inputs.txt", [(0.15, [0.15, 0.3, 0.5, 0, 4e-6, 0])])
+    with pytest.raises(MeasureError):
+        measure.report_conversion(str(tmp_path))
+    write_columns(tmp_path / "conversion_inputs.txt", [(0.15, [0.15, 0.3, 0, 0, 4e-6, 3])])
+    with pytest.raises(MeasureError):
+        measure.report_conversion(str(tmp_path))
+    # the old three-column record
+    write_columns(tmp_path / "conversion_inputs.txt", [(0.15, [0.15, 0.3, 0])])
     with pytest.raises(MeasureError):
         measure.report_conversion(str(tmp_path))
 

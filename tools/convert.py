@@ -85,13 +85,14 @@ def find_run(out, vin):
         if not os.path.isfile(path):
             continue
         try:
-            inputs = read_columns(path, ["vin", "vref", "supply_step"])
+            inputs = read_columns(path, ["vin", "vref", "supply_step", "wake", "en_time", "resolution"])
         except MeasureError as error:
             raise ConvertError(str(error))
-        if inputs["supply_step"][0] == 0 and math.isclose(inputs["vin"][0], vin, rel_tol=1e-5, abs_tol=1e-9):
+        if inputs["supply_step"][0] == 0 and inputs["wake"][0] == 0 and inputs["resolution"][0] == 0 \
+                and math.isclose(inputs["vin"][0], vin, rel_tol=1e-5, abs_tol=1e-9):
             found.append(os.path.join(runs, name))
     if len(found) != 1:
-        raise ConvertError(f"{runs}: {len(found)} finished runs at {vin:g} V without the supply step, expected one (see each run.log)")
+        raise ConvertError(f"{runs}: {len(found)} finished runs at {vin:g} V without the supply step or wake-up, expected one (see each run.log)")
     return found[0]
 
 
@@ -105,10 +106,10 @@ def read_conversion(out, vin):
 
 def simulate(vin, out, log):
     """Run the conversion bench through signoff sim, its output into log, and return its exit status."""
-    # Hold supply_step at 0 so that the supply-step row runs the same point,
-    # which keeps this to one run instead of adding a second, longer one.
+    # Hold supply_step and wake at 0 so that the supply-step and wake-up rows
+    # run the same point, which keeps this to one run of one conversion.
     command = ["signoff", "sim", CONFIG, BENCH, "--corner", "tt", "--samples", "0",
-               "--at", f"vin={vin!r}", "--at", "supply_step=0", "--out", out]
+               "--at", f"vin={vin!r}", "--at", "supply_step=0", "--at", "wake=0", "--out", out]
     print("convert: " + " ".join(command), flush=True)
     print(f"convert: simulating, which takes minutes. signoff's output goes to {log}", flush=True)
     os.makedirs(os.path.dirname(log), exist_ok=True)

@@ -318,34 +318,63 @@ def report_tian(folder):
 
 
 CLOCK_PERIOD = 100e-9
+CODE_BITS = 10
+
+# standby current: the mean over the last 2 us before en rises, 2 us after
+# the run starts powered down
+STANDBY_SPAN = 2e-6
+STANDBY_START = 2e-6
 
 
 def report_conversion(folder):
-    """The first code after reset, its error from 256 vin/vref and the supply
-    current over it; with a supply step, the second code less the first."""
-    inputs = read_columns(os.path.join(folder, "conversion_inputs.txt"), ["vin", "vref", "supply_step"])
-    vin, vref, supply_step = inputs["vin"][0], inputs["vref"][0], inputs["supply_step"][0]
-    if vref <= 0 or supply_step not in (0, 1):
-        raise MeasureError(f"conversion_inputs.txt: vref {vref:g}, supply_step {supply_step:g}")
-    names = ["done"] + [f"c{weight}" for weight in range(8)] + ["idd"]
+    """The first code after reset, its error from 2^bits vin/vref and the
+    supply current over it; with a supply step, the second code less the
+    first. A wake-up run starts powered down: its first code follows en's
+    rise, and the code of the conversion after the channel-change reset is
+    the one that the code rows read."""
+    names = ["vin", "vref", "supply_step", "wake", "en_time", "resolution"]
+    inputs = read_columns(os.path.join(folder, "conversion_inputs.txt"), names)
+    vin, vref, supply_step, wake, en_time, resolution = (inputs[name][0] for name in names)
+    if vref <= 0 or supply_step not in (0, 1) or wake not in (0, 1) or resolution not in (0, 1, 2):
+        raise MeasureError(f"conversion_inputs.txt: vref {vref:g}, supply_step {supply_step:g}, "
+                           f"wake {wake:g}, resolution {resolution:g}")
+    if wake and supply_step:
+        raise MeasureError("conversion_inputs.txt: a wake-up run holds no supply step")
+    clocks = CONVERSION_CLOCKS << int(resolution)
+    names = ["done"] + [f"c{weight}" for weight in range(CODE_BITS)] + ["idd", "en"]
     data = read_columns(os.path.join(folder, "conversion.txt"), names)
     times = data["x"]
     threshold = max(data["done"]) / 2
     if threshold < 0.3:
         raise MeasureError("done never rises")
-    found = codes(times, data["done"], [data[f"c{weight}"] for weight in range(8)], threshold, CLOCK_PERIOD)
-    expected = 2 if supply_step else 1
+    found = codes(times, data["done"], [data[f"c{weight}"] for weight in range(CODE_BITS)], threshold, CLOCK_PERIOD)
+    expected = 1 + int(supply_step) + int(wake)
     if len(found) != expected:
         raise MeasureError(f"expected {expected} conversions, found {len(found)}")
-    end, code = found[0]
-    start = end - CONVERSION_CLOCKS * CLOCK_PERIOD
+    end, code = found[-1] if wake else found[0]
+    if code >= clocks:
+        raise MeasureError(f"code {code} of a {clocks}-clock conversion")
+    start = end - clocks * CLOCK_PERIOD
     figures = {
         "code": code,
-        "code_error": code - CONVERSION_CLOCKS * vin / vref,
+        "code_error": code - clocks * vin / vref,
         "idd_ua": -1e6 * mean(times, data["idd"], start, end),
     }
     if supply_step:
         figures["step_change_code"] = found[1][1] - code
+    if wake:
+        rises = edges(times, data["en"], threshold)
+        if len(rises) != 1 or abs(rises[0] - en_time) > CLOCK_PERIOD:
+            raise MeasureError(f"en rises {len(rises)} times, expected once at {en_time:g} s")
+        if en_time < STANDBY_START + STANDBY_SPAN:
+            raise MeasureError(f"en rises at {en_time:g} s, before the standby window ends")
+        wake_end, wake_code = found[0]
+        figures.update({
+            "standby_ua": -1e6 * mean(times, data["idd"], en_time - STANDBY_SPAN, en_time),
+            "wake_code": wake_code,
+            "wake_code_difference": wake_code - code,
+            "wake_time_us": 1e6 * (wake_end - rises[0]),
+        })
     return figures
 
 
