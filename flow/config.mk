@@ -8,7 +8,7 @@ export PLATFORM      = ihp-sg13g2
 export VERILOG_FILES = $(abspath $(IGLOO_FLOW)/../rtl/decimator.sv)
 export SDC_FILE      = $(IGLOO_FLOW)/decimator.sdc
 
-# About 170 cells: a small core inside the platform's 17.5 um ring margin.
+# About 230 cells: a small core inside the platform's 17.5 um ring margin.
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY    = 0.60
 

@@ -49,12 +49,8 @@ module decimator (
       default: last_clock = 10'd1023;
     endcase
 
-  always_comb
-    case (mode)
-      2'd0:    overload = total[8];
-      2'd1:    overload = total[9];
-      default: overload = total[10];
-    endcase
+  // Overload when every decision of the conversion is one
+  assign overload = mode == 2'd0 ? total[8] : mode == 2'd1 ? total[9] : total[10];
 
   // Open the reset gate on a falling edge. The comparator's clock is low
   // then, and adc_analog gates it with the reset, so the decision of the
@@ -68,16 +64,18 @@ module decimator (
   // rst_n low sees no reset edge until the first clock.
   assign int_reset = !clear_n || held;
 
-  // Remember a power-down until its wake-up time has passed
+  // Remember a power-down until its wake-up time has passed. A clock edge
+  // with rst_n low and en high clears it, since nothing else defines it
+  // after power-on, so the clock must run while rst_n is low.
   always_ff @(posedge clk or negedge en)
-    if (!en)                                   waking <= 1'b1;
-    else if (clocks == 10'(WAKE_CLOCKS - 1)) waking <= 1'b0;
+    if (!en)                                           waking <= 1'b1;
+    else if (!rst_n || clocks == 10'(WAKE_CLOCKS - 1)) waking <= 1'b0;
 
   always_ff @(posedge clk or negedge clear_n) begin
     if (!clear_n) begin
       resetting <= 1'b1;
       counting  <= 1'b0;
-      mode      <= resolution;
+      mode      <= 2'd0;
       clocks    <= '0;
       ones      <= '0;
       code      <= '0;
