@@ -32,8 +32,10 @@ module model_tb #(
   real        vref = 0.3;
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
+  logic       en = 1'b1;
+  logic [1:0] resolution = 2'd0;
   logic       q;
-  logic [7:0] code;
+  logic [9:0] code;
   logic       done;
   logic       int_reset;
 
@@ -50,11 +52,12 @@ module model_tb #(
     .COMPARATOR_DELAY(COMPARATOR_DELAY), .COMPARATOR_OFFSET(COMPARATOR_OFFSET),
     .COMPARATOR_KICK(COMPARATOR_KICK)
   ) modulator (
-    .vin(vin), .vref(vref), .clk(clk), .rstb(!int_reset), .q(q)
+    .vin(vin), .vref(vref), .clk(clk), .rstb(!int_reset), .en(en), .q(q)
   );
 
   decimator control (
-    .clk(clk), .rst_n(rst_n), .decision(q), .code(code), .done(done), .int_reset(int_reset)
+    .clk(clk), .rst_n(rst_n), .en(en), .resolution(resolution), .decision(q), .code(code),
+    .done(done), .int_reset(int_reset)
   );
 
   // 10 MHz, first rising edge at 50 ns as in the transistor benches
@@ -73,11 +76,25 @@ module model_tb #(
     @(negedge clk);
   endtask
 
-  // Take the inputs from a file, one a line, or from a ramp
+  // Take the resolution in bits, and the inputs from a file, one a line, or
+  // from a ramp
   initial begin
     string path;
     real   low, high, value;
-    int    points, file;
+    int    points, file, bits;
+
+    // Set the resolution before the first reset, where the decimator takes it
+    if (!$value$plusargs("bits=%d", bits)) bits = 8;
+    case (bits)
+      8:       resolution = 2'd0;
+      9:       resolution = 2'd1;
+      10:      resolution = 2'd2;
+      default: begin
+        $display("model_tb: +bits=%0d, not 8, 9 or 10", bits);
+        $fatal(1);
+      end
+    endcase
+
     if ($value$plusargs("inputs=%s", path)) begin
       file = $fopen(path, "r");
       if (file == 0) begin
@@ -96,7 +113,7 @@ module model_tb #(
       for (int index = 0; index < points; index++)
         convert(points == 1 ? low : low + (high - low) * index / (points - 1));
     end else begin
-      $display("model_tb: give +inputs=FILE, or +low=V +high=V +points=N");
+      $display("model_tb: give +inputs=FILE, or +low=V +high=V +points=N, and +bits=8, 9 or 10");
       $fatal(1);
     end
     $finish;

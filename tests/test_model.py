@@ -131,6 +131,39 @@ def test_model_bow_moves_the_code(tmp_path, changes, vin, code):
     assert model.run_model(program, str(tmp_path), [vin]) == [code]
 
 
+@pytest.mark.parametrize("bits, vin, code", [
+    # ceil((2^bits - 0.5) vin / vref), as at 8 bits
+    (9, 0.15, 256),
+    (9, 0.25, 427),
+    (10, 0.15, 512),
+    (10, 0.25, 853),
+])
+def test_model_converts_at_each_resolution(tmp_path, bits, vin, code):
+    program = model.compile_model(str(tmp_path), ideal_parameters())
+    assert model.run_model(program, str(tmp_path), [vin], bits) == [code]
+
+
+def test_model_testbench_defaults_to_8_bits_and_rejects_other_resolutions(tmp_path):
+    program = model.compile_model(str(tmp_path), ideal_parameters())
+    result = subprocess.run(["vvp", "-n", program, "+low=0.25", "+high=0.25", "+points=1"],
+                            capture_output=True, text=True)
+    assert model.read_conversions(result.stdout, [0.25]) == [213]
+    for bits in ["7", "11", "nine"]:
+        result = subprocess.run(["vvp", "-n", program, "+low=0.15", "+high=0.15", "+points=1", f"+bits={bits}"],
+                                capture_output=True, text=True)
+        assert result.returncode != 0
+        assert "conversion" not in result.stdout
+
+
+def test_read_conversions_holds_each_mode_to_its_codes():
+    text = "conversion 0.150000000000 512\n"
+    assert model.read_conversions(text, [0.15], 1024) == [512]
+    with pytest.raises(MeasureError):
+        model.read_conversions(text, [0.15])
+    with pytest.raises(MeasureError):
+        model.read_conversions(text, [0.15], 512)
+
+
 def test_model_testbench_rejects_a_garbled_input_file(tmp_path):
     program = model.compile_model(str(tmp_path), ideal_parameters())
     result = subprocess.run(["vvp", "-n", program, f"+inputs={os.path.join(CASES, 'garbled_inputs.txt')}"],
@@ -290,6 +323,167 @@ def test_dnl_needs_consecutive_codes():
         model.level_dnl([1, 2, 4], [LSB, 2 * LSB, 4 * LSB])
     with pytest.raises(MeasureError):
         model.level_dnl([1, 2, 3], [3 * LSB, 2 * LSB, LSB])
+
+
+# 9- and 10-bit linearity
+
+def fine_quantiser(bits, offset, widths=None):
+    """Stand-in for the model at 9 or 10 bits: T[k] = (k - offset) LSB, and
+    each code of {code: width} that wide in LSB, moving the levels above it."""
+    lsb = 0.3 / 2 ** bits
+    levels, shift = [], 0.0
+    for k in range(1, 2 ** bits):
+        shift += (widths or {}).get(k - 1, 1.0) - 1.0
+        levels.append((k - offset + shift) * lsb)
+    calls = []
+
+    def convert(inputs):
+        calls.append(len(inputs))
+        return [min(2 ** bits - 1, bisect.bisect_right(levels, vin)) for vin in inputs]
+    return convert, calls
+
+
+@pytest.mark.parametrize("bits", [9, 10])
+def test_fine_linearity_of_an_ideal_quantiser(bits):
+    convert, calls = fine_quantiser(bits, 0.3)
+    figures = model.fine_linearity(convert, bits)
+    assert set(figures) == {f"inl_{bits}bit_lsb", f"dnl_{bits}bit_lsb"}
+    assert figures[f"inl_{bits}bit_lsb"] < 3e-3
+    assert figures[f"dnl_{bits}bit_lsb"] < 3e-3
+
+    # the ramp, the window edges and two rounds of bisection at most
+    assert sum(calls) <= 3 * 64 + model.FINE_BISECTION_STEPS * 3 * 64
+    assert len(calls) <= 2 + 2 * model.FINE_BISECTION_STEPS
+
+
+@pytest.mark.parametrize("bits, offset, widths, dnl", [
+    # the ramp's points sit on codes 8 i (9 bits) and 16 i (10 bits), each
+    # nearer T[c] throughout
+    (9, 0.3, {160: 1.25, 400: 0.9}, 0.25),
+    (9, 0.3, {160: 0.9, 400: 1.25}, 0.25),
+    (10, 0.15, {320: 0.75, 800: 1.1}, 0.25),
+    (10, 0.15, {320: 1.1, 800: 0.75}, 0.25),
+])
+def test_fine_dnl_takes_the_worst_code_either_order(bits, offset, widths, dnl):
+    convert, _ = fine_quantiser(bits, offset, widths)
+    figures = model.fine_linearity(convert, bits)
+    assert figures[f"dnl_{bits}bit_lsb"] == pytest.approx(dnl, abs=0.01)
+
+
+@pytest.mark.parametrize("offset, odd, dnl", [
+    # T[c] 0.3 LSB below the point is nearer, so code c counts
+    (0.3, 160, 0.3),
+    (0.3, 161, 0.0),
+    # T[c + 1] 0.3 LSB above it is nearer, so code c + 1 counts
+    (0.7, 161, 0.3),
+    (0.7, 160, 0.0),
+])
+def test_fine_linearity_takes_the_nearer_level(offset, odd, dnl):
+    convert, _ = fine_quantiser(9, offset, {odd: 1.3})
+    figures = model.fine_linearity(convert, 9)
+    assert figures["dnl_9bit_lsb"] == pytest.approx(dnl, abs=0.01)
+
+
+@pytest.mark.parametrize("bits, offset, amplitude", [(9, 0.3, 0.25), (10, 0.1, -0.3)])
+def test_fine_inl_of_a_known_bow(bits, offset, amplitude):
+    # a parabola over the 64 pairs of levels found, centred on them, sits
+    # 1 - 65/189 of its height from its best line at both ends. T[c] stays
+    # the nearer level of every point, so no third level joins the fit.
+    convert, _ = fine_quantiser(bits, offset)
+    lsb = 0.3 / 2 ** bits
+    middle = 2 ** bits * 63 / 128
+
+    def bowed(inputs):
+        # T[k] moved by amplitude ((k - middle) / middle)^2 LSB, near enough
+        return convert([vin - amplitude * lsb * ((vin / lsb - middle) / middle) ** 2 for vin in inputs])
+    figures = model.fine_linearity(bowed, bits)
+    assert figures[f"inl_{bits}bit_lsb"] == pytest.approx(abs(amplitude) * (1 - 65 / 189), rel=0.03)
+    assert figures[f"dnl_{bits}bit_lsb"] < 0.01 * abs(amplitude) + 3e-3
+
+
+def test_fine_linearity_fails_on_a_short_answer():
+    convert, _ = fine_quantiser(9, 0.3)
+    with pytest.raises(MeasureError):
+        model.fine_linearity(lambda inputs: convert(inputs)[:-1], 9)
+
+
+def test_fine_linearity_fails_where_the_model_is_not_monotonic():
+    convert, _ = fine_quantiser(10, 0.3)
+    lsb = 0.3 / 1024
+
+    def spiked(inputs):
+        return [code + 3 if 0.15 + 0.4 * lsb < vin < 0.15 + 0.6 * lsb else code
+                for vin, code in zip(inputs, convert(inputs))]
+    with pytest.raises(MeasureError, match="not monotonic"):
+        model.fine_linearity(spiked, 10)
+
+
+def test_fine_linearity_fails_without_a_level_near_a_point():
+    # code 254 at 9 bits 5 LSB wide, from 2.3 LSB below the point at 0.15 V
+    # to 2.7 LSB above it
+    convert, _ = fine_quantiser(9, 0.3, {254: 5.0})
+    with pytest.raises(MeasureError):
+        model.fine_linearity(convert, 9)
+
+
+def test_fine_figures_need_the_next_level():
+    lsb = 0.3 / 512
+    levels = {k: k * lsb for k in (8, 9, 16, 17, 24)}
+    assert model.fine_figures(9, [8, 16], levels)["dnl_9bit_lsb"] == pytest.approx(0, abs=1e-9)
+    with pytest.raises(MeasureError):
+        model.fine_figures(9, [8, 24], levels)
+    with pytest.raises(MeasureError):
+        model.fine_figures(9, [], levels)
+
+
+def test_model_figures_in_every_mode(tmp_path, monkeypatch):
+    # each mode's stand-in reads 0.15 V as ceil((2^bits - 0.5) vin / vref)
+    def stand_in(program, folder, inputs, bits=8):
+        codes = 2 ** bits
+        return [min(codes - 1, max(0, math.ceil((codes - 0.5) * vin / 0.3))) for vin in inputs]
+    monkeypatch.setattr(model, "run_model", stand_in)
+    figures = model.model_figures("model_tb.vvp", str(tmp_path), 0.15)
+    assert figures["model_code"] == 128
+    assert figures["model_code_10bit"] == 512
+    for name in ["inl_lsb", "raw_inl_lsb", "dnl_lsb", "inl_1241_lsb", "offset_lsb", "gain_error_pct",
+                 "inl_9bit_lsb", "dnl_9bit_lsb", "inl_10bit_lsb", "dnl_10bit_lsb"]:
+        assert name in figures
+    assert figures["dnl_10bit_lsb"] < 3e-3
+
+
+# parameter files
+
+def test_read_parameters_of_a_past_run():
+    parameters = model.read_parameters(os.path.join(CASES, "parameters_tt.txt"))
+    assert sorted(parameters) == sorted(model.PARAMETER_NAMES)
+    assert parameters["REFERENCE_SLOPE"] == pytest.approx(16.63e-6)
+    assert parameters["COMPARATOR_OFFSET"] == pytest.approx(-0.2e-3)
+    assert parameters["CHARGE_PER_CHANGE"] == pytest.approx(-0.11e-15)
+
+
+def test_parameter_names_are_those_of_the_block_benches():
+    transfer = {"offset_reference_mv": 0, "mirror_error_pct": 0, "slope_ratio": 1, "offset_mv": 0, "iin_zero_na": 0}
+    comparator = {"decision_ns": 1, "kick_inp_mv": 0, "kick_inn_mv": 0}
+    integrator = {"c_int_pf": 20, "charge_per_change_fc": 0}
+    parameters = model.model_parameters(transfer, 16.6e-6, comparator, 0, integrator, [0] * 5, [0] * 5)
+    assert sorted(parameters) == sorted(model.PARAMETER_NAMES)
+
+
+@pytest.mark.parametrize("change", [
+    lambda lines: [line for line in lines if not line.startswith("CAPACITANCE")],
+    lambda lines: lines + ["CAPACITANCE 21e-12"],
+    lambda lines: lines + ["CAPACITANCES 21e-12"],
+    lambda lines: [line.replace("20.2e-12", "20.2p") for line in lines],
+    lambda lines: [line.replace("20.2e-12", "nan") for line in lines],
+    lambda lines: [line.replace("20.2e-12", "20.2e-12 F") for line in lines],
+])
+def test_read_parameters_rejects_a_missing_or_garbled_value(tmp_path, change):
+    with open(os.path.join(CASES, "parameters_tt.txt")) as handle:
+        lines = handle.read().splitlines()
+    path = tmp_path / "parameters.txt"
+    path.write_text("\n".join(change(lines)) + "\n")
+    with pytest.raises(MeasureError):
+        model.read_parameters(str(path))
 
 
 # range run

@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
 # Model bench
 
+import argparse
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 
@@ -32,6 +34,15 @@ BOW_DEGREE = 4
 # a few percent of gain error. Sixteen halvings leave brackets of 6e-5 LSB.
 GRID_POINTS = 71
 BISECTION_STEPS = 16
+
+# The 9- and 10-bit modes find only the levels around the short ramp's
+# points. Each point is bracketed by inputs 2 LSB below and 3 LSB above it,
+# in that mode's LSB, and ten halvings of those 2 to 3 LSB brackets leave
+# under 3e-3 LSB, far below the DNL and INL they measure.
+FINE_BITS = (9, 10)
+WINDOW_BELOW = 2
+WINDOW_ABOVE = 3
+FINE_BISECTION_STEPS = 10
 
 # channel changes of the range run
 RANGE_INPUTS = [0.01, 0.07, 0.125, 0.21, 0.29]
@@ -243,6 +254,37 @@ def model_parameters(transfer, reference_slope, comparator, offset, integrator, 
     return parameters
 
 
+PARAMETER_NAMES = (
+    ["REFERENCE_SLOPE", "REFERENCE_OFFSET", "MIRROR_ERROR", "SLOPE_RATIO", "INPUT_OFFSET", "INPUT_ZERO_CURRENT",
+     "CAPACITANCE", "CHARGE_PER_CHANGE", "COMPARATOR_DELAY", "COMPARATOR_OFFSET", "COMPARATOR_KICK"]
+    + [f"INPUT_BOW_{power}" for power in range(BOW_DEGREE + 1)]
+    + [f"REFERENCE_BOW_{power}" for power in range(BOW_DEGREE + 1)])
+
+
+def read_parameters(path):
+    """The model's parameters from a file of NAME VALUE lines, in the units
+    of model_parameters; # starts a comment. Each name must be there once."""
+    parameters = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split("#")[0].split()
+            if not words:
+                continue
+            if len(words) != 2 or words[0] not in PARAMETER_NAMES or words[0] in parameters:
+                raise MeasureError(f"{path}:{number}: not a NAME VALUE line of a new model parameter: {line.strip()}")
+            try:
+                value = float(words[1])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number: {words[1]}")
+            if not math.isfinite(value):
+                raise MeasureError(f"{path}:{number}: not finite: {words[1]}")
+            parameters[words[0]] = value
+    missing = [name for name in PARAMETER_NAMES if name not in parameters]
+    if missing:
+        raise MeasureError(f"{path}: no value for {', '.join(missing)}")
+    return parameters
+
+
 def compile_model(folder, parameters):
     """Build the model's testbench with these parameters."""
     program = os.path.join(folder, "model_tb.vvp")
@@ -255,8 +297,9 @@ def compile_model(folder, parameters):
     return program
 
 
-def read_conversions(text, inputs):
-    """Codes from the testbench's lines "conversion VIN CODE", one for each input in order."""
+def read_conversions(text, inputs, codes=CODES):
+    """Codes from the testbench's lines "conversion VIN CODE", one for each
+    input in order, each below codes."""
     found = []
     for line in text.splitlines():
         if not line.startswith("conversion "):
@@ -271,21 +314,22 @@ def read_conversions(text, inputs):
     for (converted, code), vin in zip(found, inputs):
         if abs(converted - vin) > 1e-11:
             raise MeasureError(f"the model converted {converted} V where {vin} V was asked for")
-        if not 0 <= code < CODES:
+        if not 0 <= code < codes:
             raise MeasureError(f"the model gave code {code} at {vin} V")
     return [code for _, code in found]
 
 
-def run_model(program, folder, inputs):
-    """The model's first code after reset at each input, all in one run."""
+def run_model(program, folder, inputs, bits=8):
+    """The model's first code after reset at each input, all in one run, at 8, 9 or 10 bits."""
     path = os.path.join(folder, "model_inputs.txt")
     with open(path, "w") as handle:
         handle.writelines(f"{vin:.17g}\n" for vin in inputs)
-    print(f"model: converting {len(inputs)} inputs in the model", flush=True)
-    result = subprocess.run(["vvp", "-n", program, f"+inputs={path}"], capture_output=True, text=True)
+    print(f"model: converting {len(inputs)} inputs in the model at {bits} bits", flush=True)
+    result = subprocess.run(["vvp", "-n", program, f"+inputs={path}", f"+bits={bits}"],
+                            capture_output=True, text=True)
     if result.returncode != 0:
         raise MeasureError(f"vvp failed: {(result.stdout + result.stderr)[-300:]}")
-    return read_conversions(result.stdout, inputs)
+    return read_conversions(result.stdout, inputs, 2 ** bits)
 
 
 # transition levels
@@ -322,9 +366,18 @@ def bisect_levels(convert, grid, grid_codes, steps=BISECTION_STEPS):
         upper = next(index for index, code in enumerate(grid_codes) if code >= k)
         brackets[k] = (grid[upper - 1], grid[upper])
 
-    # Halve every bracket, converting each distinct midpoint once
+    levels = halve_brackets(convert, brackets, seen, steps)
+    ks = sorted(levels)
+    return ks, [levels[k] for k in ks]
+
+
+def halve_brackets(convert, brackets, seen, steps, label=""):
+    """Halve every bracket {k: (low, high)} of T[k] steps times and return
+    {k: T[k]}, the middle of each last bracket. Each step converts every
+    distinct midpoint once, adds it to seen and checks that seen reads in order."""
+    brackets = dict(brackets)
     for step in range(steps):
-        print(f"model: bisection step {step + 1} of {steps}", flush=True)
+        print(f"model: {label}bisection step {step + 1} of {steps}", flush=True)
         midpoints = sorted({(low + high) / 2 for low, high in brackets.values()})
         codes = convert(midpoints)
         if len(codes) != len(midpoints):
@@ -334,9 +387,17 @@ def bisect_levels(convert, grid, grid_codes, steps=BISECTION_STEPS):
         for k, (low, high) in brackets.items():
             middle = (low + high) / 2
             brackets[k] = (low, middle) if seen[middle] >= k else (middle, high)
+    return {k: (low + high) / 2 for k, (low, high) in brackets.items()}
 
-    ks = sorted(brackets)
-    return ks, [sum(brackets[k]) / 2 for k in ks]
+
+def seen_bracket(seen, k):
+    """The closest converted inputs either side of T[k]: the highest that
+    reads below k and the lowest that reads k or more, or None if either is missing."""
+    below = [vin for vin, code in seen.items() if code < k]
+    above = [vin for vin, code in seen.items() if code >= k]
+    if not below or not above:
+        return None
+    return max(below), min(above)
 
 
 def nearest_levels(points, ks, levels):
@@ -419,6 +480,118 @@ def linearity(convert, folder):
     return figures
 
 
+def window_bracket(seen, k, low, high):
+    """The bracket of T[k] from the converted inputs, or None unless it lies within low to high."""
+    bracket = seen_bracket(seen, k)
+    if bracket is None or bracket[0] < low or bracket[1] > high:
+        return None
+    return bracket
+
+
+def fine_linearity(convert, bits):
+    """INL and DNL at 9 or 10 bits from the levels nearest the short ramp's
+    points, found by bisection in each point's window. convert(inputs)
+    converts at that resolution. A point with code c takes the nearer of
+    T[c] and T[c + 1], and the level of the next code gives its DNL. Both
+    figures are in the LSB of the least-squares line through every level found."""
+    codes = 2 ** bits
+    lsb = FULL_SCALE / codes
+    label = f"{bits}-bit "
+
+    def converted(inputs):
+        found = convert(inputs)
+        if len(found) != len(inputs):
+            raise MeasureError(f"{len(found)} codes for {len(inputs)} inputs at {bits} bits")
+        return found
+
+    # Convert the ramp and the edges of each point's window
+    points = [FULL_SCALE * index / SHORT_RAMP for index in range(SHORT_RAMP)]
+    point_codes = converted(points)
+    windows = [(vin - WINDOW_BELOW * lsb, vin + WINDOW_ABOVE * lsb) for vin in points]
+    edges = [edge for window in windows for edge in window]
+    seen = dict(zip(points, point_codes))
+    seen.update(zip(edges, converted(edges)))
+    check_monotonic(seen)
+
+    # Find the levels either side of each point
+    brackets = {}
+    for code, (low, high) in zip(point_codes, windows):
+        if code + 2 >= codes:
+            raise MeasureError(f"the short ramp reaches code {code} of {codes}")
+        for k in (code, code + 1):
+            bracket = window_bracket(seen, k, low, high) if k >= 1 else None
+            if bracket:
+                brackets[k] = bracket
+    levels = halve_brackets(convert, brackets, seen, FINE_BISECTION_STEPS, label)
+
+    # Take the nearer level. One outside the window is over 2 LSB away,
+    # so a level found further than that may not be the nearest.
+    chosen = []
+    for vin, code in zip(points, point_codes):
+        around = [k for k in (code, code + 1) if k in levels]
+        nearest = min(around, key=lambda k: abs(levels[k] - vin)) if around else None
+        if nearest is None or abs(levels[nearest] - vin) > WINDOW_BELOW * lsb:
+            raise MeasureError(f"no level within {WINDOW_BELOW} LSB of {vin:.9g} V at {bits} bits")
+        chosen.append(nearest)
+
+    # Find the level above each chosen one
+    brackets = {}
+    for k, (low, high) in zip(chosen, windows):
+        if k + 1 in levels:
+            continue
+        bracket = window_bracket(seen, k + 1, low, high)
+        if bracket is None:
+            raise MeasureError(f"T[{k + 1}] lies outside the window {low:.9g} to {high:.9g} V at {bits} bits")
+        brackets[k + 1] = bracket
+    if brackets:
+        levels.update(halve_brackets(convert, brackets, seen, FINE_BISECTION_STEPS, label))
+    return fine_figures(bits, chosen, levels)
+
+
+def fine_figures(bits, chosen, levels):
+    """inl_Nbit_lsb over every level of {k: T[k]}, and dnl_Nbit_lsb of each
+    chosen code, both the largest magnitude against the least-squares line
+    through the levels."""
+    if not chosen or any(k not in levels or k + 1 not in levels for k in chosen):
+        raise MeasureError(f"the {bits}-bit DNL needs the level of each chosen code and the next")
+    ks = sorted(levels)
+    width, _ = measure.line_fit(ks, [levels[k] for k in ks])
+    inl = level_inl(ks, [levels[k] for k in ks])
+    dnl = [(levels[k + 1] - levels[k]) / width - 1 for k in chosen]
+    return {
+        f"inl_{bits}bit_lsb": max(abs(value) for value in inl),
+        f"dnl_{bits}bit_lsb": max(abs(value) for value in dnl),
+    }
+
+
+def cpu_seconds():
+    """User and system time of this process and its finished children."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def model_figures(program, folder, vin):
+    """The model's code at vin and its linearity at 8 bits, then its INL
+    and DNL at 9 and 10 bits and its 10-bit code at vin. Each mode's CPU time is printed."""
+    def convert(inputs, bits=8):
+        return run_model(program, folder, inputs, bits)
+
+    started = cpu_seconds()
+    (model_code,) = convert([vin])
+    figures = {"model_code": model_code}
+    figures.update(linearity(convert, folder))
+    print(f"model: 8 bits took {cpu_seconds() - started:.1f} s of CPU", flush=True)
+
+    for bits in FINE_BITS:
+        started = cpu_seconds()
+        figures.update(fine_linearity(lambda inputs: convert(inputs, bits), bits))
+        if bits == 10:
+            (figures["model_code_10bit"],) = convert([vin], 10)
+        print(f"model: {bits} bits took {cpu_seconds() - started:.1f} s of CPU", flush=True)
+    return figures
+
+
 # range
 
 def largest_magnitude(values):
@@ -496,19 +669,16 @@ def run(folder, header, netlist, vin, range_run):
     parameters = model_parameters(transfer, reference_slope, comparator, offset, integrator, input_bow, reference_bow)
     program = compile_model(folder, parameters)
 
-    def convert(inputs):
-        return run_model(program, folder, inputs)
-
     if range_run:
-        figures = range_figures(RANGE_INPUTS, transistor_codes, convert(RANGE_INPUTS))
+        figures = range_figures(RANGE_INPUTS, transistor_codes, run_model(program, folder, RANGE_INPUTS))
     else:
-        (model_code,) = convert([vin])
+        modelled = model_figures(program, folder, vin)
         figures = {
-            "code_difference": model_code - transistor_code,
-            "model_code": model_code,
+            "code_difference": modelled["model_code"] - transistor_code,
+            "model_code": modelled["model_code"],
             "transistor_code": transistor_code,
         }
-        figures.update(linearity(convert, folder))
+        figures.update(modelled)
     figures.update({
         "slope_ratio": parameters["SLOPE_RATIO"],
         "reference_slope_ua_per_v": 1e6 * reference_slope,
@@ -522,21 +692,43 @@ def run(folder, header, netlist, vin, range_run):
     return figures
 
 
+def model_alone(path, folder, vin):
+    """The model's figures with the parameters of a file, without the block benches."""
+    parameters = read_parameters(path)
+    os.makedirs(folder, exist_ok=True)
+    return model_figures(compile_model(folder, parameters), folder, vin)
+
+
 def main():
-    try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        print(f"model: {missing} is not set; run this bench through signoff", file=sys.stderr)
-        return 2
-    try:
-        vin = float(os.environ.get("SIGNOFF_VIN", DEFAULT_INPUT))
-        range_run = range_setting(os.environ.get("SIGNOFF_RANGE", "0"))
-        figures = run(folder, header, netlist, vin, range_run)
-    except (MeasureError, OSError, KeyError, ValueError) as error:
-        print(f"model: {error}", file=sys.stderr)
-        return 1
+    parser = argparse.ArgumentParser(description="Model bench, run through signoff at one corner.")
+    parser.add_argument("--parameters", metavar="FILE",
+                        help="convert in the model alone with the parameters of FILE (NAME VALUE a line)")
+    parser.add_argument("--folder", default=os.path.join(ROOT, "build", "model"),
+                        help="where the model alone is built and run")
+    parser.add_argument("--vin", type=float, default=DEFAULT_INPUT, help="input of the model's code, V")
+    arguments = parser.parse_args()
+
+    if arguments.parameters:
+        try:
+            figures = model_alone(arguments.parameters, arguments.folder, arguments.vin)
+        except (MeasureError, OSError) as error:
+            print(f"model: {error}", file=sys.stderr)
+            return 1
+    else:
+        try:
+            folder = os.environ["SIGNOFF_DIR"]
+            header = os.environ["SIGNOFF_HEADER"]
+            netlist = os.environ["SIGNOFF_NETLIST"]
+        except KeyError as missing:
+            print(f"model: {missing} is not set; run this bench through signoff", file=sys.stderr)
+            return 2
+        try:
+            vin = float(os.environ.get("SIGNOFF_VIN", DEFAULT_INPUT))
+            range_run = range_setting(os.environ.get("SIGNOFF_RANGE", "0"))
+            figures = run(folder, header, netlist, vin, range_run)
+        except (MeasureError, OSError, KeyError, ValueError) as error:
+            print(f"model: {error}", file=sys.stderr)
+            return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
