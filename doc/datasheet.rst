@@ -23,7 +23,7 @@ Block diagram
    vref --R--->| vi_conv |----->| rev_mirror |--->[steering pair]--------- dump
                +---------+      +------------+     ^ q, qb
                                                    |
-   clk ------> comparator (StrongARM, NAND SR latch)+--- q ---> decimator ---> code[7:0], done
+   clk ------> comparator (StrongARM, NAND SR latch)+--- q ---> decimator ---> code[9:0], done
                inn = vth                                         |
                                   reset gate <--- rstb <--- int_reset
 
@@ -81,18 +81,32 @@ the chip's logic instantiates beside it.
      - out
      - decision, high when the reference current was taken from int in
        that period. Connect it to the decimator's decision input.
+   * - en
+     - adc_analog and decimator
+     - in
+     - power-down, active low. Low turns the bias, both converters, the
+       followers and the vth divider off and resets the decimator. After it
+       rises the integrator is held 200 clocks longer than after rst_n.
+       Connect the same net to both blocks.
    * - rst_n
      - decimator
      - in
      - reset, active low
+   * - resolution[1:0]
+     - decimator
+     - in
+     - 0 for 8 bits (256 clocks a conversion), 1 for 9 bits (512), 2 or 3
+       for 10 bits (1024). Taken only during the 16-clock reset.
    * - decision
      - decimator
      - in
      - q of adc_analog
-   * - code[7:0]
+   * - code[9:0]
      - decimator
      - out
-     - count of ones over the last 256 clocks, 255 when it reaches 256
+     - count of ones over the last conversion, held at 255, 511 or 1023
+       for a full count. At 8 bits the code is code[7:0] and the upper bits
+       are low.
    * - done
      - decimator
      - out
@@ -100,8 +114,8 @@ the chip's logic instantiates beside it.
    * - int_reset
      - decimator
      - out
-     - high while rst_n is low, and after it rises until the falling edge
-       that follows the 16th rising edge
+     - high while rst_n or en is low, and after either rises until the
+       falling edge that follows the 16th rising edge (the 216th after en)
 
 Macro
 -----

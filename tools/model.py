@@ -165,12 +165,12 @@ def comparator_offset(times, clock, positive, negative, decision, threshold):
 
 def first_code(folder):
     """Code of the first conversion of a single-conversion run."""
-    names = ["done"] + [f"c{weight}" for weight in range(8)] + ["idd"]
+    names = ["done"] + [f"c{weight}" for weight in range(measure.CODE_BITS)] + ["idd", "en"]
     data = measure.read_columns(os.path.join(folder, "conversion.txt"), names)
     threshold = max(data["done"]) / 2
     if threshold < 0.3:
         raise MeasureError("done never rises")
-    found = measure.codes(data["x"], data["done"], [data[f"c{weight}"] for weight in range(8)],
+    found = measure.codes(data["x"], data["done"], [data[f"c{weight}"] for weight in range(measure.CODE_BITS)],
                           threshold, measure.CLOCK_PERIOD)
     if len(found) != 1:
         raise MeasureError(f"expected one conversion, found {len(found)}")
@@ -660,11 +660,11 @@ def run(folder, header, netlist, vin, range_run):
     # Transistor conversions, one after another
     if range_run:
         transistor_codes = [first_code(simulate(f"conversion_{input_label(point)}", "benches/conversion.sp",
-                                                header, netlist, folder, {"vin": point, "change": 1}))
+                                                header, netlist, folder, {"vin": point, "change": 1, "wake": 0}))
                             for point in RANGE_INPUTS]
     else:
         transistor_code = first_code(simulate("conversion", "benches/conversion.sp", header, netlist, folder,
-                                              {"vin": vin}))
+                                              {"vin": vin, "wake": 0}))
 
     parameters = model_parameters(transfer, reference_slope, comparator, offset, integrator, input_bow, reference_bow)
     program = compile_model(folder, parameters)

@@ -17,7 +17,7 @@ cancel and the design rests on matching.
  vref --R--->| vi_conv |------>| rev_mirror |------>[steering pair]------------ dump
              +---------+       +------------+           ^ q, qb
                                                         |
- clk ------> comparator (StrongARM, NAND SR latch) -----+--- q ---> decimator ---> code[7:0], done
+ clk ------> comparator (StrongARM, NAND SR latch) -----+--- q ---> decimator ---> code[9:0], done
              inn = vth                                                  |
                                    reset gate <--- rstb <--- int_reset -+
 ```
@@ -270,16 +270,19 @@ with vi_core alone drawn (design notes, conversions slower on the macro).
 | vref | adc_analog | in | 0.3 V reference |
 | clk | adc_analog | in | 10 MHz |
 | clk_out | adc_analog | out | clk through the macro's kit buffer, which also clocks the comparator; clocks the decimator |
+| en | adc_analog and decimator | in | high to run; low powers the bias, both converters, the followers and the vth divider down and acts as rst_n |
 | rst_n | decimator | in | active low; hold low at least 5 us after vdd is steady, and at least 15 us after the input changes |
+| resolution[1:0] | decimator | in | 0: 8 bits (256 clocks a conversion), 1: 9 bits (512), 2 or 3: 10 bits (1024); taken only while the integrator is held in reset |
 | decision | decimator | in | q of adc_analog |
-| code[7:0] | decimator | out | count of ones over 256 clocks, held at 255 for 256 |
+| code[9:0] | decimator | out | count of ones over a conversion, held at 255, 511 or 1023 for a full count; the 8-bit code is code[7:0] with the upper bits low |
 | done | decimator | out | high for one clock when a new code is loaded |
 
 Polarity at each inverter:
 
 | Signal | High means |
 |---|---|
-| int_reset (decimator out) | integrator held at vth, comparator clock gated off, q held low: while rst_n is low and until the falling clock edge after the 16th rising edge that follows |
+| int_reset (decimator out) | integrator held at vth, comparator clock gated off, q held low: while rst_n or en is low, and until the falling clock edge after the 16th rising edge that follows (216th after en rises) |
+| en (adc_analog and decimator in) | the modulator is powered; kit inverter inside adc_analog makes enb for the switches that hold the bias, the converters' outputs and the dump driver off |
 | rstb (adc_analog in, kit inverter from int_reset) | reset gate open, comparator clocked, the loop runs |
 | rst (inside adc_analog, kit inverter from rstb) | reset gate NMOS on |
 | q (adc_analog out, kit inverter from the comparator's qb) | the reference current was taken from int this period; counted as a one |
@@ -299,6 +302,22 @@ in C_int, so it is within one code of 256 Iin/Irev, the converters' own
 ratio, and the codes are exact in their sum. A conversion that counts 256
 ones repeats the reset sequence before the next one. A stopped clock needs
 rst_n again.
+
+Power-down. Take en low to turn the modulator off between readings. The bias
+core and its start-up, both converters, the vth and dump followers and the
+vth divider carry no current then, and the decimator holds int_reset high, so
+the comparator's clock is gated. The clock may keep running. After en rises,
+the decimator holds the integrator for 200 clocks (20 us: the bias starts and
+the PMOS mirrors recover from zero current), then for the usual 16, and the
+first code is done 47.2 us after en at 8 bits. A clock edge with rst_n low
+ends that wait, so after en rises keep rst_n high until the first done, or
+hold it low for at least 20 us with the clock running. en and rst_n are
+asynchronous resets, and the clock should run while either is low.
+
+Resolution. resolution selects 256, 512 or 1024 clocks a conversion. The
+decimator takes it at every clock of the 16-clock reset, so a change while
+counting waits for the next reset (rst_n, en or an overload). The code is
+2^N vin/vref for N bits.
 
 ## Records
 
