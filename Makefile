@@ -63,12 +63,12 @@ $(BUILD)/netlist/%.spice: xschem/%.sch
 TIAN_NETLIST = $(BUILD)/netlist/vi_core_tian.spice
 $(TIAN_NETLIST): $(BUILD)/netlist/vi_conv.spice $(BUILD)/netlist/rev_mirror.spice spice/vi_core.spice
 	{ sed -e '/^\.end$$/d' $(BUILD)/netlist/vi_conv.spice $(BUILD)/netlist/rev_mirror.spice; \
-	  sed -e '/^\.end$$/d' -e 's/^\.subckt vi_conv vdd vss inp out ibias vcp$$/.subckt vi_conv_tian vdd vss inp out ibias vcp src fb/' \
+	  sed -e '/^\.end$$/d' -e 's/^\.subckt vi_conv vdd vss inp out ibias vcp enb$$/.subckt vi_conv_tian vdd vss inp out ibias vcp enb src fb/' \
 	      -e 's/^XM2\([ab]\) x2 src tail /XM2\1 x2 fb tail /' $(BUILD)/netlist/vi_conv.spice; \
-	  sed -e '/^\.include /d' -e 's/^\(\.subckt vi_core .* vcp\)$$/\1 src fb/' -e 's/^\.subckt vi_core /.subckt vi_core_tian /' \
-	      -e 's/^xa \(.* vcp\) vi_conv$$/xa \1 src fb vi_conv_tian/' spice/vi_core.spice; } > $@
+	  sed -e '/^\.include /d' -e 's/^\(\.subckt vi_core .* vcp enb\)$$/\1 src fb/' -e 's/^\.subckt vi_core /.subckt vi_core_tian /' \
+	      -e 's/^xa \(.* vcp enb\) vi_conv$$/xa \1 src fb vi_conv_tian/' spice/vi_core.spice; } > $@
 	grep -q '^\.subckt vi_conv_tian .* src fb$$' $@ && grep -q '^XM2a x2 fb tail ' $@ && grep -q '^XM2b x2 fb tail ' $@ \
-	    && grep -q '^\.subckt vi_core_tian .* vcp src fb$$' $@ && grep -q '^xa .* src fb vi_conv_tian$$' $@ \
+	    && grep -q '^\.subckt vi_core_tian .* vcp enb src fb$$' $@ && grep -q '^xa .* src fb vi_conv_tian$$' $@ \
 	    || { rm -f $@; echo "$@: probe not placed"; exit 1; }
 
 # Tian probe against the stability bench's estimate, both inputs, three corners

@@ -20,10 +20,10 @@ xbias vdd 0 ibias_a ibias_b vcp vth ib_d bias
 Vin source 0 0
 Rin source vin 1k
 Rref source vref 1k
-xcore vdd 0 vin vref int iref iref irev ibias_a ibias_b vcp vi_core
+xcore vdd 0 vin vref int iref iref irev ibias_a ibias_b vcp 0 vi_core
 
 * integrator with its reset gate open
-xint vdd 0 int irev qs qsb rst rstb vth ib_d integrator
+xint vdd 0 int irev qs qsb rst rstb vth ib_d vdd 0 integrator
 Rrst rst 0 1k
 Rrstb vdd rstb 1k
 

@@ -16,11 +16,11 @@ Rin source vin 1k
 Rref source vref 1k
 
 * converters into the integrator, with ammeters
-xcore vdd 0 vin vref iin iref irev_in irev ibias_a ibias_b vcp vi_core
+xcore vdd 0 vin vref iin iref irev_in irev ibias_a ibias_b vcp 0 vi_core
 Viin iin hold 0
 Viref iref irev_in 0
 Virev steer irev 0
-xint vdd 0 hold steer q qb rst rstb vth ib_d integrator
+xint vdd 0 hold steer q qb rst rstb vth ib_d vdd 0 integrator
 
 * steering from int, reset gate closed
 Rq vdd q 1k

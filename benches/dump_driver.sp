@@ -15,11 +15,11 @@ Vin source 0 0.15
 Rin source vin 1k
 Vref refsource 0 0.3
 Rref refsource vref 1k
-xcore vdd 0 vin vref iin iref iref irev ibias_a ibias_b vcp vi_core
+xcore vdd 0 vin vref iin iref iref irev ibias_a ibias_b vcp 0 vi_core
 Vdv dv 0 0
 Bint int 0 v=v(vth)+v(dv)
 Vii iin int 0
-xint vdd 0 int irev q qb rst rstb vth ib_d integrator
+xint vdd 0 int irev q qb rst rstb vth ib_d vdd 0 integrator
 
 * q low, so dump carries the reference current as it does before each rise
 * of q; reset gate open

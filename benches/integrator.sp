@@ -26,10 +26,10 @@ Vin source 0 {0.3 * 32 / 65}
 Rin source vin 1k
 Vref refsource 0 0.3
 Rref refsource vref 1k
-xcore vdd 0 vin vref int iref iref irev ibias_a ibias_b vcp vi_core
+xcore vdd 0 vin vref int iref iref irev ibias_a ibias_b vcp 0 vi_core
 
 * integrator, reset released halfway through a high period
-xint vdd 0 int irev q qb rst rstb vth ib_d integrator
+xint vdd 0 int irev q qb rst rstb vth ib_d vdd 0 integrator
 
 * routes between the blocks, at or above what the drawn macro's extraction
 * gives them (42 fF on int, 4 fF on irev)

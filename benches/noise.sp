@@ -17,10 +17,10 @@ Vref source_b 0 dc 0.3 ac 1
 Rref source_b vref 1k
 
 * converters into int, with ammeters
-xcore vdd 0 vin vref iin iref iref irev ibias_a ibias_b vcp vi_core
+xcore vdd 0 vin vref iin iref iref irev ibias_a ibias_b vcp 0 vi_core
 Viin iin hold 0
 Virev steer irev 0
-xint vdd 0 hold steer q qb rst rstb vth ib_d integrator
+xint vdd 0 hold steer q qb rst rstb vth ib_d vdd 0 integrator
 
 * steering from int, reset gate closed
 Rq vdd q 1k

@@ -17,8 +17,8 @@ Vref source_b 0 dc {vin} ac 1
 Rref source_b vref 1k
 
 * converter A into int, converter B through the reversal mirror and steering pair
-xcore vdd 0 vin vref hold iref iref irev ibias_a ibias_b vcp vi_core
-xint vdd 0 hold irev q qb rst rstb vth ib_d integrator
+xcore vdd 0 vin vref hold iref iref irev ibias_a ibias_b vcp 0 vi_core
+xint vdd 0 hold irev q qb rst rstb vth ib_d vdd 0 integrator
 
 * steering from int, reset gate closed
 Rq vdd q 1k

@@ -19,8 +19,8 @@ Vin source 0 0.15
 Rin source vin 1k
 Vref refsource 0 0.3
 Rref refsource vref 1k
-xcore vdd 0 vin vref int iref iref irev ibias_a ibias_b vcp vi_core
-xint vdd 0 int irev q qb rst rstb vth ib_d integrator
+xcore vdd 0 vin vref int iref iref irev ibias_a ibias_b vcp 0 vi_core
+xint vdd 0 int irev q qb rst rstb vth ib_d vdd 0 integrator
 Rrst vdd rst 1k
 Rrstb rstb 0 1k
 Rq q 0 1k

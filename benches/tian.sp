@@ -17,8 +17,8 @@ Vref source_b 0 dc {vin}
 Rref source_b vref 1k
 
 * vi_core with converter A opened between src and the gate of M2
-xcore vdd 0 vin vref hold iref iref irev ibias_a ibias_b vcp src fb vi_core_tian
-xint vdd 0 hold irev q qb rst rstb vth ib_d integrator
+xcore vdd 0 vin vref hold iref iref irev ibias_a ibias_b vcp 0 src fb vi_core_tian
+xint vdd 0 hold irev q qb rst rstb vth ib_d vdd 0 integrator
 
 * probe: series source from the follower side to the feedback gate, shunt source into src
 Vprobe src fb dc 0 ac 1

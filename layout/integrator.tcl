@@ -137,17 +137,19 @@ proc integrator {} {
         {Mlp pmos 4 0.5 1 lp lp dref}
         {Mrp pmos 10 1 2 rstb int vth}
         {Mfp pmos 4 0.5 4 lp vss dump}
+        {Mholdp pmos 1 0.5 1 en lp vdd}
     }
     lassign [row $xstrip $yp up $pmos] xp ytopp
     ties n $xstrip [expr {$xp + 0.5}] $ytie vdd $ytopp
 
     # band: irev and int at the top, under the pair's stripes, and q and qb
     # below dump, so that no q or qb drop crosses int's track
-    set nets {vdd vss ib_d vth rstb rst nb dtail dx dref hn lp qb q dump int irev}
+    set nets {vdd vss ib_d vth rstb rst en enb nb dtail dx dref hn lp qb q dump int irev}
     set above [band [expr {$ytopp + 1.0}] $nets]
 
     # NMOS row: the input pair between dummies and tail halves, then the
-    # follower, a gap for int's riser, and the steering pair at the corner
+    # follower, a gap for int's riser, the steering pair and hn's power-down
+    # hold at the corner
     set yn [expr {$above + 1.0}]
     set nmos {
         {Mld nmos 2 4 1 nb lp vss}
@@ -167,6 +169,7 @@ proc integrator {} {
     lassign [row [expr {$xn + 1.5}] $yn down {{Ms1 nmos 1 0.5 1 q int irev}}] xs ytops
     lassign [row $xs $yn down {{Ms2 nmos 1 0.5 1 qb dump irev}}] xs ytops
     set xirev [lindex [lindex $::pins end-1] 1]
+    lassign [row $xs $yn down {{Mholdn nmos 1 0.13 1 enb hn vss}}] xs ytops
     set ytopn [expr {max($ytopn, $ytops)}]
     ties p $xstrip [expr {$xs + 0.5}] [expr {$ytopn + 1.2}] vss
 
@@ -203,14 +206,14 @@ proc integrator {} {
     pin irev $xirev $ytop 4
     pin int $xint $ytop 4
     drops
-    foreach net {q qb rst rstb vth ib_d} { set last($net) [lindex [lsort -real $::span($net)] end] }
+    foreach net {q qb rst rstb en enb vth ib_d} { set last($net) [lindex [lsort -real $::span($net)] end] }
     tracks {} 0 0
     foreach net {irev int} x [list $xirev $xint] {
         edgeport $net m4 [expr {$x - 0.15}] [expr {$ytop - 0.5}] [expr {$x + 0.15}] $ytop
     }
 
     # right-edge ports on their tracks
-    foreach net {q qb rst rstb vth ib_d} {
+    foreach net {q qb rst rstb en enb vth ib_d} {
         set y [lindex $::at(integrator,$net) 0]
         rect m3 $last($net) [expr {$y - 0.15}] $xright [expr {$y + 0.15}]
         edgeport $net m3 [expr {$xright - 0.5}] [expr {$y - 0.15}] $xright [expr {$y + 0.15}]

@@ -103,7 +103,8 @@ proc mirror_nets {device} {
 
 # One converter's amplifier: the OTA with its input pair in common-centroid
 # order (M1a M2a M2b M1b), the output stage and its current limit, the clamp,
-# the source followers, the leak device, the cascode and the compensation.
+# the source followers, the leak device, the cascode, the compensation and
+# the power-down hold of gate.
 # NMOS below the track band, PMOS above, Rz and the four Cc units at the right.
 # Sizes are the schematic's (xschem/vi_conv.sch, whose comments give the
 # reasons), with w per finger here.
@@ -121,6 +122,7 @@ proc amplifier {name} {
         {Mf1 nmos 1 0.13 1 gate f1 src}
         {Mf2 nmos 1 0.13 1 gate f2 f1}
         {Mf3 nmos 2 0.13 1 gate pd f2}
+        {Mhold nmos 1 0.13 1 enb gate vss}
     }
     set pmos {
         {Mb pmos 2 4 1 ibias ibias vdd}
@@ -134,7 +136,7 @@ proc amplifier {name} {
         {Mpr pmos 1 4 1 ibias cg vdd}
         {Mpc pmos 10 1 5 vcp out po}
     }
-    set nets {vss vdd ibias tail inp src x1 x2 gate s6 nl zc cg ra f1 f2 pd out po vcp}
+    set nets {vss vdd ibias tail inp src x1 x2 gate s6 nl zc cg ra f1 f2 pd out po vcp enb}
 
     # NMOS row over its substrate ties
     lassign [row 0 0 up $nmos] xn ytop
@@ -182,7 +184,7 @@ proc amplifier {name} {
     pin zc [expr {$xc - 2.0}] [expr {$yc + 10.6}] 4
 
     drops
-    tracks {vss vdd ibias inp src out pd po vcp} -3 [expr {$xc + 47.0}]
+    tracks {vss vdd ibias inp src out pd po vcp enb} -3 [expr {$xc + 47.0}]
 }
 
 # Reversal mirror: the input stack (Mi1 ... Mi7 under Mic) and the output stack
@@ -314,6 +316,16 @@ proc channel {side ox_amp ox_mir oy_mir ox_res} {
         hrect m3 $side $amp_end [expr {$::xa + 0.8}] [expr {$y - 0.15}] [expr {$y + 0.15}]
         portlabel $name m3 [gx $side [expr {$::xa + 0.5}]] $y
     }
+
+    # enb on a riser of its own, down to its crossing under the array
+    set y [lindex $::at(amp,enb) 0]
+    set x [expr {$::xa + 7.5}]
+    hrect m3 $side $amp_end [expr {$x + 0.15}] [expr {$y - 0.15}] [expr {$y + 0.15}]
+    set x [gx $side $x]
+    rect m4 [expr {$x - 0.15}] [expr {$::ycross(enb) - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    cut via3 $x $y
+    cut via3 $x $::ycross(enb)
+
     if {$side eq "A"} {
         portlabel vdd m4 [gx $side [dict get $risers vdd]] [lindex [dict get $ys vdd] 0]
         portlabel vss m4 [gx $side [dict get $risers vss]] [lindex [dict get $ys vss] 0]
@@ -342,6 +354,7 @@ proc core {} {
     set oy_mir [expr {[lindex $res 3] + 3.0 - [lindex $mir 1]}]
     set ::ycross(vdd) [expr {[lindex $res 3] + 1.0}]
     set ::ycross(vcp) [expr {[lindex $res 3] + 2.2}]
+    set ::ycross(enb) [expr {min([lindex $res 1], [lindex $amp 1]) - 1.5}]
     place res_array xres 0 0 A
     foreach side {A B} {
         set s [string tolower $side]
@@ -371,6 +384,17 @@ proc core {} {
         rect m3 [expr {$xe - 0.5}] [expr {$y - 0.15}] [expr {$xe + 0.5}] [expr {$y + 0.15}]
         portlabel $name m3 $xe $y
     }
+
+    # enb across under the array between the two risers, then down over the
+    # reversal mirror on metal5 to a port at the bottom edge, beside side A's
+    # lanes in the macro
+    set x [expr {$::xa + 7.5}]
+    set y $::ycross(enb)
+    set bottom [expr {$oy_rev + [lindex $rev 1]}]
+    rect m3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {[gx B $x] + 0.15}] [expr {$y + 0.15}]
+    rect via4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect m5 [expr {$x - 0.25}] $bottom [expr {$x + 0.25}] [expr {$y + 0.2}]
+    edgeport enb m5 [expr {$x - 0.25}] $bottom [expr {$x + 0.25}] [expr {$bottom + 0.5}]
 }
 
 # Draw the core and write it where the Makefile asks; an error writes nothing

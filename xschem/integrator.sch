@@ -18,6 +18,8 @@ C {iopin.sym} -300 -490 0 0 {name=p8 lab=rst}
 C {iopin.sym} -300 -460 0 0 {name=p9 lab=rstb}
 C {iopin.sym} -300 -430 0 0 {name=p10 lab=vth}
 C {iopin.sym} -300 -400 0 0 {name=p11 lab=ib_d}
+C {iopin.sym} -300 -370 0 0 {name=p12 lab=en}
+C {iopin.sym} -300 -340 0 0 {name=p13 lab=enb}
 
 T {steering switch from int, 1/0.5: its channel is a sixteenth of the former 4/2 one, which irev recharged at each change; drops under 60 mV at 5 uA at ss_cold} 60 -640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -600 0 0 {name=Ms1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -188,6 +190,18 @@ C {lab_pin.sym} 420 1130 0 0 {name=l256 lab=dump}
 C {lab_pin.sym} 380 1160 0 0 {name=l257 lab=lp}
 C {lab_pin.sym} 420 1190 0 0 {name=l258 lab=vss}
 C {lab_pin.sym} 420 1160 0 0 {name=l259 lab=vdd}
+T {power-down hold of hn: enb high turns Mfn off with ib_d gone; 1/0.13 because minimum L has the highest threshold hot, 3 nA off at ff_hot against the 1.8 uA of Mlu} 1260 1120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1160 0 0 {name=Mholdn l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1130 0 0 {name=l262 lab=hn}
+C {lab_pin.sym} 1180 1160 0 0 {name=l263 lab=enb}
+C {lab_pin.sym} 1220 1190 0 0 {name=l264 lab=vss}
+C {lab_pin.sym} 1220 1160 0 0 {name=l265 lab=vss}
+T {power-down hold of lp: en low turns Mfp off; 1/0.5 because the PMOS leaks least at long L, 0.7 nA off at ff_hot (7 nA at 0.13 um)} 1660 1120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1160 0 0 {name=Mholdp l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 1130 0 0 {name=l266 lab=vdd}
+C {lab_pin.sym} 1580 1160 0 0 {name=l267 lab=en}
+C {lab_pin.sym} 1620 1190 0 0 {name=l268 lab=lp}
+C {lab_pin.sym} 1620 1160 0 0 {name=l269 lab=vdd}
 T {dref hold, 14 um square (0.3 pF): the loop's dominant pole, 1 to 4 MHz, for a crossover of 7 to 12 MHz with 68 degrees of phase margin or more at every corner} 860 1120 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 1160 0 0 {name=Cdr model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 1130 0 0 {name=l260 lab=dref}

@@ -15,6 +15,7 @@ C {iopin.sym} -300 -1040 0 0 {name=p3 lab=inp}
 C {iopin.sym} -300 -1010 0 0 {name=p4 lab=out}
 C {iopin.sym} -300 -980 0 0 {name=p5 lab=ibias}
 C {iopin.sym} -300 -950 0 0 {name=p6 lab=vcp}
+C {iopin.sym} -300 -920 0 0 {name=p7 lab=enb}
 
 T {bias diode, 1 uA from the bias cell} 60 -940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -900 0 0 {name=Mb l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -130,6 +131,13 @@ C {lab_pin.sym} 2420 -930 0 0 {name=l61 lab=vdd}
 C {lab_pin.sym} 2380 -900 0 0 {name=l62 lab=cg}
 C {lab_pin.sym} 2420 -870 0 0 {name=l63 lab=gate}
 C {lab_pin.sym} 2420 -900 0 0 {name=l64 lab=vss}
+
+T {power-down hold: enb high pulls gate to vss, so the followers stay off with the bias gone; 1/0.13 because minimum L has the highest threshold hot, 3 nA off at ff_hot (22 nA at 0.5 um) against the 4 uA of M7} 2460 -640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -600 0 0 {name=Mhold l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 -630 0 0 {name=l400 lab=gate}
+C {lab_pin.sym} 2380 -600 0 0 {name=l401 lab=enb}
+C {lab_pin.sym} 2420 -570 0 0 {name=l402 lab=vss}
+C {lab_pin.sym} 2420 -600 0 0 {name=l403 lab=vss}
 
 T {follower, 1 of 3 in series: minimum L for the highest threshold hot, 1 um for least current at 0 V} 60 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=Mf1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
