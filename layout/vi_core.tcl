@@ -385,9 +385,8 @@ proc core {} {
         portlabel $name m3 $xe $y
     }
 
-    # enb across under the array between the two risers, then down over the
-    # reversal mirror on metal5 to a port at the bottom edge, beside side A's
-    # lanes in the macro
+    # enb across under the array, then down over the reversal mirror on
+    # metal5 to its port at the bottom edge
     set x [expr {$::xa + 7.5}]
     set y $::ycross(enb)
     set bottom [expr {$oy_rev + [lindex $rev 1]}]

@@ -190,13 +190,13 @@ C {lab_pin.sym} 420 1130 0 0 {name=l256 lab=dump}
 C {lab_pin.sym} 380 1160 0 0 {name=l257 lab=lp}
 C {lab_pin.sym} 420 1190 0 0 {name=l258 lab=vss}
 C {lab_pin.sym} 420 1160 0 0 {name=l259 lab=vdd}
-T {power-down hold of hn: enb high turns Mfn off with ib_d gone; 1/0.13 because minimum L has the highest threshold hot, 3 nA off at ff_hot against the 1.8 uA of Mlu} 1260 1120 0 0 0.2 0.2 {}
+T {power-down hold of hn, on while enb is high, keeps Mfn off with ib_d gone. Minimum L has the highest threshold hot, so it leaks 3 nA at ff_hot against 1.8 uA in Mlu} 1260 1120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1160 0 0 {name=Mholdn l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1130 0 0 {name=l262 lab=hn}
 C {lab_pin.sym} 1180 1160 0 0 {name=l263 lab=enb}
 C {lab_pin.sym} 1220 1190 0 0 {name=l264 lab=vss}
 C {lab_pin.sym} 1220 1160 0 0 {name=l265 lab=vss}
-T {power-down hold of lp: en low turns Mfp off; 1/0.5 because the PMOS leaks least at long L, 0.7 nA off at ff_hot (7 nA at 0.13 um)} 1660 1120 0 0 0.2 0.2 {}
+T {power-down hold of lp, on while en is low, keeps Mfp off. The PMOS leaks least at long L, 0.7 nA at ff_hot (7 nA at 0.13 um)} 1660 1120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1160 0 0 {name=Mholdp l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 1130 0 0 {name=l266 lab=vdd}
 C {lab_pin.sym} 1580 1160 0 0 {name=l267 lab=en}

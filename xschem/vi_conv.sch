@@ -132,7 +132,7 @@ C {lab_pin.sym} 2380 -900 0 0 {name=l62 lab=cg}
 C {lab_pin.sym} 2420 -870 0 0 {name=l63 lab=gate}
 C {lab_pin.sym} 2420 -900 0 0 {name=l64 lab=vss}
 
-T {power-down hold: enb high pulls gate to vss, so the followers stay off with the bias gone; 1/0.13 because minimum L has the highest threshold hot, 3 nA off at ff_hot (22 nA at 0.5 um) against the 4 uA of M7} 2460 -640 0 0 0.2 0.2 {}
+T {power-down hold, on while enb is high, keeps the followers off with the bias gone. Minimum L has the highest threshold hot, so it leaks 3 nA at ff_hot (22 nA at 0.5 um) against 4 uA in M7} 2460 -640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -600 0 0 {name=Mhold l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 -630 0 0 {name=l400 lab=gate}
 C {lab_pin.sym} 2380 -600 0 0 {name=l401 lab=enb}
