@@ -80,7 +80,7 @@ proc macro {} {
     set xi [expr {-41.0 - ($irev_local + 0.15)}]
     set yi [expr {$row_top - [lindex $integ 3]}]
     set integ_right [expr {$xi + [lindex $integ 2]}]
-    set xc [expr {$integ_right + 10.0 - [lindex $comp 0]}]
+    set xc [expr {$integ_right + 12.0 - [lindex $comp 0]}]
     set yc [expr {$row_top - 10.0 - [lindex $comp 3]}]
     set comp_right [expr {$xc + [lindex $comp 2]}]
     set xb [expr {$comp_right + 12.0 - [lindex $bias 0]}]
@@ -103,7 +103,7 @@ proc macro {} {
     set kit_right [expr {$xk - 2.0}]
 
     # vi_core ports
-    foreach name {vin iin ibias_a vref iref ibias_b irev_in irev vdd vss vcp} {
+    foreach name {vin iin ibias_a vref iref ibias_b irev_in irev vdd vss vcp enb} {
         set at($name) [port_at vi_core $name 0 0]
     }
     foreach name {irev int q qb rst rstb vth ib_d en enb vss vdd} {
@@ -148,8 +148,10 @@ proc macro {} {
     pin iref [expr {2.0 * $axis + 9.6}] $lane_end 4
     pin iref -43.0 [lindex $at(irev_in) 1] 4
 
-    # the integrator's side ports and the comparator's inputs meet in the gap
-    # between them; vth and ib_d come from the bias cell's left edge
+    # the integrator's side ports and the comparator's inputs meet in the
+    # 12 um gap between them, which holds a metal4 drop a micron for the
+    # integrator's nine side nets; vth and ib_d come from the bias cell's
+    # left edge
     set gap [expr {$integ_right + 1.5}]
     set x_int [expr {$gap + 0.0}]
     set x_vth [expr {$gap + 1.0}]
@@ -166,7 +168,10 @@ proc macro {} {
     set x_enb [expr {$gap2 + 2.0}]
     set x_en [expr {$gap2 + 3.0}]
     pin enb $x_enb [lindex $at(bias_enb) 1] 4
-    VI_CORE_ENB
+    lassign $at(enb) x y
+    vwire m5 $x $y $lane_end 0.5
+    cut via4 $x $lane_end
+    pin enb $x $lane_end 4
     band [expr {$row_top + 1.0}] {iref int ibias_a vcp ibias_b vth ib_d enb}
     drops
     tracks
@@ -212,8 +217,9 @@ proc macro {} {
     # Bottom band under the comparator: clock, reset and decision nets
     set x_rst [expr {$gap + 6.0}]
     set x_rstb [expr {$gap + 7.0}]
-    INTEGRATOR_EN
-    foreach {net port x} [list rst int_rst $x_rst rstb int_rstb $x_rstb] {
+    set x_int_en [expr {$gap + 8.0}]
+    set x_int_enb [expr {$gap + 9.0}]
+    foreach {net port x} [list rst int_rst $x_rst rstb int_rstb $x_rstb en int_en $x_int_en enb int_enb $x_int_enb] {
         lassign $at($port) xp yp
         hwire m3 $yp $xp $x
         cut via3 $x $yp
