@@ -16,13 +16,13 @@
 .param reset_time={change ? 15u : 5u}
 
 * With wake 1 the run starts powered down (en low) and en rises at 4.025 us.
-* The decimator holds the reset for 200 + 16 clocks, the first conversion
+* The decimator holds the reset for 500 + 16 clocks, the first conversion
 * follows, then rst_n is low for the 15 us of a channel change with the input
 * unchanged, and a second conversion follows. A code is done 1.6 us and a
-* conversion after rst_n rises, and 20 us later after en rises.
+* conversion after rst_n rises, and 50 us later after en rises.
 .param conversion_time={25.6u * (resolution == 0 ? 1 : resolution == 1 ? 2 : 4)}
 .param en_time=4.025u
-.param wake_done={en_time + 21.6u + conversion_time}
+.param wake_done={en_time + 51.6u + conversion_time}
 .param second_reset={wake_done + 0.5u}
 .csparam tstop={wake ? second_reset + 15u + 1.6u + conversion_time + 0.2u
 +                    : reset_time + 1.8u + conversion_time + supply_step*25.6u}
@@ -56,6 +56,12 @@ Rrst rst_source rst_n 1k
 Ven en_source 0 pwl(0 {wake ? 0 : vdd} {en_time} {wake ? 0 : vdd} {en_time + 0.1n} {vdd})
 Ren en_source en 1k
 
+* the decimator's en: the same, but high for the first 10 ns. An event-driven
+* model applies an asynchronous reset only on its falling edge, which silicon
+* applies from the level, and with en low the macro's clock gate gives the
+* decimator no clock edge that would apply it either
+Vendec en_dec 0 pwl(0 {vdd} 10n {vdd} 10.1n {wake ? 0 : vdd} {en_time} {wake ? 0 : vdd} {en_time + 0.1n} {vdd})
+
 * resolution: 0, 1 or 2 for 8, 9 or 10 bits
 Vres1 res1 0 {resolution >= 2 ? vdd : 0}
 Vres0 res0 0 {resolution == 1 ? vdd : 0}
@@ -70,7 +76,7 @@ Rref vref_source vref 1k
 xadc vdd 0 vin vref clock_in rstb q clk en adc_analog
 
 * decimator: the first node of each bracket is the vector's top bit
-abridge_in [res1 res0 en q rst_n clk] [res1_d res0_d en_d bit_d rst_n_d clk_d] to_digital
+abridge_in [res1 res0 en_dec q rst_n clk] [res1_d res0_d en_d bit_d rst_n_d clk_d] to_digital
 .model to_digital adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 adecimator [res1_d res0_d en_d bit_d rst_n_d clk_d]
 + [int_reset_d done_d c9_d c8_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d] decimator

@@ -65,11 +65,12 @@ the chip's logic instantiates beside it.
    * - clk
      - adc_analog
      - in
-     - 10 MHz clock, into the macro's kit buffer (sg13g2_buf_1)
+     - 10 MHz clock, into the macro's kit clock gate (sg13g2_lgcp_1)
    * - clk_out
      - adc_analog
      - out
-     - clk through that buffer, which also clocks the comparator. Clock the
+     - clk through that gate, which also clocks the comparator. Low while
+       en is low; its first edge after en rises is a whole one. Clock the
        decimator from it, so that both see the same edge.
    * - rstb
      - adc_analog
@@ -86,7 +87,7 @@ the chip's logic instantiates beside it.
      - in
      - power-down, active low. Low turns the bias, both converters, the
        followers and the vth divider off and resets the decimator. After it
-       rises the integrator is held 200 clocks longer than after rst_n.
+       rises the integrator is held 500 clocks longer than after rst_n.
        Connect the same net to both blocks.
    * - rst_n
      - decimator
@@ -115,18 +116,20 @@ the chip's logic instantiates beside it.
      - decimator
      - out
      - high while rst_n or en is low, and after either rises until the
-       falling edge that follows the 16th rising edge (the 216th after en)
+       falling edge that follows the 16th rising edge (the 516th after en)
 
 Macro
 -----
 
 .. image:: adc_analog_layout.png
 
-adc_analog is one drawn macro of 505.8 by 601.7 um (0.304 mm2, its GDS at
-commit 46b7100, `make layout`; the pin places below are its labels): vi_core on
-top, and under it the integrator, the comparator and the bias cell, with the
-clock buffer and the two inverters under the comparator. Every pin is on
-metal at the macro's edge.
+adc_analog is one drawn macro of 508.5 by 603.5 um (0.307 mm2, its GDS from
+`make layout` at the commit of the Electrical characteristics' run; the pin
+places below are its labels, read back with KLayout): vi_core on top, and
+under it the integrator, the comparator and the bias cell, with the clock
+gate and the three inverters under the comparator. Every pin is on metal at
+the macro's edge. `make views` writes the macro's GDS, its LEF from Magic,
+a CDL netlist and the real-number model into build/views/.
 
 .. list-table::
    :header-rows: 1
@@ -147,10 +150,10 @@ metal at the macro's edge.
      - left
      - TopMetal1 strap, 2 um high, the whole width
      - y 3.65 to 5.65
-   * - clk, clk_out, rstb, q
+   * - clk, clk_out, rstb, q, en
      - bottom
      - Metal4, 0.3 um wide
-     - x 233.7, 234.7, 235.7, 236.7
+     - x 247.4, 248.4, 249.4, 250.4, 251.4
 
 Place the macro so that no other signal runs over it: its metal5 lanes run
 over vi_core, and int and vth are routed on Metal3 and Metal4 beside the

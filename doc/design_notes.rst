@@ -1441,3 +1441,185 @@ Rows that moved on the macro
     opened in both (copies of the deck that saved int and vth, 2026-12-25,
     about 06:45 UTC). The cause at 0.07 V was not found, and the row is on
     the pending list.
+
+Power-down and waking
+---------------------
+
+en low turns the modulator off: in the bias cell Mpu holds pg at vdd, Mng
+and Mss hold ng and su at vss, and Mdv opens the vth divider; in each
+converter Mhold holds the output stage's gate at vss; in the integrator
+Mholdn and Mholdp turn the dump follower off. The decimator takes en as a
+reset of its own and, after en rises, holds the integrator for a wake-up
+wait before the usual 16 clocks (BR4). The rows standby_current,
+wake_code and wake_time read the conversion bench's default run at
+0.15 V, which starts with en low; standby_current_low, wake_code_low and
+wake_time_low have runs of their own at 0.01 V. A row at vin = 0.15 V would
+have been a second run of the default's conditions, since signoff runs a
+row with no `at` apart from one at the deck's default value.
+
+The first transistor runs of the power-down (`signoff sim
+signoff/iglootelemetry.toml conversion -j 6 --out build/signoff/conv_all`
+on the sources of ac2e0cd, 2026-12-25, 11:40 to 11:59 UTC) missed three
+rows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_cold
+     - ff_hot
+   * - standby_current (uA)
+     - 0.87
+     - 0.63
+     - 2.01
+   * - wake_code_low (code)
+     - -2
+     - -6
+     - -1
+   * - wake_code (code)
+     - 0
+     - 0
+     - 0
+
+The notes below found the causes with one-off copies of the conversion
+deck on the macro's extraction (not kept in the project): 3.5 us with en
+low and the clock running or held low, with the current averaged from 1.5
+to 3.5 us and each device's current printed from ngspice's ``show``, and
+runs with en rising at 1 us, the integrator held in reset and vin at
+0.01 V, which integrated the input converter's output current.
+
+Clock buffer that switched in power-down
+    The kit buffer that clocks the comparator and clk_out switched at 10 MHz
+    with en low: 0.62 to 0.67 uA of supply current at every corner, most of
+    it the clk_out and comparator clock routes. It is now the kit's clock
+    gate sg13g2_lgcp_1 with en on GATE, so clk_out stays low in
+    power-down and its first edge after en rises is a whole one. The gate's
+    own clock inverters still switch: 0.15 uA at tt (0.166 uA with the clock
+    running against 0.021 uA with it held). An AND of clk and en ahead of
+    the gate would stop them, but its output rises with en while clk is
+    high, and the gate's latch, still open then, could pass that as a short
+    first pulse to the decimator at the release of its reset, so the gate
+    has no AND ahead of it.
+
+Divider switch at the bottom
+    Mdv sat between the divider's lower end and vss, so with en low the
+    divider and mid rose to vdd, the follower gate hn with them, and Mon1
+    drove vth to about 1.18 V. vth and int then moved through the reset
+    gate, and at tt the first 4 us with en low drew 0.28 uA more than the
+    clock, from Mon1 charging them. Mdv is now a PMOS between vdd and the
+    divider's upper end (4/0.5 um, about 3 kOhm, 0.8 % of the upper half),
+    so the divider, mid, hn and lp fall to vss, Mon1 is off and Mop1
+    pulls vth down.
+
+Bias lines left floating
+    With the bias core off, ib_a, ib_b and ib_d floated about 0.19 V under
+    vdd at ff_hot, where the leakage of the bias cell's sinks balanced
+    their diodes, and every mirror of them leaked: M7 in each converter
+    (63 nA, into the gate node that Mhold holds down) and the dump driver's
+    tail through nb. Mpua, Mpub and Mpud (0.5/0.5 um PMOS, gate en) now
+    hold all three at vdd. At ff_hot the supply current with en low and the
+    clock running went from 1.20 to 0.84 uA (0.67 uA with the clock held).
+    The divider switch's on-resistance now sits in the upper half, so vth
+    stands about 2 mV lower than with the switch at the bottom, and the
+    integrator bench at tt read charge_per_change +0.428 fC against
+    +0.391 fC on the sources of ac2e0cd (`signoff sim
+    signoff/integrator.toml integrator --corner tt` on each, 2026-12-25,
+    about 12:40 UTC); the row was missed before and is still pending.
+
+Leakage that stays at ff_hot
+    At ff_hot an sg13_lv NMOS of 0.5 um length with its gate at its source
+    and vdd across it leaks about 30 nA a micron. The largest shares left
+    are the converters' clamps Mc (4/0.5 um, 124 nA each, from vdd into
+    the gate node that Mhold holds at vss), the bias core's Mn2 under Mpu
+    (66 nA), the reversal mirror's output stack (48 nA) and the dump
+    follower Mfn (45 nA). A series switch in each converter's clamp would
+    take the largest share, at the price of a device in the matched core.
+
+Waking from zero current
+    With en low each converter's mirror gate pd rises to vdd. After en rises
+    the bias core starts within 2 us and the source node settles within
+    8 us, but pd then slews down on the input current alone: at 0.01 V,
+    0.17 uA into about 17 pF of gate, 10 mV a microsecond at tt, and the
+    output current only starts to flow about 20 us after en at tt and 35 us
+    after en at ss_cold. The review had allowed 15 us for this (BR4). The
+    charge of a 25.6 us window at ss_cold and 0.01 V, with the integrator
+    held and the window starting a given time after en, against 3.95 pC
+    with en high throughout:
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Start after en (us)
+         - Charge (pC)
+         - Short by (LSB)
+       * - 21.6 (200 clocks)
+         - 1.26
+         - 5.8
+       * - 36.6
+         - 3.40
+         - 1.2
+       * - 41.6
+         - 3.72
+         - 0.50
+       * - 46.6
+         - 3.84
+         - 0.24
+       * - 51.6 (500 clocks)
+         - 3.87
+         - 0.17
+       * - 56.6
+         - 3.89
+         - 0.14
+
+    One LSB is Irev times 100 ns, 0.46 pC. The wait is now 500 clocks
+    (rtl/decimator.sv), so the first code is done 77.2 us after en at
+    8 bits, and the rows wake_time and wake_time_low hold it at most 78 us
+    (48 us before, for the 200 clocks). The shorter wait gave a first code
+    wrong by 6 at ss_cold; the longer one costs 30 us of every wake-up run.
+    A pull-down of pd for the first microseconds after en would make the
+    wait short again, at the price of a device and a port in the matched
+    core.
+
+Decimator that missed its power-on reset
+    With the clock gate in place, every wake-up run of `signoff sim
+    signoff/iglootelemetry.toml conversion -j 6 --out
+    build/signoff/conv_new` (2026-12-25, 12:10 to 12:33 UTC) found three or
+    four codes where the deck expects two: the first conversion came 32 us
+    after en, with no wake-up wait. The decimator's flops take en as an
+    asynchronous reset, which silicon applies from the level, but its
+    event-driven model applies only on an edge, and en is low from the
+    run's start. Before, the kit buffer clocked the decimator while en was
+    low and each clock edge applied the reset; the gate gives it no edge.
+    The conversion deck now feeds the decimator an en that is high for the
+    first 10 ns (en_dec), so the model sees the falling edge that the
+    level stands for. The seven wake-up runs were then run again from the
+    same folders, with their run.sp files given that source by a one-off
+    script and ngspice and tools/measure.py called directly, not through
+    signoff (12:33 to 12:58 UTC).
+
+With all of the above, those runs read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_cold
+     - ff_hot
+   * - standby_current, standby_current_low (uA)
+     - 0.158
+     - 0.139
+     - 0.835
+   * - wake_code, wake_code_low (code)
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - wake_time, wake_time_low (us)
+     - 77.2
+     - 77.2
+     - 77.2
+
+The same folders held the other conversion rows at every corner, unchanged
+from the runs of ac2e0cd: 65 at 0.075 V, 248 at 0.29 V, no code change
+from the supply step, and 512 for the 10-bit conversion at tt.

@@ -474,6 +474,29 @@ Figures marked est. are hand estimates.
        drawn, so it does not read better than the silicon: +0.54 fC at
        ff_hot, missed and pending (design notes, dump driven from int).
        Closed; the row itself is open.
+   * - BR4
+     - A power-down that held int could not: with the followers off nothing
+       drives vth or dump. After en the PMOS mirrors recover from zero
+       current, the bias may take 20 us to start, and the vth divider
+       (about 3.5 uA) was left on.
+     - Blocks the wake-up row
+     - en low acts as rst_n in the decimator and powers the bias core, its
+       start-up, both converters, both followers and the vth divider down;
+       the bias cell holds pg, ng, su and its three bias lines at their
+       rails, the divider's switch sits at its top so that the followers'
+       gates fall with it, and a kit clock gate stops clk_out. After en
+       the decimator holds the integrator for 500 clocks, then the usual
+       16: the mirrors' gates slew from vdd on the input current alone,
+       which took about 45 us at ss_cold and 0.01 V, against the 15 us
+       that the finding allowed (design notes, power-down and waking).
+     - Rows standby_current, wake_code and wake_time at 0.15 V and their
+       _low twins at 0.01 V, at every corner, on the macro's extraction:
+       0.84 uA at ff_hot (at most 1), a first code equal to the code after
+       a channel change at every corner and input (within one), and
+       77.2 us from en to its done (at most 78), in the runs that the
+       design notes name. The decimator's testbench checks the 516-clock
+       wait after en (wake_up_length, power_down_pulse,
+       power_down_in_reset). Met.
    * - BR5
      - The model's input current was a straight line, but the converters'
        bow is 0.22 LSB at ss_cold.

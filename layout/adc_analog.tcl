@@ -90,12 +90,12 @@ proc macro {} {
     place comparator xcmp $xc $yc A
     place bias xbias $xb $yb A
 
-    # kit cells under the comparator, abutted: clock buffer, reset inverter,
+    # kit cells under the comparator, abutted: clock gate, reset inverter,
     # decision inverter, power-down inverter
     set ykit [expr {$yc + [lindex $comp 1] - 30.0}]
     set xk [expr {$xc + 4.0}]
     set kit_left $xk
-    foreach {cell inst} {sg13g2_buf_1 xclock sg13g2_inv_1 xrst sg13g2_inv_1 xq sg13g2_inv_1 xen} {
+    foreach {cell inst} {sg13g2_lgcp_1 xclock sg13g2_inv_1 xrst sg13g2_inv_1 xq sg13g2_inv_1 xen} {
         place $cell $inst $xk $ykit A
         set kit($inst) $xk
         set xk [expr {$xk + [lindex [bbox $cell] 2] + 2.0}]
@@ -231,11 +231,11 @@ proc macro {} {
     pin clk_out {*}$at(cmp_clk) 4
     pin rstb {*}$at(cmp_en) 4
     set ports_x [expr {$kit_right + 3.0}]
-    foreach {cell inst pins} {sg13g2_buf_1 xclock {A clk X clk_out} sg13g2_inv_1 xrst {A rstb Y rst} sg13g2_inv_1 xq {A qb Y q}
+    foreach {cell inst pins} {sg13g2_lgcp_1 xclock {CLK clk GATE en GCLK clk_out} sg13g2_inv_1 xrst {A rstb Y rst} sg13g2_inv_1 xq {A qb Y q}
             sg13g2_inv_1 xen {A en Y enb}} {
         foreach {name net} $pins {
             lassign [port_at $cell $name $kit($inst) $ykit] x y
-            if {$name eq "Y"} { set y [expr {$ykit + 2.8}] }
+            if {$name in {Y GCLK}} { set y [expr {$ykit + 2.8}] }
             pin $net $x $y
         }
     }

@@ -122,7 +122,6 @@ proc bias {} {
         {Mon1 nmos 2 0.5 12 hn vdd vth}
         {Mng nmos 1 0.5 1 enb ng vss}
         {Mss nmos 1 0.5 1 enb su vss}
-        {Mdv nmos 2 0.5 1 en d12 vss}
     }
     lassign [mixed_row 0 0 up $nmos] xn ytop
     ties p 0 [expr {$xn + 0.5}] -1.5 vss
@@ -139,17 +138,22 @@ proc bias {} {
         {Mdp pmos 4 0.5 1 lp lp mid}
         {Mop1 pmos 4 0.5 12 lp vss vth}
         {Mpu pmos 1 0.5 1 en pg vdd}
+        {Mdv pmos 4 0.5 1 enb d12 vdd}
+        {Mpua pmos 0.5 0.5 1 en ib_a vdd}
+        {Mpub pmos 0.5 0.5 1 en ib_b vdd}
+        {Mpud pmos 0.5 0.5 1 en ib_d vdd}
     }
     set yp [expr {$above + 1.0}]
     lassign [mixed_row 0 $yp down $pmos] xp ytopp
     set ywell [expr {$ytopp + 1.5}]
     ties n 0 [expr {$xp + 0.5}] $ywell vdd $yp
 
-    # Rs as ten units, then the vdd/2 divider as twelve
+    # Rs as ten units, then the vdd/2 divider as twelve from vss up to its
+    # switch Mdv
     set xr [expr {max($xn, $xp) + 3.0}]
     set d [resistor_row Rs 1 28.8 10 [expr {$xr + 0.46}] -1.5 rs {10 vss}]
     set xd [expr {[lindex [dict get $d bounds] 2] + 3.0}]
-    set d [resistor_row Rd 0.5 57.6 12 [expr {$xd + 0.46}] -1.5 vdd {6 mid 12 d12}]
+    set d [resistor_row Rd 0.5 57.6 12 [expr {$xd + 0.46}] -1.5 vss {6 mid 12 d12}]
     set xright [lindex [dict get $d bounds] 2]
     set ydiv [lindex [dict get $d bounds] 3]
 

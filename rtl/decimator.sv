@@ -13,9 +13,11 @@ module decimator (
 
   localparam int RESET_CLOCKS = 16;
 
-  // After en rises the bias starts (under 5 us) and the PMOS mirrors
-  // recover from zero current (15 us) before the usual reset begins.
-  localparam int WAKE_CLOCKS = 200;
+  // After en rises the bias starts (under 3 us) and the PMOS mirrors'
+  // gates slew down from vdd on the input current alone, which at 0.01 V
+  // takes about 45 us at ss_cold (design notes, waking from zero current),
+  // before the usual reset begins.
+  localparam int WAKE_CLOCKS = 500;
 
   logic        clear_n;
   logic        sample;

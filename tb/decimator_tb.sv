@@ -7,7 +7,7 @@ module decimator_tb;
   localparam real VREF = 0.3;
   localparam int  CLOCK_LIMIT = 150000;
   localparam int  RESET_CLOCKS = 16;
-  localparam int  WAKE_CLOCKS = 200;
+  localparam int  WAKE_CLOCKS = 500;
   localparam int  CONVERSION_CLOCKS = 256;
   localparam int  LONGEST_CONVERSION = 1024;
   localparam int  REPORTED_MISMATCHES = 20;
@@ -78,7 +78,7 @@ module decimator_tb;
   endtask
 
   // Track the expected timing and count the decisions. A reset lasts
-  // reset_length rising edges, 216 after a power-down and 16 otherwise, and
+  // reset_length rising edges, 516 after a power-down and 16 otherwise, and
   // the resolution is taken at each of its last 16.
   int         phase = 0;
   int         reset_length = RESET_CLOCKS;

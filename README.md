@@ -45,22 +45,22 @@ simulation, and what changed from the original design.
 The whole modulator is drawn as one macro, adc_analog, by
 layout/adc_analog.tcl. It reads the four leaves' layouts and places vi_core
 on top and the integrator, the comparator and the bias cell in a row under
-it, with the kit's clock buffer and two inverters under the comparator. The
+it, with the kit's clock gate and three inverters under the comparator. The
 integrator's steering pair sits straight under the reversal mirror's output,
 so the switched node's route is one metal4 run of 54 um. vi_core's ports
 are taken up to metal5 and down lanes over the core to a channel of metal3
 tracks that feeds the leaves; int and vth meet the comparator beside the
 integrator, away from the clock, which reaches the comparator from the kit
-row under it. The macro measures 505.8 by 601.7 um (0.304 mm2, as `make
-layout-png` printed it for the GDS of 46b7100), and every pin is on metal at
-its edge:
+row under it. The macro measures 508.5 by 603.5 um (0.307 mm2, as `make
+layout-png` printed it for the GDS of the commit of the Results' run), and
+every pin is on metal at its edge:
 
 | Pin | Edge | Layer | Direction |
 |---|---|---|---|
 | vin, vref | top, over vi_core's channels | TopMetal1 | in |
 | vdd | bottom, strap along the whole edge | Metal5 | supply |
 | vss | left, strap along the bottom | TopMetal1 | supply |
-| clk, clk_out, rstb, q | bottom, under the comparator | Metal4 | in, out, in, out |
+| clk, clk_out, rstb, q, en | bottom, under the comparator | Metal4 | in, out, in, out, in |
 
 Each leaf is drawn by its own Magic script with the kit's device generators
 in the style of vi_core, and signed off alone: DRC, LVS against its
@@ -216,6 +216,7 @@ clone:
 | `make convert` | Builds what a conversion needs, then simulates one transistor-level conversion at the typical corner and prints the code, 256 vin/vref and the supply current. Set the input with `make convert VIN=0.2` (default 0.15 V). |
 | `make test` | Builds everything (netlists, decimator model, layouts and extractions), runs the measurement and layout-rule tests, then `signoff run` on the four leaves' sign-offs, the macro's and signoff/iglootelemetry.toml. This is what CI runs, through .ci/run. |
 | `make layout` | Draws the four leaves and then the macro with Magic into build/layout/NAME.gds (a few seconds). `make pex` then writes the extractions that the benches simulate, and `make layout-png` the pictures. |
+| `make views` | Writes what a chip needs to place the macro into build/views/: adc_analog.gds, adc_analog.lef (Magic's abstract of that GDS), adc_analog.cdl (the macro's netlist with its leaves and kit cells, from the schematics) and adc_model.sv (the real-number model). `make all` builds them, and the macro's sign-off checks the LEF against the GDS. |
 | `make crossings` | Runs the shortest bench of each block at the crossings of doc/crossings.rst, outside CI (`make -j2 crossings` took 5 minutes on 2026-12-24). |
 | `make tian` | Checks the stability bench's loop gain against a Tian probe at the three corners, outside CI (design notes). |
 | `make model` | Runs the model bench at the typical corner: the transfer, comparator and integrator benches, one transistor conversion at 0.15 V, and the real-number model (rtl/adc_model.sv) built with the parameters that they give. It prints the model's and the transistors' codes, the model's INL over 64 inputs, and offset, gain error, DNL and INL from its code transition levels. |
@@ -269,7 +270,7 @@ with vi_core alone drawn (design notes, conversions slower on the macro).
 | vin | adc_analog | in | 0 to 0.3 V, from a source of about 1 kOhm or less |
 | vref | adc_analog | in | 0.3 V reference |
 | clk | adc_analog | in | 10 MHz |
-| clk_out | adc_analog | out | clk through the macro's kit buffer, which also clocks the comparator; clocks the decimator |
+| clk_out | adc_analog | out | clk through the macro's kit clock gate (sg13g2_lgcp_1), which also clocks the comparator; clocks the decimator; low while en is low, and its first edge after en rises is a whole one |
 | en | adc_analog and decimator | in | high to run; low powers the bias, both converters, the followers and the vth divider down and acts as rst_n |
 | rst_n | decimator | in | active low; hold low at least 5 us after vdd is steady, and at least 15 us after the input changes |
 | resolution[1:0] | decimator | in | 0: 8 bits (256 clocks a conversion), 1: 9 bits (512), 2 or 3: 10 bits (1024); taken only while the integrator is held in reset |
@@ -281,7 +282,7 @@ Polarity at each inverter:
 
 | Signal | High means |
 |---|---|
-| int_reset (decimator out) | integrator held at vth, comparator clock gated off, q held low: while rst_n or en is low, and until the falling clock edge after the 16th rising edge that follows (216th after en rises) |
+| int_reset (decimator out) | integrator held at vth, comparator clock gated off, q held low: while rst_n or en is low, and until the falling clock edge after the 16th rising edge that follows (516th after en rises) |
 | en (adc_analog and decimator in) | the modulator is powered; kit inverter inside adc_analog makes enb for the switches that hold the bias, the converters' outputs and the dump driver off |
 | rstb (adc_analog in, kit inverter from int_reset) | reset gate open, comparator clocked, the loop runs |
 | rst (inside adc_analog, kit inverter from rstb) | reset gate NMOS on |
@@ -305,14 +306,17 @@ rst_n again.
 
 Power-down. Take en low to turn the modulator off between readings. The bias
 core and its start-up, both converters, the vth and dump followers and the
-vth divider carry no current then, and the decimator holds int_reset high, so
-the comparator's clock is gated. The clock may keep running. After en rises,
-the decimator holds the integrator for 200 clocks (20 us: the bias starts and
-the PMOS mirrors recover from zero current), then for the usual 16, and the
-first code is done 47.2 us after en at 8 bits. A clock edge with rst_n low
-ends that wait, so after en rises keep rst_n high until the first done, or
-hold it low for at least 20 us with the clock running. en and rst_n are
-asynchronous resets, and the clock should run while either is low.
+vth divider carry no current then, the bias cell holds every bias line at
+its rail, and the macro's clock gate stops clk_out, so only the gate's own
+clock inverters switch. The clock may keep running. After en rises, the
+decimator holds the integrator for 500 clocks (50 us: the bias starts, and
+the converters' PMOS mirror gates slew down from vdd on the input current
+alone, which takes about 45 us at 0.01 V at ss_cold), then for the usual 16,
+and the first code is done 77.2 us after en at 8 bits. Below 0.01 V the
+mirrors take longer still, so the first code after en may read low. A clock edge with rst_n low ends that wait,
+so after en rises keep rst_n high until the first done, or hold it low for
+at least 50 us with the clock running. en and rst_n are asynchronous resets,
+and the clock should run while rst_n is low.
 
 Resolution. resolution selects 256, 512 or 1024 clocks a conversion. The
 decimator takes it at every clock of the 16-clock reset, so a change while
