@@ -542,6 +542,15 @@ Timing
    * - each later code
      - every 256
      - 25.6 us
+   * - each later code at 9 and 10 bits
+     - every 512 and 1024
+     - 51.2 and 102.4 us
+   * - after en rises: int_reset falls, the reset gate opens
+     - 516.5 after en
+     - 51.65 us
+   * - after en rises: first code loaded
+     - 772 after en
+     - 77.2 us
 
 While int_reset is high the comparator's clock is gated off and q is held
 low, so no decision taken with int tied to vth steers charge. The gate opens
@@ -575,6 +584,31 @@ Changing the input
    and 12.5 nA after 15 us at tt (design notes, channel change at low
    input). Every code row of the table was simulated
    with this reset.
+
+Power-down
+   Take en low to turn the modulator off between readings; the clock may
+   keep running. With en low the supply current is 0.16 uA at tt,
+   0.14 uA at ss_cold and 0.84 uA at ff_hot, at 0.01 V and at 0.15 V
+   (standby_current rows). After en rises the decimator holds the
+   integrator for 500 clocks, while the bias starts and the converters'
+   PMOS mirror gates slew down from vdd on the input current, then for the
+   usual 16, and the first code is done 77.2 us after en at 8 bits. That
+   code equalled the code after a channel change at the same input at 0.01
+   and 0.15 V at every corner (wake_code rows). Below 0.01 V the mirrors
+   take longer, so the first code after en may read low. Keep rst_n high
+   from en until that done, or hold it low for at least 50 us with the
+   clock running: a clock edge with rst_n low ends the wait.
+
+Resolution
+   resolution[1:0] selects 256, 512 or 1024 clocks a conversion (8, 9 or
+   10 bits), taken during the 16-clock reset, so a change waits for the
+   next reset. The code is 2^N vin/vref for N bits, and at 8 bits it is
+   code[7:0] as before. One 10-bit transistor conversion at 0.15 V read 512
+   at tt (code_10bit). At 10 bits the converters' bow and the charge per
+   steering change give the model's INL from the transition levels nearest
+   64 inputs (model_inl_10bit, every corner), and the gain ratio's sigma of
+   0.165 % over 30 mismatch samples at tt is a gain error of 1.7 LSB at one
+   sigma, which INL does not show.
 
 Overload
    An input above vref counts 256 ones and reads 255. The decimator then

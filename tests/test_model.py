@@ -660,3 +660,28 @@ def test_without_cells_drops_only_the_named_cells():
     assert model.without_cells(lines, {"a"}) == [".subckt b y", "R2 y 0 2", ".ends", "V1 x 0 1"]
     assert model.without_cells(lines, {"b"}) == [".subckt a x", "R1 x 0 1", ".ends", "V1 x 0 1"]
     assert model.without_cells(lines, set()) == lines
+
+
+@pytest.mark.parametrize("bits, offset", [(10, -4.5), (9, -1.8)])
+def test_fine_linearity_reaches_above_a_flat_bottom(bits, offset):
+    # the first level lies 5.5 (10 bits) or 2.8 (9 bits) LSB above 0 V,
+    # past the 2 LSB that other points allow
+    convert, _ = fine_quantiser(bits, offset)
+    figures = model.fine_linearity(convert, bits)
+    assert figures[f"inl_{bits}bit_lsb"] < 3e-3
+    assert figures[f"dnl_{bits}bit_lsb"] < 3e-3
+
+
+def test_fine_linearity_fails_on_a_bottom_flatter_than_its_window():
+    # the first level 14.5 LSB above 0 V, past the 12 that 0 V looks up
+    convert, _ = fine_quantiser(10, -13.5)
+    with pytest.raises(MeasureError, match="no level within 12 LSB of 0 V"):
+        model.fine_linearity(convert, 10)
+
+
+def test_fine_linearity_fails_on_a_wide_code_inside_the_range():
+    # code 493, six LSB wide from 492.7 to 498.7 LSB, holds the point at
+    # 496 LSB (0.1453 V) with no level within 2 LSB; only 0 V looks further
+    convert, _ = fine_quantiser(10, 0.3, {493: 6.0})
+    with pytest.raises(MeasureError, match="no level within 2 LSB"):
+        model.fine_linearity(convert, 10)

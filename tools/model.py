@@ -42,6 +42,13 @@ BISECTION_STEPS = 16
 FINE_BITS = (9, 10)
 WINDOW_BELOW = 2
 WINDOW_ABOVE = 3
+
+# The ramp's point at 0 V sits at the bottom of the input range, where the
+# input converter's leakage floor (up to 8 nA at ff_hot, 1.7 LSB at 10 bits)
+# leaves the transfer flat, so its first level above may lie further than
+# 2 LSB. Nothing lies below 0 V, so that point looks up to 12 LSB above,
+# through inputs 1 LSB apart so that its brackets are as narrow as the rest.
+BOTTOM_WINDOW_ABOVE = 12
 FINE_BISECTION_STEPS = 10
 
 # channel changes of the range run
@@ -507,8 +514,10 @@ def fine_linearity(convert, bits):
     # Convert the ramp and the edges of each point's window
     points = [FULL_SCALE * index / SHORT_RAMP for index in range(SHORT_RAMP)]
     point_codes = converted(points)
-    windows = [(vin - WINDOW_BELOW * lsb, vin + WINDOW_ABOVE * lsb) for vin in points]
+    windows = [(vin - WINDOW_BELOW * lsb, vin + (BOTTOM_WINDOW_ABOVE if vin == 0 else WINDOW_ABOVE) * lsb)
+               for vin in points]
     edges = [edge for window in windows for edge in window]
+    edges += [step * lsb for step in range(1, BOTTOM_WINDOW_ABOVE)]
     seen = dict(zip(points, point_codes))
     seen.update(zip(edges, converted(edges)))
     check_monotonic(seen)
@@ -525,13 +534,15 @@ def fine_linearity(convert, bits):
     levels = halve_brackets(convert, brackets, seen, FINE_BISECTION_STEPS, label)
 
     # Take the nearer level. One outside the window is over 2 LSB away,
-    # so a level found further than that may not be the nearest.
+    # so a level found further than that may not be the nearest; at 0 V,
+    # with nothing below, the first level in its window is.
     chosen = []
-    for vin, code in zip(points, point_codes):
+    for vin, code, (low, high) in zip(points, point_codes, windows):
         around = [k for k in (code, code + 1) if k in levels]
         nearest = min(around, key=lambda k: abs(levels[k] - vin)) if around else None
-        if nearest is None or abs(levels[nearest] - vin) > WINDOW_BELOW * lsb:
-            raise MeasureError(f"no level within {WINDOW_BELOW} LSB of {vin:.9g} V at {bits} bits")
+        reach = (high - vin) if vin == 0 else WINDOW_BELOW * lsb
+        if nearest is None or abs(levels[nearest] - vin) > reach:
+            raise MeasureError(f"no level within {reach / lsb:g} LSB of {vin:.9g} V at {bits} bits")
         chosen.append(nearest)
 
     # Find the level above each chosen one
