@@ -208,9 +208,9 @@ through kit inverters.
 Electrical characteristics
 --------------------------
 
-The figures below come from the CI run of commit 46b7100 (.ci/run on a clean
-clone with an empty HOME, pinned to two cores, 2026-12-25, 06:12 to
-07:25 UTC). The source column says what was simulated. Extracted means the
+The figures below come from the CI run of commit a988ddc (.ci/run on a clean
+clone with an empty HOME, pinned to two cores, 2026-12-25, 13:16 to
+14:58 UTC). The source column says what was simulated. Extracted means the
 drawn macro's extraction (capacitance only, make pex) for every conversion,
 and each drawn leaf's own extraction, with estimated loads at or above the
 drawn ones for the routes between leaves, for the block benches.
@@ -230,13 +230,13 @@ best-case passives) unless a corner is named.
      - Unit
      - Source
    * - Resolution
-     -
-     - 8
+     - resolution input
+     - 8, 9 or 10
      - bit
      -
    * - Conversion time
-     - 256 clocks of 10 MHz
-     - 25.6
+     - 256, 512 or 1024 clocks of 10 MHz
+     - 25.6, 51.2 or 102.4
      - us
      -
    * - Code at 0.15 V
@@ -266,12 +266,12 @@ best-case passives) unless a corner is named.
      - extracted
    * - Gain ratio sigma/mean
      - tt, 30 mismatch samples
-     - 0.165
+     - 0.134
      - %
      - extracted
    * - Input converter offset sigma
      - tt, 30 mismatch samples
-     - 0.89
+     - 0.93
      - mV
      - extracted
    * - Input converter linearity
@@ -301,7 +301,7 @@ best-case passives) unless a corner is named.
      - extracted
    * - Phase margin of either converter loop
      - 0.01 and 0.29 V
-     - 69.6
+     - 69.4
      - deg
      - extracted
    * - Supply current
@@ -313,6 +313,26 @@ best-case passives) unless a corner is named.
      - mid-conversion, 0.15 V
      - 0
      - code
+     - extracted
+   * - Supply current with en low
+     - clock running, 0.01 and 0.15 V, ff_hot (tt, ss_cold)
+     - 0.84 (0.16, 0.14)
+     - uA
+     - extracted
+   * - First code after en rises less the code after a channel change
+     - 0.01 and 0.15 V
+     - 0
+     - code
+     - extracted
+   * - Time from en rising to that code's done
+     - 500 + 16 + 256 clocks
+     - 77.2
+     - us
+     - extracted
+   * - Code of a 10-bit conversion at 0.15 V
+     - tt
+     - 512
+     -
      - extracted
    * - Bias current 20 us after a 10 us supply ramp
      - over its final value
@@ -326,12 +346,12 @@ best-case passives) unless a corner is named.
      - extracted
    * - Comparator kick on vth
      -
-     - 2.3
+     - 2.2
      - mV
      - extracted
    * - Charge per steering change into int
      - ff_hot (tt, ss_cold)
-     - +0.54 (+0.34, -0.15)
+     - +0.62 (+0.43, -0.08)
      - fC
      - extracted
    * - Code noise, one conversion
@@ -351,27 +371,37 @@ best-case passives) unless a corner is named.
      - model
    * - INL, transition levels nearest 64 inputs, from their best-fit line
      - first codes after reset
-     - 0.15 to 0.20
+     - 0.17 to 0.23
      - LSB
      - model
    * - Raw codes of those 64 inputs from their best-fit line
      - first codes after reset
-     - 0.63 to 0.92
+     - 0.54 to 0.86
      - LSB
      - model
    * - INL from every transition level (IEEE 1241)
      - first codes after reset
-     - 0.16 to 0.21
+     - 0.18 to 0.23
      - LSB
      - model
    * - DNL from every transition level (IEEE 1241)
      - first codes after reset
-     - 0.15 to 0.19
+     - 0.13 to 0.20
      - LSB
+     - model
+   * - INL at 9 and 10 bits, levels nearest 64 inputs, from their best-fit line
+     - first codes after reset
+     - 0.30 to 0.41 and 0.63 to 0.77
+     - LSB of that mode
+     - model
+   * - DNL at 9 and 10 bits, codes of those levels
+     - first codes after reset
+     - 0.12 to 0.18 and 0.13 to 0.17
+     - LSB of that mode
      - model
    * - Offset
      - IEEE 1241, independently based
-     - -1.01 to -0.89
+     - -1.03 to -0.91
      - LSB
      - model
    * - Gain error
@@ -385,7 +415,7 @@ best-case passives) unless a corner is named.
      -
      - model
    * - Decimator testbench failures
-     - 54 checks
+     - 111 checks
      - 0
      -
      - RTL
@@ -396,7 +426,7 @@ best-case passives) unless a corner is named.
      - RTL
    * - Routing violations, setup and hold slack
      - slow and fast corners, 5 % derate
-     - 0, 28.9, 0.138
+     - 0, 28.8, 0.118
      - , ns, ns
      - flow
 
@@ -408,9 +438,9 @@ the project's limit of one code, because the first code sits close to a
 code boundary there (design notes, rows that moved on the macro). The count starts at
 the release of the reset gate, from int at vth, so the first code after
 reset is a true quantiser, ideally ceil(255.5 vin/vref) (Timing). Its INL
-from the transition levels nearest the 64 ramp inputs, 0.15 to 0.20 LSB, is
+from the transition levels nearest the 64 ramp inputs, 0.17 to 0.23 LSB, is
 within the specification's stretch goal of 0.5 LSB. The raw codes of those
-inputs read 0.63 to 0.92 LSB from their line only because the inputs sit on
+inputs read 0.54 to 0.86 LSB from their line only because the inputs sit on
 code transitions. The offset is the intercept of the line through the
 levels at code 0, and the gain error its slope against one LSB, where an
 ideal ceil(255.5 vin/vref) reads -1.00 LSB and -0.2 %. The transistor code
@@ -501,7 +531,8 @@ Typical curves
 
    The model's first code after reset against its transition levels at tt,
    INL from those levels at every corner and DNL at tt, each from the model
-   with the parameters of that corner's block benches (CI run of 030b6cb).
+   with the parameters of that corner's block benches (CI run of a988ddc,
+   drawn by `make datasheet` from that run's folder).
    The spikes between codes 117 and 139 (DNL over 0.03 LSB at some
    corner) lie where the model's comparator kick, held at its peak as
    hysteresis, makes the first code fall back by one over spans of a few
@@ -589,8 +620,8 @@ Power-down
    Take en low to turn the modulator off between readings; the clock may
    keep running. With en low the supply current is 0.16 uA at tt,
    0.14 uA at ss_cold and 0.84 uA at ff_hot, at 0.01 V and at 0.15 V
-   (standby_current rows). After en rises the decimator holds the
-   integrator for 500 clocks, while the bias starts and the converters'
+   (standby_current rows, in the CI run of the table). After en rises the
+   decimator holds the integrator for 500 clocks, while the bias starts and the converters'
    PMOS mirror gates slew down from vdd on the input current, then for the
    usual 16, and the first code is done 77.2 us after en at 8 bits. That
    code equalled the code after a channel change at the same input at 0.01
@@ -605,10 +636,10 @@ Resolution
    next reset. The code is 2^N vin/vref for N bits, and at 8 bits it is
    code[7:0] as before. One 10-bit transistor conversion at 0.15 V read 512
    at tt (code_10bit). At 10 bits the converters' bow and the charge per
-   steering change give the model's INL from the transition levels nearest
-   64 inputs (model_inl_10bit, every corner), and the gain ratio's sigma of
-   0.165 % over 30 mismatch samples at tt is a gain error of 1.7 LSB at one
-   sigma, which INL does not show.
+   steering change give the model an INL of 0.63 to 0.77 LSB over the
+   corners, from the transition levels nearest 64 inputs (model_inl_10bit),
+   and the gain ratio's sigma of 0.134 % over 30 mismatch samples at tt is
+   a gain error of 1.4 LSB at one sigma, which INL does not show.
 
 Overload
    An input above vref counts 256 ones and reads 255. The decimator then
@@ -709,9 +740,8 @@ With range 1 the bench converts 0.01, 0.07, 0.125, 0.21 and 0.29 V on
 transistors instead, each after a channel change from 0.075 V under a 15 us
 reset, and compares the model's codes with them.
 
-In the CI run of commit 030b6cb (.ci/run on a clean clone with an empty
-HOME, pinned to two cores, 2026-12-25, 02:00 to 02:47 UTC), the model bench
-gave:
+In the CI run of the Electrical characteristics (commit a988ddc), the
+model bench gave:
 
 .. list-table::
    :header-rows: 1
@@ -725,65 +755,66 @@ gave:
      - 128
      - 128
    * - Model code at 0.15 V
-     - 128
+     - 129
      - 128
      - 129
    * - model.inl_lsb (LSB)
-     - 0.093
-     - 0.180
-     - 0.100
+     - 0.226
+     - 0.167
+     - 0.196
    * - model.raw_inl_lsb (LSB)
-     - 0.94
-     - 0.84
-     - 0.65
+     - 0.54
+     - 0.86
+     - 0.66
    * - model.dnl_lsb (LSB)
-     - 0.128
-     - 0.114
-     - 0.159
+     - 0.156
+     - 0.133
+     - 0.198
    * - INL from every level (LSB)
-     - 0.095
-     - 0.191
-     - 0.108
+     - 0.230
+     - 0.177
+     - 0.210
    * - Offset (LSB), gain error (%)
-     - -0.92, -0.04
-     - -0.99, -0.03
-     - -0.82, 0.55
+     - -1.03, -0.02
+     - -0.98, -0.04
+     - -0.91, 0.56
    * - Line and bow from either converter's current (% FS)
      - 0.0013
-     - 0.0012
-     - 0.0060
+     - 0.0009
+     - 0.0061
    * - SLOPE_RATIO
-     - 1.00060
-     - 1.00052
-     - 1.00681
+     - 1.00062
+     - 1.00051
+     - 1.00684
    * - REFERENCE_SLOPE (uA/V)
      - 16.63
-     - 15.21
+     - 15.23
      - 18.16
    * - COMPARATOR_OFFSET (mV)
-     - -0.20
-     - -0.11
-     - -0.21
+     - 0.31
+     - 0.19
+     - 0.53
    * - COMPARATOR_DELAY (ns)
-     - 0.77
-     - 1.03
-     - 0.67
+     - 2.18
+     - 3.08
+     - 1.74
    * - COMPARATOR_KICK (mV)
-     - 1.50
-     - 1.00
+     - 1.48
+     - 1.02
      - 2.25
    * - CHARGE_PER_CHANGE (fC)
-     - -0.11
-     - -0.38
-     - +0.06
+     - +0.43
+     - -0.14
+     - +0.62
    * - CAPACITANCE (pF)
-     - 20.2
-     - 22.2
-     - 18.2
+     - 20.4
+     - 22.4
+     - 18.4
 
-At tt the model agrees with the transistors at all five range inputs, 0.01,
-0.07, 0.125, 0.21 and 0.29 V (codes 9, 60, 107, 180 and 248, 0.27 to 0.8
-over 256 vin/vref). The gain error of 0.55 % at ff_hot is SLOPE_RATIO there,
+At tt the model reads 9, 60, 107, 180 and 248 at the five range inputs,
+0.01, 0.07, 0.125, 0.21 and 0.29 V, and the drawn macro 9, 61, 108, 180 and
+248, one code higher at 0.07 and 0.125 V (design notes, rows that moved on
+the macro). The gain error of 0.56 % at ff_hot is SLOPE_RATIO there,
 0.68 % high and most of that the reversal mirror's error of -0.63 %
 (transfer bench), less the ceiling's 0.2 %. The kit's mismatch model has
 no gradients, so the common-centroid placement of the core improves silicon
@@ -793,18 +824,19 @@ Decimator
 ---------
 
 flow/run.sh takes rtl/decimator.sv through the stock OpenROAD flow scripts on
-sg13g2_stdcell to a routed, filled layout in build/flow. In the CI run above it
-took 78 s. Synthesis gives 146 cells, 30 of them flip-flops. After clock tree
-and timing repair the block has 176 cells of 2,881 um2 in a core of 8,448 um2
-on a die of 16,483 um2 (the flow's own reports in that run).
+sg13g2_stdcell to a routed, filled layout in build/flow. In the CI run of
+the Electrical characteristics it took 77 s. Synthesis gives 232 cells, 39
+of them flip-flops. After clock tree and timing repair the block has 268
+cells of 4,117 um2 in a core of 12,313 um2 on a die of 21,870 um2 (the
+flow's own reports in that run).
 Detailed routing ends with 0 violations. Timed
 on the routed extraction one corner at a time, with a 100 ns clock, 5 %
 early and late derates, 20 ns port budgets and 0.2 and 0.05 ns of clock
 uncertainty, the worst setup slack at the slow corner (1.08 V, 125 C) is
-28.9 ns. The flow's finish report puts half-period paths there: rst_n's
+28.8 ns. The flow's finish report puts half-period paths there: rst_n's
 recovery at the falling-edge register that samples the decision, and
 int_reset's output from the falling-edge register that releases the gate. The worst hold slack at the fast corner (1.32 V,
--40 C) is 0.138 ns after the flow's hold repair.
+-40 C) is 0.118 ns after the flow's hold repair.
 
 Changes from the original design
 --------------------------------

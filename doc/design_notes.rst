@@ -1622,4 +1622,19 @@ With all of the above, those runs read:
 
 The same folders held the other conversion rows at every corner, unchanged
 from the runs of ac2e0cd: 65 at 0.075 V, 248 at 0.29 V, no code change
-from the supply step, and 512 for the 10-bit conversion at tt.
+from the supply step, and 512 for the 10-bit conversion at tt. The CI run of
+a988ddc read the same figures for every power-down row (README, results).
+
+Model bench that found no level near 0 V at 10 bits
+    The model bench at ff_hot stopped with "no level within 2 LSB of 0 V
+    at 10 bits" (`signoff sim signoff/iglootelemetry.toml model --corner
+    ss_cold,ff_hot`, 2026-12-25, about 13:00 UTC, on the sources of
+    5bc5f54). The input converter gives 7.9 nA at 0 V at ff_hot
+    (input_zero_current), 1.7 LSB of charge a conversion at 10 bits, so the
+    model's code at 0 V is above zero and its transfer is flat there: the
+    first level above 0 V lay further than the 2 LSB that each ramp point
+    looks. At 8 and 9 bits the same 2 LSB are 2.3 and 1.2 mV and reach it.
+    The point at 0 V now looks up to 12 LSB above it, through inputs 1 LSB
+    apart, since no level lies below 0 V; every other point keeps its
+    2 LSB, and a point inside the range with no level that near still
+    fails the bench (tests/test_model.py).

@@ -422,8 +422,11 @@ Figures marked est. are hand estimates.
      - The README's CPU table and the clean-clone CI run of 030b6cb pinned
        to two cores: 85.4 CPU-minutes and 46 min 47 s of wall time (under
        120 and 90 minutes). With the whole macro drawn, the run of 46b7100
-       took 133.7 CPU-minutes and 73 min 20 s (under 140 and 100). Met; the
-       specification's aim of 30 minutes is still open (ci_wall_time).
+       took 133.7 CPU-minutes and 73 min 20 s (under 140 and 100). With the
+       power-down's wake-up runs, the run of a988ddc took 191.2 CPU-minutes
+       and 101 min 26 s: under the 110 minutes and CI's 120, over the 160
+       CPU-minutes that the power-down's issue set. Open, with the
+       specification's aim of 30 minutes (ci_wall_time).
    * - LR4
      - `make convert` judged the conversion bench's rows at the user's
        input and stopped with an error after printing the code.
@@ -453,7 +456,9 @@ Figures marked est. are hand estimates.
        notes, solver settings).
      - The README's CPU table: 85.4 CPU-minutes in the CI run of 030b6cb,
        133.7 in the run of 46b7100 with the macro drawn and the leaves
-       signed off alone. Met.
+       signed off alone, 191.2 in the run of a988ddc with seven wake-up
+       runs of 124 us (68.7 CPU-minutes of them). Over the power-down's
+       160 CPU-minutes; open (ci_wall_time).
    * - BR3
      - Listing the drawn macro would make the benches simulate Magic's raw
        flat extraction, which on vi_core alone did not finish a conversion
@@ -494,7 +499,8 @@ Figures marked est. are hand estimates.
        0.84 uA at ff_hot (at most 1), a first code equal to the code after
        a channel change at every corner and input (within one), and
        77.2 us from en to its done (at most 78), in the runs that the
-       design notes name. The decimator's testbench checks the 516-clock
+       design notes name and again in the CI run of a988ddc (0.84 uA at
+       ff_hot, 0.14 uA at ss_cold). The decimator's testbench checks the 516-clock
        wait after en (wake_up_length, power_down_pulse,
        power_down_in_reset). Met.
    * - BR5

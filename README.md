@@ -52,8 +52,8 @@ are taken up to metal5 and down lanes over the core to a channel of metal3
 tracks that feeds the leaves; int and vth meet the comparator beside the
 integrator, away from the clock, which reaches the comparator from the kit
 row under it. The macro measures 508.5 by 603.5 um (0.307 mm2, as `make
-layout-png` printed it for the GDS of the commit of the Results' run), and
-every pin is on metal at its edge:
+layout-png` printed it for the GDS of a988ddc), and every pin is on metal at
+its edge:
 
 | Pin | Edge | Layer | Direction |
 |---|---|---|---|
@@ -71,15 +71,15 @@ on its extraction. The extraction that the benches simulate is Magic's with
 each device's fingers merged, its shorted dummies dropped and overstated
 junction areas bounded (make pex; design notes, drawing vi_core).
 
-The leaves' sizes are the bounding boxes of their GDS at 46b7100 (`make
+The leaves' sizes are the bounding boxes of their GDS at a988ddc (`make
 layout`, read back with KLayout).
 
 | Leaf | Size (um) | Matching |
 |---|---|---|
-| vi_core | 463.2 by 321.0 | resistor units of both converters in one common-centroid row with end dummies and one guard ring; mirror stacks in crossed places; input pairs M1a M2a M2b M1b; reversal mirror levels side by side with row dummies |
-| integrator | 205.2 by 256.1 | C_int's sixteen units in a 4 by 4 checkerboard of vdd and vss returns inside a ring of 20 dummies; the steering pair at the top corner under the irev port |
+| vi_core | 468.7 by 321.0 | resistor units of both converters in one common-centroid row with end dummies and one guard ring; mirror stacks in crossed places; input pairs M1a M2a M2b M1b; reversal mirror levels side by side with row dummies |
+| integrator | 207.9 by 257.9 | C_int's sixteen units in a 4 by 4 checkerboard of vdd and vss returns inside a ring of 20 dummies; the steering pair at the top corner under the irev port |
 | comparator | 60.5 by 45.5 | StrongARM and latch inputs as one half cell placed twice, mirrored; input pair interdigitated, dummies at the row ends |
-| bias | 169.0 by 130.4 | beta multiplier's mirrors interdigitated, its resistor units and the divider's each in one row with end dummies |
+| bias | 172.1 by 130.4 | beta multiplier's mirrors interdigitated, its resistor units and the divider's each in one row with end dummies |
 
 signoff/vi_core.toml also runs the project's rule script
 (tools/layout_rules.py) for the kit's latch-up rule LU.b and the
@@ -95,9 +95,9 @@ each leaf.
 
 The datasheet (doc/datasheet.rst) gives the figures as a user needs them.
 The tables below are spec/table.md from the `signoff run` of each
-configuration that .ci/run made on a clean clone of commit 46b7100 with an
+configuration that .ci/run made on a clean clone of commit a988ddc with an
 empty HOME, pinned to two cores (`taskset -c 0,1`), on 2026-12-25 from
-06:12 to 07:25 UTC. Every conversion, including the model's, simulates the
+13:16 to 14:58 UTC. Every conversion, including the model's, simulates the
 extraction of the drawn macro adc_analog, routes included (make pex). Every
 other bench includes each drawn leaf's own extraction, with estimated loads
 at or above the drawn ones for the routes between leaves. signoff's Status
@@ -108,57 +108,67 @@ built with the parameters of the block benches at each corner, with the first
 transistor code after reset. The decimator's rows come from RTL and from the
 OpenROAD flow. The rows after the flow's are the project's own.
 
-signoff/iglootelemetry.toml ended in SIGNOFF FAIL in that run, because one
-row that the macro moved, code_range, was not yet on the pending list. It
-stands there now with its figures:
+signoff/iglootelemetry.toml ended in SIGNOFF OPEN: every row was met but
+code_range, which stands on the pending list with its figures.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain ratio: sigma of input over reference slope, through the reversal mirror | at most 0.003 | 0.0016481 |  | tt, sigma/mean of 30 samples | 0.0016481 | 0.0016481 | met |
-| Gain ratio, stretch goal | at most 0.002 | 0.0016481 |  | tt, sigma/mean of 30 samples | 0.0016481 | 0.0016481 | met (stretch) |
-| Input converter offset sigma | at most 1.5 | 0.8877 | mV | tt, sigma of 30 samples | 0.8877 | 0.8877 | met |
+| Gain ratio: sigma of input over reference slope, through the reversal mirror | at most 0.003 | 0.0013377 |  | tt, sigma/mean of 30 samples | 0.0013377 | 0.0013377 | met |
+| Gain ratio, stretch goal | at most 0.002 | 0.0013377 |  | tt, sigma/mean of 30 samples | 0.0013377 | 0.0013377 | met (stretch) |
+| Input converter offset sigma | at most 1.5 | 0.93211 | mV | tt, sigma of 30 samples | 0.93211 | 0.93211 | met |
 | Code of a 256-clock conversion at 0.15 V, typical | at least 127, at most 129 | 128 |  | tt | 128 | 128 | met on the schematic |
 | Code of a 256-clock conversion at 0.15 V, every corner | at least 125, at most 131 | 128 |  | tt | 128 | 128 | met on the schematic |
-| Input converter current from its best-fit line | at most 0.2 | 0.060233 | % | ss_cold | 0.012868 | 0.060233 | met |
-| Reference converter current from its best-fit line | at most 0.2 | 0.061645 | % | ss_cold | 0.023092 | 0.061645 | met |
-| Input converter phase margin | at least 55 | 69.568 | deg | ff_hot vin=0.29 | 69.568 | 86.908 | met |
-| Reference converter phase margin | at least 55 | 69.556 | deg | ff_hot vin=0.29 | 69.556 | 86.897 | met |
-| Supply current at full-scale input, typical | at most 120 | 75.66 | uA | tt vin=0.3 | 75.66 | 75.66 | met on the schematic |
+| Input converter current from its best-fit line | at most 0.2 | 0.060225 | % | ss_cold | 0.013063 | 0.060225 | met |
+| Reference converter current from its best-fit line | at most 0.2 | 0.061641 | % | ss_cold | 0.023097 | 0.061641 | met |
+| Input converter phase margin | at least 55 | 69.41 | deg | ff_hot vin=0.29 | 69.41 | 86.892 | met |
+| Reference converter phase margin | at least 55 | 69.4 | deg | ff_hot vin=0.29 | 69.4 | 86.881 | met |
+| Supply current at full-scale input, typical | at most 120 | 75.725 | uA | tt vin=0.3 | 75.725 | 75.725 | met on the schematic |
 | Bias current 20 us after a 10 us supply ramp, over its operating-point value | at least 0.95, at most 1.05 | 1 |  | tt | 1 | 1 | met |
-| Model code minus transistor code at 0.15 V, same corner | at least -2, at most 2 | 1 |  | ff_hot | 0 | 1 | met on the schematic |
-| Model INL over a 64-point ramp | at most 0.5 | 0.20002 | LSB | tt | 0.15105 | 0.20002 | met on the schematic (stretch) |
+| Model code minus transistor code at 0.15 V, same corner | at least -2, at most 2 | 1 |  | tt | 0 | 1 | met on the schematic |
+| Model INL over a 64-point ramp | at most 0.5 | 0.22585 | LSB | tt | 0.1666 | 0.22585 | met on the schematic (stretch) |
 | Decimator self-checking bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing violations of the decimator | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Decimator setup slack, slow and fast corners | at least 0 | 28.9 | ns | tt | 28.9 | 28.9 | met |
-| Decimator hold slack, slow and fast corners | at least 0 | 0.138 | ns | tt | 0.138 | 0.138 | met |
-| Code of the first conversion after reset at 0.075 V; catches an inverted reset gate or bit | at least 61, at most 67 | 65 |  | tt vin=0.075 | 65 | 65 | met on the schematic |
+| Decimator setup slack, slow and fast corners | at least 0 | 28.819 | ns | tt | 28.819 | 28.819 | met |
+| Decimator hold slack, slow and fast corners | at least 0 | 0.118 | ns | tt | 0.118 | 0.118 | met |
+| Code of the first conversion after reset at 0.075 V; catches an inverted reset gate or bit | at least 61, at most 67 | 65 |  | tt vin=0.075 wake=0 | 65 | 65 | met on the schematic |
 | Code minus 256 vin/vref at 0.15 V, every corner | at least -1, at most 1 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Code minus 256 vin/vref at 0.29 V, every corner | at least -1, at most 1 | 0.53333 |  | tt vin=0.29 | 0.53333 | 0.53333 | met on the schematic |
+| Code minus 256 vin/vref at 0.29 V, every corner | at least -1, at most 1 | 0.53333 |  | tt vin=0.29 wake=0 | 0.53333 | 0.53333 | met on the schematic |
 | Transistor code minus 256 vin/vref at 0.01, 0.07, 0.125, 0.21 and 0.29 V, typical, each after a channel change under a 15 us reset; the largest | at least -1, at most 1 | 1.3333 |  | tt range=1 | 1.3333 | 1.3333 | missed on the schematic |
-| Code minus 247.47 at 0.29 V, every corner, the tolerance the corners have at 0.15 V | at least -3, at most 3 | 0.53333 |  | tt vin=0.29 | 0.53333 | 0.53333 | met on the schematic |
-| Static code error at 0.29 V, 256 Iin(0.29 V) over Irev(0.3 V), less 247.47 | at least -1, at most 1 | 0.50694 |  | ff_hot | 0.15249 | 0.50694 | met |
-| Code change from a 1.26 to 1.14 V supply step halfway through a conversion at 0.15 V | at least -1, at most 1 | 0 |  | tt supply_step=1 | 0 | 0 | met on the schematic |
-| Peak excursion of vth in a clock period after a rising edge; 5 mV between int and dump moves a code by at most 0.2 | at most 5 | 2.2739 | mV | ff_hot | 1.0296 | 2.2739 | met on the schematic |
-| Rising clock edge to decision at 1 mV overdrive, slower polarity; a fifth of the 50 ns half period | at most 10 | 3.0775 | ns | ss_cold | 1.7386 | 3.0775 | met on the schematic |
-| Input converter phase margin, 5 degrees over the specification's 55 kept for the drawn core's wiring | at least 60 | 69.568 | deg | ff_hot vin=0.29 | 69.568 | 86.908 | met |
-| Input converter current at 0 V input, under half an LSB | at most 10 | 7.8945 | nA | ff_hot | 0.11766 | 7.8945 | met |
-| Start-up device current 20 us after the supply ramp, in percent of the bias current | at most 1 | 0.052048 | % | ff_hot | 5.8342e-07 | 0.052048 | met |
+| Code minus 247.47 at 0.29 V, every corner, the tolerance the corners have at 0.15 V | at least -3, at most 3 | 0.53333 |  | tt vin=0.29 wake=0 | 0.53333 | 0.53333 | met on the schematic |
+| Supply current with en low and the clock running, at 0.15 V, every corner | at most 1 | 0.83525 | uA | ff_hot | 0.13934 | 0.83525 | met on the schematic |
+| Supply current with en low and the clock running, at 0.01 V, every corner | at most 1 | 0.83526 | uA | ff_hot vin=0.01 | 0.13934 | 0.83526 | met on the schematic |
+| First code after en rises less the code after a channel-change reset, at 0.15 V, every corner | at least -1, at most 1 | 0 |  | tt | 0 | 0 | met on the schematic |
+| First code after en rises less the code after a channel-change reset, at 0.01 V, every corner | at least -1, at most 1 | 0 |  | tt vin=0.01 | 0 | 0 | met on the schematic |
+| Time from en rising to the done of the first code at 0.15 V: 500 clocks of wake-up, 16 of reset, 256 counted | at most 78 | 77.225 | us | ss_cold | 77.225 | 77.225 | met on the schematic |
+| Time from en rising to the done of the first code at 0.01 V | at most 78 | 77.225 | us | ss_cold vin=0.01 | 77.225 | 77.225 | met on the schematic |
+| Code of a 1024-clock conversion at 0.15 V, typical, within 4 codes of 512 | at least 508, at most 516 | 512 |  | tt resolution=2 wake=0 | 512 | 512 | met on the schematic |
+| Static code error at 0.29 V, 256 Iin(0.29 V) over Irev(0.3 V), less 247.47 | at least -1, at most 1 | 0.50977 |  | ff_hot | 0.1537 | 0.50977 | met |
+| Code change from a 1.26 to 1.14 V supply step halfway through a conversion at 0.15 V | at least -1, at most 1 | 0 |  | tt supply_step=1 wake=0 | 0 | 0 | met on the schematic |
+| Input converter phase margin, 5 degrees over the specification's 55 kept for the drawn core's wiring | at least 60 | 69.41 | deg | ff_hot vin=0.29 | 69.41 | 86.892 | met |
+| Input converter current at 0 V input, under half an LSB | at most 10 | 7.8667 | nA | ff_hot | 0.11762 | 7.8667 | met |
+| Start-up device current 20 us after the supply ramp, in percent of the bias current | at most 1 | 0.052984 | % | ff_hot | 5.8345e-07 | 0.052984 | met |
 | Model code minus transistor code at the five inputs of code_range, typical; the largest | at least -2, at most 2 | -1 |  | tt range=1 | -1 | -1 | met on the schematic |
-| Model DNL from every code transition level found by bisection | at most 0.2 | 0.19442 | LSB | ff_hot | 0.1509 | 0.19442 | met on the schematic |
-| Largest distance of either converter's current from its line plus the quartic bow that the model takes, percent of full scale (0.05 LSB) | at most 0.02 | 0.0060482 | % | ff_hot | 0.00093512 | 0.0060482 | met on the schematic |
-| Code noise of one conversion at 0.15 V, estimated from .noise of both converters and the reversal mirror; under the 0.29 LSB of quantisation | at most 0.25 | 0.032414 | LSB | ff_hot | 0.027784 | 0.032414 | met |
-| Model code at 0.15 V from the parameters of the block benches, every corner, the tolerance of code_corners | at least 125, at most 131 | 129 |  | ff_hot | 128 | 129 | met on the schematic |
-| Model code at 0.15 V from the parameters of the block benches, typical, the tolerance of code_typical | at least 127, at most 129 | 128 |  | tt | 128 | 128 | met on the schematic |
+| Model DNL from every code transition level found by bisection | at most 0.2 | 0.19834 | LSB | ff_hot | 0.13278 | 0.19834 | met on the schematic |
+| Model INL at 9 bits, from the transition levels nearest a 64-point ramp and the next code's, found by bisection, every corner | at most 0.7 | 0.40819 | LSB | tt | 0.29679 | 0.40819 | met on the schematic |
+| Model INL at 10 bits, from the transition levels nearest a 64-point ramp and the next code's, found by bisection, every corner | at most 1.4 | 0.77333 | LSB | tt | 0.62885 | 0.77333 | met on the schematic |
+| Model DNL at 9 bits of the codes whose levels lie nearest a 64-point ramp, found by bisection, every corner | at most 0.4 | 0.17804 | LSB | ff_hot | 0.12381 | 0.17804 | met on the schematic |
+| Model DNL at 10 bits of the codes whose levels lie nearest a 64-point ramp, found by bisection, every corner | at most 0.8 | 0.17483 | LSB | ff_hot | 0.13411 | 0.17483 | met on the schematic |
+| Largest distance of either converter's current from its line plus the quartic bow that the model takes, percent of full scale (0.05 LSB) | at most 0.02 | 0.0060843 | % | ff_hot | 0.0009352 | 0.0060843 | met on the schematic |
+| Code noise of one conversion at 0.15 V, estimated from .noise of both converters and the reversal mirror; under the 0.29 LSB of quantisation | at most 0.25 | 0.032408 | LSB | ff_hot | 0.027784 | 0.032408 | met |
+| Model code at 0.15 V from the parameters of the block benches, every corner, the tolerance of code_corners | at least 125, at most 131 | 129 |  | tt | 128 | 129 | met on the schematic |
+| Model code at 0.15 V from the parameters of the block benches, typical, the tolerance of code_typical | at least 127, at most 129 | 129 |  | tt | 129 | 129 | met on the schematic |
 
 code_range reads 1.33 at 0.125 V and 1.27 at 0.07 V on the macro, against
 0.8 when only vi_core was drawn (design notes, rows that moved on the macro).
-The comparator's two rows now run in its own sign-off (below). The
-crossings, which CI does not run, are in doc/crossings.rst and were not run
-again on the macro.
+The power-down rows (standby_current, wake_code, wake_time and their _low
+twins at 0.01 V) read the conversion bench's wake-up runs, which start with
+en low (design notes, power-down and waking). The comparator's two rows run
+in its own sign-off (below). The crossings, which CI does not run, are in
+doc/crossings.rst and were not run again on the macro.
 
 The three planted faults of the models configuration were caught:
-decimator_early_load by decimator_bench (18 failed checks),
+decimator_early_load by decimator_bench (76 failed checks),
 startup_disconnected by startup (at tt and ss_cold; at ff_hot the core starts
 from its own leakage), and reversal_output_short by model_code_typical (123
 at tt, against at least 127).
@@ -169,9 +179,9 @@ The leaves' and the macro's own sign-offs, in the same run:
 |---|---|---|
 | signoff/vi_core.toml | SIGNOFF PASS | linearity_input 0.060 % at ss_cold (at most 0.2), LU.b 17.6 um (at most 20), no wide-metal spacing violation; the planted layout fault resistor_unit_crossed caught by lvs |
 | signoff/bias.toml | SIGNOFF PASS | startup 1.00 at every corner (0.95 to 1.05) |
-| signoff/integrator.toml | SIGNOFF OPEN | charge_per_change +0.34, -0.15 and +0.54 fC at tt, ss_cold and ff_hot (at most 0.2 either way), missed; dump_offset_mismatch 1.79 mV sigma over 30 samples at tt (at most 1.1), missed; both pending |
-| signoff/comparator.toml | SIGNOFF PASS | decision_time 3.08 ns at ss_cold (at most 10); comparator_kick 2.27 mV at ff_hot (at most 5) |
-| signoff/adc_analog.toml | SIGNOFF PASS | reset_hold 1.19 mV at ss_cold (within 5), reset_q_low 5 mV at ff_hot (at most 0.1 V) |
+| signoff/integrator.toml | SIGNOFF OPEN | charge_per_change +0.43, -0.08 and +0.62 fC at tt, ss_cold and ff_hot (at most 0.2 either way), missed; dump_offset_mismatch 1.62 mV sigma over 30 samples at tt (at most 1.1), missed; both pending |
+| signoff/comparator.toml | SIGNOFF PASS | decision_time 3.08 ns at ss_cold (at most 10); comparator_kick 2.25 mV at ff_hot (at most 5) |
+| signoff/adc_analog.toml | SIGNOFF PASS | reset_hold 1.18 mV at ss_cold (within 5), reset_q_low 5 mV at ff_hot (at most 0.1 V); its LEF from make views matches the GDS's pins and size |
 
 Each of them had zero errors in the kit's KLayout DRC deck, LVS matched and
 the extraction was written.
@@ -185,22 +195,21 @@ user plus system time for CPU):
 
 | Configuration | Wall time | CPU time |
 |---|---|---|
-| signoff/vi_core.toml | 21 s | 34 s |
-| signoff/bias.toml | 26 s | 44 s |
-| signoff/integrator.toml | 5 min 44 s | 9.3 min |
-| signoff/comparator.toml | 2 min 0 s | 3.1 min |
-| signoff/adc_analog.toml | 49 s | 1.5 min |
-| signoff/iglootelemetry.toml | 63 min 23 s | 117.8 min |
+| signoff/vi_core.toml | 16 s | 26 s |
+| signoff/bias.toml | 16 s | 30 s |
+| signoff/integrator.toml | 4 min 22 s | 7.2 min |
+| signoff/comparator.toml | 1 min 40 s | 2.7 min |
+| signoff/adc_analog.toml | 45 s | 1.3 min |
+| signoff/iglootelemetry.toml | 93 min 39 s | 178.6 min |
 
-CI as a whole took 73 min 20 s of wall time on two cores and 133.7 min of
-CPU time (/usr/bin/time around .ci/run: 7968 s user, 54 s system). That is
-within the 140 CPU-minutes and the 100 minutes on two cores that the drawn
-macro's issue set, and under CI's limit of 120 minutes, but over the 30
-minutes that the specification aims at; signoff/pending lists it
-(ci_wall_time). The models configuration's table took 54.5 min and its
-planted faults 8.9 min. Its comparator bench (3.3 CPU-minutes) ran the same
-deck on the same extractions as the comparator's own sign-off, so its two
-rows now run there alone.
+CI as a whole took 101 min 26 s of wall time on two cores and 191.2 min of
+CPU time (/usr/bin/time around .ci/run: 11410 s user, 59 s system). That is
+under the 110 minutes on two cores that the power-down's issue set and under
+CI's limit of 120 minutes, but over its 160 CPU-minutes and the 30 minutes
+that the specification aims at; signoff/pending lists both (ci_wall_time).
+The models configuration's table took 85.0 min and its planted faults
+8.7 min. The seven wake-up runs of the conversion bench, each 124 us of
+simulated time, took 68.7 CPU-minutes of it.
 
 ## Using it
 
@@ -247,17 +256,17 @@ four threads, and its figure is wall time.
 
 | Configuration and bench | Runs (corners, samples) | CPU time |
 |---|---|---|
-| iglootelemetry, conversion | 13: 3 corners at 0.075, 0.15 and 0.29 V, 3 with the supply step, tt at 0.3 V | 51.8 min, 2.6 to 3.9 min a run, 6.0 to 7.7 min with the supply step |
-| iglootelemetry, model | 4: 3 corners at 0.15 V, one run of the 5 range inputs at tt | 50.5 min, 8.1 to 10.1 min a run at 0.15 V, 23.4 min for the range |
-| integrator, integrator | 3 | 8.8 min |
-| iglootelemetry, comparator; comparator, comparator | 3 each | 3.3 and 3.0 min |
-| adc_analog, macro | 3 | 1.2 min |
-| iglootelemetry, logic_flow | 1 | 1.2 min of wall time |
-| iglootelemetry, transfer | 33, 30 of them mismatch samples | 0.8 min |
-| bias, startup; iglootelemetry, startup, stability, noise | 3, 3, 6 and 3 | 1.3 min |
+| iglootelemetry, conversion | 17: 3 corners each with en low first at 0.15 and 0.01 V, then at 0.075 and 0.29 V and with the supply step; tt at 0.3 V with en low first and a 10-bit conversion | 120.4 min: 8.4 to 12.3 min a wake-up run, 2.6 to 3.7 min at 0.075 and 0.29 V, 6.3 to 8.7 min with the supply step, 12.1 min at 10 bits |
+| iglootelemetry, model | 4: 3 corners at 0.15 V, one run of the 5 range inputs at tt | 46.6 min, 7.7 to 9.3 min a run at 0.15 V, 21.8 min for the range |
+| integrator, integrator | 3 | 6.7 min |
+| comparator, comparator | 3 | 2.5 min |
+| adc_analog, macro | 3 | 0.9 min |
+| iglootelemetry, logic_flow | 1 | 1.3 min of wall time |
+| iglootelemetry, transfer | 33, 30 of them mismatch samples | 0.6 min |
+| bias, startup; iglootelemetry, startup, stability, noise | 3, 3, 6 and 3 | 1.0 min |
 | integrator, dump_driver | 30 mismatch samples | 0.3 min |
-| vi_core, transfer and layout_rules | 3 and 1 | 0.3 min |
-| planted faults of the models configuration | reversal_output_short (make all, then the model bench at tt), startup_disconnected (3 corners), decimator_early_load | 8.9 min of wall time in all |
+| vi_core, transfer and layout_rules | 3 and 1 | 0.1 min |
+| planted faults of the models configuration | reversal_output_short (make all, then the model bench at tt), startup_disconnected (3 corners), decimator_early_load | 8.7 min of wall time in all |
 
 A conversion on the macro's extraction costs about 1.5 times what it cost
 with vi_core alone drawn (design notes, conversions slower on the macro).
