@@ -202,8 +202,9 @@ Operating conditions
      - kOhm
 
 Every figure below was simulated with a 1 kOhm source on vin and vref, the
-clock through a kit buffer with 100 ps edges, and the decimator's outputs
-through kit inverters.
+clock with 100 ps edges through 1 kOhm into the macro's clock gate (a kit
+buffer in the block benches), and the decimator's outputs through kit
+inverters.
 
 Electrical characteristics
 --------------------------

@@ -1304,8 +1304,8 @@ Drawing the macro
 
 layout/adc_analog.tcl reads the four leaves' layouts and the kit's cells and
 places them: vi_core on top, and under it the integrator, the comparator and
-the bias cell in one row, with the clock buffer and the two inverters under
-the comparator. The integrator sits so that its irev port lies straight under
+the bias cell in one row, with the clock buffer (a clock gate since the
+power-down, below) and the two inverters under the comparator. The integrator sits so that its irev port lies straight under
 the reversal mirror's output, and the steering node's route is a single
 metal4 run of 54 um. vi_core's channel ports are taken up to metal5 and down
 their own lanes over the core to a channel of metal3 tracks under it, which
@@ -1314,7 +1314,8 @@ beside the integrator, clk reaches the comparator from the kit row under it,
 and q and qb cross the same gap once, away from int's and vth's drops. vin
 and vref leave on TopMetal1 at the top edge, the clock, reset and decision
 pins on metal4 at the bottom edge, vdd on a metal5 strap along the bottom
-edge and vss on a TopMetal1 strap above it. The macro is 505.8 by 601.7 um.
+edge and vss on a TopMetal1 strap above it. The macro was 505.8 by 601.7 um,
+and is 508.5 by 603.5 um with the power-down's en pin and clock gate.
 
 Port positions read as the cell's corner
     The first GDS put vin and vref on the same point, because Magic's

@@ -143,7 +143,8 @@ Findings of the first review
        clock can reach one side only.
      - Minor
      - q reaches the bridge through a kit inverter, thresholds at vdd/2, one
-       kit buffer clocks both.
+       kit cell clocks both (the buffer, and since the power-down the
+       clock gate).
      - conversion bench.
    * - DR13
      - The integrator reset could end before the bias has started.

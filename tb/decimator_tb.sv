@@ -13,7 +13,7 @@ module decimator_tb;
   localparam int  REPORTED_MISMATCHES = 20;
 
   // Rising edge k after the release of rst_n or en has phase k. int_reset
-  // falls at the falling edge after the 16th (the 216th after a power-down),
+  // falls at the falling edge after the 16th (the 516th after a power-down),
   // the decision of the next rising edge is the first counted, and the code
   // loads at the edge after the last counted.
 
