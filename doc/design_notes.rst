@@ -1484,7 +1484,9 @@ rows:
      - 0
 
 The notes below found the causes with one-off copies of the conversion
-deck on the macro's extraction (not kept in the project): 3.5 us with en
+deck on the macro's extraction (not kept in the project), run on
+2026-12-25 from 11:40 to 12:10 UTC on ac2e0cd's extraction and then on the
+working tree's as each fix below went in: 3.5 us with en
 low and the clock running or held low, with the current averaged from 1.5
 to 3.5 us and each device's current printed from ngspice's ``show``, and
 runs with en rising at 1 us, the integrator held in reset and vin at

@@ -145,7 +145,8 @@ Findings of the first review
      - q reaches the bridge through a kit inverter, thresholds at vdd/2, one
        kit cell clocks both (the buffer, and since the power-down the
        clock gate).
-     - conversion bench.
+     - conversion bench: every conversion row met in the CI run of
+       a988ddc, with the clock gate clocking both (met).
    * - DR13
      - The integrator reset could end before the bias has started.
      - Minor
@@ -270,9 +271,10 @@ except where its figure is marked as an estimate.
        time at 1 mV overdrive at every corner. Project rows comparator_kick
        (at most 5 mV) and decision_time (at most 10 ns), now in the drawn
        comparator's sign-off: 2.27 mV and 3.08 ns at their worst in the CI
-       run of 87c75f9 (met). code_range at five inputs at tt: 1.33 on the
-       drawn macro in the CI runs of 46b7100 and 87c75f9 (missed, pending;
-       design notes, rows that moved on the macro).
+       run of 87c75f9, 2.25 mV and 3.08 ns in the run of a988ddc (met).
+       code_range at five inputs at tt: 1.33 on the drawn macro in the CI
+       runs of 46b7100, 87c75f9 and a988ddc (missed, pending; design notes,
+       rows that moved on the macro).
    * - CR3
      - Every steering change swings irev by up to 212 mV, and its
        capacitance is recharged from int or dump.
@@ -283,8 +285,11 @@ except where its figure is marked as an estimate.
        every corner. Project row charge_per_change, in the integrator's
        sign-off: +0.34, -0.15 and +0.54 fC at tt, ss_cold and ff_hot on the
        drawn integrator and comparator in the CI runs of 46b7100 and
-       87c75f9 (-0.38 fC at ss_cold in the run of 030b6cb before). Open,
-       listed with four attempts (design notes, dump driven from int).
+       87c75f9 (-0.38 fC at ss_cold in the run of 030b6cb before), and
+       +0.43, -0.08 and +0.62 fC in the run of a988ddc, after the
+       power-down's holds and divider switch (design notes, power-down and
+       waking). Open, listed with four attempts (design notes, dump driven
+       from int).
    * - CR4
      - vth follows vdd/2 while C_int returns to vss, so a supply step costs
        about one code for 50 mV (estimate).
@@ -301,8 +306,8 @@ except where its figure is marked as an estimate.
        pole (design notes, phase margin room). The loop-gain method agrees
        with a Tian probe within 0.22 deg (`make tian`, design notes).
      - Project row phase_margin_room, at least 60 deg at both inputs and
-       every corner, 69.6 deg worst on the extracted core in the CI run of
-       the README (met), and the stability bench at the crossings
+       every corner, 69.4 deg worst on the extracted core in the CI run of
+       a988ddc (met), and the stability bench at the crossings
        (doc/crossings.rst).
    * - CR6
      - input_zero_current is 26 nA at ff_hot (at most 10).

@@ -523,12 +523,29 @@ module decimator_tb;
                     ideal_code(voltage)));
   endtask
 
+  // After a release of rst_n at 0.15 V: a 16-clock reset, then a first
+  // conversion of the mode's length whose code is exact and near the ideal.
+  // ok keeps its value and takes these checks as well.
+  task automatic first_after_reset(input logic [1:0] mode, inout bit ok,
+                                   output int first, output int own, output int window, output int value);
+    int length;
+    bit seen;
+
+    reset_edges(length, seen);
+    ok = ok && seen && length == RESET_CLOCKS;
+    load_edges(first, seen);
+    ok = ok && seen;
+    next_conversion(own, window, value);
+    ok = ok && first == clocks_of(mode) + 1 && taken_clocks == clocks_of(mode)
+            && exact(value, own, window) && near(value, 0.15);
+  endtask
+
   // Change the resolution from one mode to another while rst_n is low: the
   // first conversion after the release has the new length
   task automatic change_at_reset(input logic [1:0] from, input logic [1:0] to);
     int    own, window, value;
-    int    length, first;
-    bit    ok, seen;
+    int    first;
+    bit    ok;
     string name;
 
     name = $sformatf("change_%0dto%0d_at_reset", from, to);
@@ -536,12 +553,8 @@ module decimator_tb;
     next_conversion(own, window, value);
     ok = taken_clocks == clocks_of(from);
     restart_mode(0.15, to);
-    reset_edges(length, seen);
-    ok = ok && seen && length == RESET_CLOCKS;
-    load_edges(first, seen);
-    next_conversion(own, window, value);
-    check(name, ok && seen && first == clocks_of(to) + 1 && taken_clocks == clocks_of(to)
-                && exact(value, own, window) && near(value, 0.15),
+    first_after_reset(to, ok, first, own, window, value);
+    check(name, ok,
           $sformatf("first done %0d edges after int_reset fell, code %0d, own count %0d, window count %0d, ideal %0.2f",
                     first, value, own, window, ideal_code(0.15)));
   endtask
@@ -550,8 +563,8 @@ module decimator_tb;
   // conversions keep the old length, and the new one follows the next reset
   task automatic change_counting(input logic [1:0] from, input logic [1:0] to);
     int    own, window, value;
-    int    length, first, spacing, first_spacing;
-    bit    ok, seen;
+    int    first, spacing, first_spacing;
+    bit    ok;
     string name;
 
     name = $sformatf("change_%0dto%0d_counting", from, to);
@@ -568,12 +581,8 @@ module decimator_tb;
               && exact(value, own, window) && near(value, 0.15);
     end
     restart(0.15);
-    reset_edges(length, seen);
-    ok = ok && seen && length == RESET_CLOCKS;
-    load_edges(first, seen);
-    next_conversion(own, window, value);
-    check(name, ok && seen && first == clocks_of(to) + 1 && taken_clocks == clocks_of(to)
-                && exact(value, own, window) && near(value, 0.15),
+    first_after_reset(to, ok, first, own, window, value);
+    check(name, ok,
           $sformatf("loads %0d and %0d clocks apart after the change, first done %0d edges after the next reset, code %0d",
                     first_spacing, spacing, first, value));
   endtask

@@ -320,8 +320,9 @@ its rail, and the macro's clock gate stops clk_out, so only the gate's own
 clock inverters switch. The clock may keep running. After en rises, the
 decimator holds the integrator for 500 clocks (50 us: the bias starts, and
 the converters' PMOS mirror gates slew down from vdd on the input current
-alone, which takes about 45 us at 0.01 V at ss_cold), then for the usual 16,
-and the first code is done 77.2 us after en at 8 bits. Below 0.01 V the
+alone, which takes about 45 us at 0.01 V at ss_cold: design notes, power-down
+and waking), then for the usual 16, and the first code is done 77.2 us after
+en at 8 bits (wake_time, in the CI run of the Results). Below 0.01 V the
 mirrors take longer still, so the first code after en may read low. A clock edge with rst_n low ends that wait,
 so after en rises keep rst_n high until the first done, or hold it low for
 at least 50 us with the clock running. en and rst_n are asynchronous resets,
