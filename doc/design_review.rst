@@ -519,6 +519,12 @@ Figures marked est. are hand estimates.
        line and bow that the model takes, at most 0.02 % from either
        converter's current): 0.006 % at ff_hot in the CI run of 030b6cb.
        Met.
+   * - CC1
+     - A step from full scale to 0 V under the 15 us channel-change reset
+       reads high; no project bench steps below 0.01 V.
+     - Documents
+     - The datasheet and README narrow the rule.
+     - Runs outside the project. Closed.
 
 Minor findings of the same review, with their runs: C_int's units
 (57.7 um) and vth's decoupling capacitors (60 um) were larger than the kit's

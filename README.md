@@ -281,7 +281,7 @@ with vi_core alone drawn (design notes, conversions slower on the macro).
 | clk | adc_analog | in | 10 MHz |
 | clk_out | adc_analog | out | clk through the macro's kit clock gate (sg13g2_lgcp_1), which also clocks the comparator; clocks the decimator; low while en is low, and its first edge after en rises is a whole one |
 | en | adc_analog and decimator | in | high to run; low powers the bias, both converters, the followers and the vth divider down and acts as rst_n |
-| rst_n | decimator | in | active low; hold low at least 5 us after vdd is steady, and at least 15 us after the input changes |
+| rst_n | decimator | in | active low; hold low at least 5 us after vdd is steady, and at least 15 us after the input changes, which does not settle a step from full scale to below 0.01 V |
 | resolution[1:0] | decimator | in | 0: 8 bits (256 clocks a conversion), 1: 9 bits (512), 2 or 3: 10 bits (1024); taken only while the integrator is held in reset |
 | decision | decimator | in | q of adc_analog |
 | code[9:0] | decimator | out | count of ones over a conversion, held at 255, 511 or 1023 for a full count; the 8-bit code is code[7:0] with the upper bits low |
@@ -298,7 +298,9 @@ Polarity at each inverter:
 | q (adc_analog out, kit inverter from the comparator's qb) | the reference current was taken from int this period; counted as a one |
 
 Change the input (a new channel) only with rst_n low, and keep rst_n low for
-at least 15 us after the change. The PMOS mirrors settle slowly at low input:
+at least 15 us after the change. The 15 us reset does not settle a step from
+full scale to below 0.01 V: the first code after it can read high, and at 0 V
+it does. The PMOS mirrors settle slowly at low input:
 a step from 0.075 V to 0.01 V leaves 417 nA of error 2.4 us later and 12.5 nA
 after 15 us at tt (design notes, channel change at low input).
 
