@@ -613,10 +613,10 @@ Changing the input
    Change vin (a new channel) only while rst_n is low, and keep rst_n low for
    at least 15 us after the change. The 15 us reset does not settle a step
    from full scale to below 0.01 V: the first code after it can read high,
-   and at 0 V it does. The PMOS mirrors settle slowly at low input. A step
-   from 0.075 V to 0.01 V leaves 417 nA of error 2.4 us later and 12.5 nA
-   after 15 us at tt (design notes, channel change at low input). Every code
-   row of the table was simulated with this reset.
+   and at 0 V it does (design review, CC1). The PMOS mirrors settle slowly
+   at low input. A step from 0.075 V to 0.01 V leaves 417 nA of error 2.4 us
+   later and 12.5 nA after 15 us at tt (design notes, channel change at low
+   input). Every code row of the table was simulated with this reset.
 
 Power-down
    Take en low to turn the modulator off between readings; the clock may

@@ -520,11 +520,12 @@ Figures marked est. are hand estimates.
        converter's current): 0.006 % at ff_hot in the CI run of 030b6cb.
        Met.
    * - CC1
-     - A step from full scale to 0 V under the 15 us channel-change reset
-       reads high; no project bench steps below 0.01 V.
+     - A full-scale to 0 V step under the 15 us reset reads high; no bench
+       steps below 0.01 V.
      - Documents
-     - The datasheet and README narrow the rule.
-     - Runs outside the project. Closed.
+     - Datasheet and README narrowed.
+     - Macro extraction runs at tt and ss, 1.14 V, 105 C, outside CI.
+       Closed.
 
 Minor findings of the same review, with their runs: C_int's units
 (57.7 um) and vth's decoupling capacitors (60 um) were larger than the kit's

@@ -300,7 +300,7 @@ Polarity at each inverter:
 Change the input (a new channel) only with rst_n low, and keep rst_n low for
 at least 15 us after the change. The 15 us reset does not settle a step from
 full scale to below 0.01 V: the first code after it can read high, and at 0 V
-it does. The PMOS mirrors settle slowly at low input:
+it does (design review, CC1). The PMOS mirrors settle slowly at low input:
 a step from 0.075 V to 0.01 V leaves 417 nA of error 2.4 us later and 12.5 nA
 after 15 us at tt (design notes, channel change at low input).
 
