@@ -18,7 +18,7 @@ DRAWN = $(LEAVES) adc_analog
 LAYOUTS = $(DRAWN:%=$(BUILD)/layout/%.gds)
 PEXES = $(DRAWN:%=$(BUILD)/layout/%_pex.spice)
 
-.PHONY: all netlists layout pex layout-png views test convert tian model flow datasheet clean
+.PHONY: all netlists layout pex layout-png views test convert tian model long-runs flow datasheet clean
 
 all: netlists logic layout pex views
 
@@ -126,6 +126,12 @@ convert:
 model: all
 	signoff sim signoff/iglootelemetry.toml model --corner tt --samples 0 --at vin=0.15 \
 	    --out $(BUILD)/signoff/model
+
+# the project's conversion rows that CI leaves out (signoff/long_runs.toml),
+# outside CI: wake-up runs at 0.15 V, the other rows at ss_cold and ff_hot,
+# the 10-bit conversion and the range's channel changes
+long-runs: all
+	signoff run signoff/long_runs.toml
 
 # the decimator through the stock OpenROAD flow, into build/flow
 flow:

@@ -12,9 +12,11 @@
 .param change=0
 .param supply_step=0
 .param resolution=0
-.param wake=1
+.param wake=0
 .param reset_time={change ? 15u : 5u}
 
+* With wake 0 (the default) en is high throughout, rst_n is low for its first
+* 5 us and the run holds one conversion, two with the supply step.
 * With wake 1 the run starts powered down (en low) and en rises at 4.025 us.
 * The decimator holds the reset for 500 + 16 clocks, the first conversion
 * follows, then rst_n is low for the 15 us of a channel change with the input
