@@ -1452,11 +1452,12 @@ converter Mhold holds the output stage's gate at vss; in the integrator
 Mholdn and Mholdp turn the dump follower off. The decimator takes en as a
 reset of its own and, after en rises, holds the integrator for a wake-up
 wait before the usual 16 clocks (BR4). The rows standby_current,
-wake_code and wake_time read the conversion bench's default run at
-0.15 V, which starts with en low; standby_current_low, wake_code_low and
-wake_time_low have runs of their own at 0.01 V. A row at vin = 0.15 V would
-have been a second run of the default's conditions, since signoff runs a
-row with no `at` apart from one at the deck's default value.
+wake_code and wake_time read the conversion bench's wake-up run (wake 1)
+at 0.15 V, which starts with en low, and standby_current_low,
+wake_code_low and wake_time_low the one at 0.01 V. Until ad5039f the
+default run was the wake-up run at 0.15 V; since then it is one conversion
+and the power-down rows run in signoff/long_runs.toml, outside CI (CI past
+its 120 minutes, below).
 
 The first transistor runs of the power-down (`signoff sim
 signoff/iglootelemetry.toml conversion -j 6 --out build/signoff/conv_all`
@@ -1641,3 +1642,79 @@ Model bench that found no level near 0 V at 10 bits
     apart, since no level lies below 0 V; every other point keeps its
     2 LSB, and a point inside the range with no level that near still
     fails the bench (tests/test_model.py).
+
+CI past its 120 minutes
+-----------------------
+
+The clean-clone CI run of 80aa2c4 (.ci/run pinned to two cores with an
+empty HOME, 2026-12-26, 00:27 to 04:53 UTC) took 255 min 42 s of wall
+time and 477 CPU-minutes, and the same sources, submitted, ran past CI's
+7200 s: there the wake-up run at 0.15 V at ss_cold was stopped by the
+bench's 40-minute limit. The run of a988ddc had taken 101 min 26 s and
+191.2 CPU-minutes on the same circuits and benches but for the
+decimator's testbench. On this machine each transistor conversion costs about 2.5 times the CPU
+it did then: a 124 us wake-up run took 21 to 29 minutes of one core
+against 8.4 to 12.3. The models configuration held 17 transistor
+conversions, seven of them wake-up runs, and four model bench runs, and
+took 441 of the 477 CPU-minutes.
+
+A conversion's cost is in its devices, not in a setting. A plain
+conversion at 0.075 V at tt (`signoff sim signoff/iglootelemetry.toml
+conversion --corner tt --samples 0 --at vin=0.075 --at wake=0`, its
+run.sp copied and run by ngspice alone with `rusage all`, 2026-12-26,
+06:57 to 07:11 UTC, beside up to six other ngspice runs) took 59,018 time
+points, 187,492 iterations and 763 s of CPU, of which the matrix solve
+took 26 s. `perf record` on a 9 us copy of that deck put 41 % of the
+samples in psp103's model code, 12 % in libm and 41 % in ngspice itself,
+whose symbols the binary does not carry. A transient step of 10 ns instead
+of 2 ns, which also lets ngspice's steps grow to 10 ns, cut the time points
+to 48,394 and the CPU to 678 s, 11 %, with the same code and supply current; the solver settings
+were tried before (solver settings for the conversion). Neither brings 477
+CPU-minutes under 240, and the deck keeps its 2 ns.
+
+A first cut (420e7bd) kept the project's conversion rows in CI at tt
+alone, but for the wake-up runs at 0.15 V, the 10-bit conversion and the
+range. Its clean-clone CI run, pinned to two cores, was stopped at 08:02 UTC
+when the models configuration began: the leaves and the macro had taken
+30 min, and the integrator's runs 8.3 to 10.6 min each against 5.3 to
+6.5 min in the next run (ad5039f, 08:05 to 08:16 UTC). This machine's pace
+varied by 1.6 times within an hour. At the slower pace the locked rows alone
+(four conversions and three model bench runs) and the leaves fill most of
+CI's 120 minutes, so the project's conversion rows could not stay.
+
+So CI now holds no transistor conversion beyond the locked rows':
+
+- The conversion bench's default run is one conversion at 0.15 V with en
+  high throughout (wake 0, 32.4 us simulated). code_typical, code_corners,
+  code_midscale_error and the power row at 0.3 V read such runs instead of
+  124 us wake-up runs.
+- signoff/long_runs.toml (`make long-runs`, outside CI) holds every other
+  conversion row of the project: code_quarter, code_fullscale_error,
+  code_fullscale, supply_step and the power-down rows at 0.15 and 0.01 V
+  (standby_current, wake_code, wake_time and their _low twins) at every
+  corner, and code_10bit, code_range and model_agreement_range at tt.
+  signoff/pending names them (long_runs).
+- The model bench moves to signoff/blocks.toml, which both configurations
+  include.
+- The planted fault reversal_output_short is caught by fullscale_static in
+  the transfer bench, at every corner, instead of by model_code_typical,
+  which took a whole model bench run at tt. With the patch, `signoff sim
+  signoff/iglootelemetry.toml transfer --samples 0` on a patched copy read
+  -11.5 codes at tt, -6.9 at ss_cold and -13.9 at ff_hot (at most 1 either
+  way; 2026-12-26, ended 07:24 UTC).
+- The conversion bench's time limit is 60 minutes, twice the longest
+  wake-up run of the run of 80aa2c4.
+
+The clean-clone CI run of ad5039f, pinned to two cores with an empty HOME
+(2026-12-26, 08:02 to 09:33 UTC), took 91 min 6 s of wall time and 153.8
+CPU-minutes, against 255 min 42 s for 80aa2c4. Every configuration gave the
+figures of the run of a988ddc, and the power row read 75.724 uA from the
+plain conversion against 75.725 uA from the wake-up run (README, results).
+Its three model bench runs took 22.7 to 25.6 min each and its four
+conversions 8.4 to 10.2; its last 22 minutes ran beside the long runs on five
+other cores. At the slower pace of 420e7bd's run the same CI would take
+about 145 minutes (est., 1.6 times 91), so it fits CI's limit only at the
+faster pace, and ci_wall_time stays open. The long runs (`make long-runs`
+on a5538ed, five cores, 09:11 to 10:35 UTC) took 84 min 17 s and 376.3
+CPU-minutes and met every row but code_range, with the figures of the run
+of a988ddc.

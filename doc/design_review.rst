@@ -25,7 +25,7 @@ Findings of the first review
      - Blocks
      - Overdrives sized at 105 C, long-channel switches and reset gate.
      - code_corners at ff_hot in CI, and code_fullscale at 0.29 V at every
-       corner (met). The crossing runs, with ff at 1.14 V and 105 C, are in
+       corner (met; outside CI in signoff/long_runs.toml since ad5039f). The crossing runs, with ff at 1.14 V and 105 C, are in
        doc/crossings.rst (`make crossings`, outside CI).
    * - DR2
      - The reversal mirror's input cascode drops out hot.
@@ -34,7 +34,8 @@ Findings of the first review
        two diodes in series and the output cascode takes its gate from the
        input node, so no bias is needed.
      - Project rows fullscale_static (transfer) and code_fullscale
-       (conversion at 0.29 V) at every corner (met). transfer prints
+       (conversion at 0.29 V, in signoff/long_runs.toml) at every corner
+       (met). transfer prints
        mirror_error_pct.
    * - DR3
      - dump tied to vdd makes the steering node jump, and the charge it dumps
@@ -431,8 +432,12 @@ Figures marked est. are hand estimates.
        took 133.7 CPU-minutes and 73 min 20 s (under 140 and 100). With the
        power-down's wake-up runs, the run of a988ddc took 191.2 CPU-minutes
        and 101 min 26 s: under the 110 minutes and CI's 120, over the 160
-       CPU-minutes that the power-down's issue set. Open, with the
-       specification's aim of 30 minutes (ci_wall_time).
+       CPU-minutes that the power-down's issue set. On this machine the
+       same sources took 255 min 42 s (80aa2c4); with the project's
+       conversion rows moved to signoff/long_runs.toml, outside CI, the
+       run of ad5039f took 153.8 CPU-minutes and 91 min 6 s (design
+       notes, CI past its 120 minutes). Open, with the specification's aim
+       of 30 minutes (ci_wall_time).
    * - LR4
      - `make convert` judged the conversion bench's rows at the user's
        input and stopped with an error after printing the code.
@@ -463,8 +468,9 @@ Figures marked est. are hand estimates.
      - The README's CPU table: 85.4 CPU-minutes in the CI run of 030b6cb,
        133.7 in the run of 46b7100 with the macro drawn and the leaves
        signed off alone, 191.2 in the run of a988ddc with seven wake-up
-       runs of 124 us (68.7 CPU-minutes of them). Over the power-down's
-       160 CPU-minutes; open (ci_wall_time).
+       runs of 124 us (68.7 CPU-minutes of them), 153.8 on this slower
+       machine in the run of ad5039f with no project conversion row.
+       Open (ci_wall_time).
    * - BR3
      - Listing the drawn macro would make the benches simulate Magic's raw
        flat extraction, which on vi_core alone did not finish a conversion

@@ -34,7 +34,7 @@ cell (beta multiplier with start-up) feeds both converters, their cascodes,
 the vth follower and the dump driver.
 
 The datasheet, doc/datasheet.rst, is the user guide: pins, operating
-conditions, the electrical characteristics of the last CI run, noise, timing,
+conditions, the electrical characteristics of the CI run of a988ddc, noise, timing,
 how to use the IP, the real-number model rtl/adc_model.sv for chip-level
 simulation, and what changed from the original design.
 
@@ -95,9 +95,9 @@ each leaf.
 
 The datasheet (doc/datasheet.rst) gives the figures as a user needs them.
 The tables below are spec/table.md from the `signoff run` of each
-configuration that .ci/run made on a clean clone of commit a988ddc with an
-empty HOME, pinned to two cores (`taskset -c 0,1`), on 2026-12-25 from
-13:16 to 14:58 UTC. Every conversion, including the model's, simulates the
+configuration that .ci/run made on a clean clone of commit ad5039f with an
+empty HOME, pinned to two cores (`taskset -c 0,1`), on 2026-12-26 from
+08:02 to 09:33 UTC. Every conversion, including the model's, simulates the
 extraction of the drawn macro adc_analog, routes included (make pex). Every
 other bench includes each drawn leaf's own extraction, with estimated loads
 at or above the drawn ones for the routes between leaves. signoff's Status
@@ -108,8 +108,7 @@ built with the parameters of the block benches at each corner, with the first
 transistor code after reset. The decimator's rows come from RTL and from the
 OpenROAD flow. The rows after the flow's are the project's own.
 
-signoff/iglootelemetry.toml ended in SIGNOFF OPEN: every row was met but
-code_range, which stands on the pending list with its figures.
+signoff/iglootelemetry.toml ended in SIGNOFF PASS: every row was met.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -122,7 +121,7 @@ code_range, which stands on the pending list with its figures.
 | Reference converter current from its best-fit line | at most 0.2 | 0.061641 | % | ss_cold | 0.023097 | 0.061641 | met |
 | Input converter phase margin | at least 55 | 69.41 | deg | ff_hot vin=0.29 | 69.41 | 86.892 | met |
 | Reference converter phase margin | at least 55 | 69.4 | deg | ff_hot vin=0.29 | 69.4 | 86.881 | met |
-| Supply current at full-scale input, typical | at most 120 | 75.725 | uA | tt vin=0.3 | 75.725 | 75.725 | met on the schematic |
+| Supply current at full-scale input, typical | at most 120 | 75.724 | uA | tt vin=0.3 | 75.724 | 75.724 | met on the schematic |
 | Bias current 20 us after a 10 us supply ramp, over its operating-point value | at least 0.95, at most 1.05 | 1 |  | tt | 1 | 1 | met |
 | Model code minus transistor code at 0.15 V, same corner | at least -2, at most 2 | 1 |  | tt | 0 | 1 | met on the schematic |
 | Model INL over a 64-point ramp | at most 0.5 | 0.22585 | LSB | tt | 0.1666 | 0.22585 | met on the schematic (stretch) |
@@ -131,24 +130,11 @@ code_range, which stands on the pending list with its figures.
 | Routing violations of the decimator | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Decimator setup slack, slow and fast corners | at least 0 | 28.819 | ns | tt | 28.819 | 28.819 | met |
 | Decimator hold slack, slow and fast corners | at least 0 | 0.118 | ns | tt | 0.118 | 0.118 | met |
-| Code of the first conversion after reset at 0.075 V; catches an inverted reset gate or bit | at least 61, at most 67 | 65 |  | tt vin=0.075 wake=0 | 65 | 65 | met on the schematic |
 | Code minus 256 vin/vref at 0.15 V, every corner | at least -1, at most 1 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Code minus 256 vin/vref at 0.29 V, every corner | at least -1, at most 1 | 0.53333 |  | tt vin=0.29 wake=0 | 0.53333 | 0.53333 | met on the schematic |
-| Transistor code minus 256 vin/vref at 0.01, 0.07, 0.125, 0.21 and 0.29 V, typical, each after a channel change under a 15 us reset; the largest | at least -1, at most 1 | 1.3333 |  | tt range=1 | 1.3333 | 1.3333 | missed on the schematic |
-| Code minus 247.47 at 0.29 V, every corner, the tolerance the corners have at 0.15 V | at least -3, at most 3 | 0.53333 |  | tt vin=0.29 wake=0 | 0.53333 | 0.53333 | met on the schematic |
-| Supply current with en low and the clock running, at 0.15 V, every corner | at most 1 | 0.83525 | uA | ff_hot | 0.13934 | 0.83525 | met on the schematic |
-| Supply current with en low and the clock running, at 0.01 V, every corner | at most 1 | 0.83526 | uA | ff_hot vin=0.01 | 0.13934 | 0.83526 | met on the schematic |
-| First code after en rises less the code after a channel-change reset, at 0.15 V, every corner | at least -1, at most 1 | 0 |  | tt | 0 | 0 | met on the schematic |
-| First code after en rises less the code after a channel-change reset, at 0.01 V, every corner | at least -1, at most 1 | 0 |  | tt vin=0.01 | 0 | 0 | met on the schematic |
-| Time from en rising to the done of the first code at 0.15 V: 500 clocks of wake-up, 16 of reset, 256 counted | at most 78 | 77.225 | us | ss_cold | 77.225 | 77.225 | met on the schematic |
-| Time from en rising to the done of the first code at 0.01 V | at most 78 | 77.225 | us | ss_cold vin=0.01 | 77.225 | 77.225 | met on the schematic |
-| Code of a 1024-clock conversion at 0.15 V, typical, within 4 codes of 512 | at least 508, at most 516 | 512 |  | tt resolution=2 wake=0 | 512 | 512 | met on the schematic |
 | Static code error at 0.29 V, 256 Iin(0.29 V) over Irev(0.3 V), less 247.47 | at least -1, at most 1 | 0.50977 |  | ff_hot | 0.1537 | 0.50977 | met |
-| Code change from a 1.26 to 1.14 V supply step halfway through a conversion at 0.15 V | at least -1, at most 1 | 0 |  | tt supply_step=1 wake=0 | 0 | 0 | met on the schematic |
 | Input converter phase margin, 5 degrees over the specification's 55 kept for the drawn core's wiring | at least 60 | 69.41 | deg | ff_hot vin=0.29 | 69.41 | 86.892 | met |
 | Input converter current at 0 V input, under half an LSB | at most 10 | 7.8667 | nA | ff_hot | 0.11762 | 7.8667 | met |
 | Start-up device current 20 us after the supply ramp, in percent of the bias current | at most 1 | 0.052984 | % | ff_hot | 5.8345e-07 | 0.052984 | met |
-| Model code minus transistor code at the five inputs of code_range, typical; the largest | at least -2, at most 2 | -1 |  | tt range=1 | -1 | -1 | met on the schematic |
 | Model DNL from every code transition level found by bisection | at most 0.2 | 0.19834 | LSB | ff_hot | 0.13278 | 0.19834 | met on the schematic |
 | Model INL at 9 bits, from the transition levels nearest a 64-point ramp and the next code's, found by bisection, every corner | at most 0.7 | 0.40819 | LSB | tt | 0.29679 | 0.40819 | met on the schematic |
 | Model INL at 10 bits, from the transition levels nearest a 64-point ramp and the next code's, found by bisection, every corner | at most 1.4 | 0.77333 | LSB | tt | 0.62885 | 0.77333 | met on the schematic |
@@ -159,19 +145,49 @@ code_range, which stands on the pending list with its figures.
 | Model code at 0.15 V from the parameters of the block benches, every corner, the tolerance of code_corners | at least 125, at most 131 | 129 |  | tt | 128 | 129 | met on the schematic |
 | Model code at 0.15 V from the parameters of the block benches, typical, the tolerance of code_typical | at least 127, at most 129 | 129 |  | tt | 129 | 129 | met on the schematic |
 
+CI holds no transistor conversion beyond the specification's rows (one at
+0.15 V at each corner, one at 0.3 V at tt) and the model bench's, so that it
+ends within its 120 minutes on two cores (design notes, CI past its 120
+minutes). The conversion bench's default run is one conversion at 0.15 V
+with en high throughout. The project's other conversion rows are in
+signoff/long_runs.toml, and signoff/pending names them (long_runs). Its run
+by `make long-runs` on the sources of a5538ed, on five cores of the same
+machine (`taskset -c 3-7`), 2026-12-26 from 09:11 to 10:35 UTC, ended in
+SIGNOFF OPEN: every row was met but code_range, which stands on the pending
+list with its figures. It took 84 min 17 s of wall time and 376.3 min of
+CPU time (bash's time around make), with the range's model bench run 62.1 min
+and the wake-up runs 23.3 to 36.8 min each, beside each other and, for its
+first 22 minutes, beside CI. Its spec/table.md:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Transistor code minus 256 vin/vref at 0.01, 0.07, 0.125, 0.21 and 0.29 V, typical, each after a channel change under a 15 us reset; the largest | at least -1, at most 1 | 1.3333 |  | tt range=1 | 1.3333 | 1.3333 | missed on the schematic |
+| Model code minus transistor code at the five inputs of code_range, typical; the largest | at least -2, at most 2 | -1 |  | tt range=1 | -1 | -1 | met on the schematic |
+| Supply current with en low and the clock running, at 0.15 V, every corner | at most 1 | 0.83525 | uA | ff_hot wake=1 | 0.13934 | 0.83525 | met on the schematic |
+| Supply current with en low and the clock running, at 0.01 V, every corner | at most 1 | 0.83526 | uA | ff_hot vin=0.01 wake=1 | 0.13934 | 0.83526 | met on the schematic |
+| First code after en rises less the code after a channel-change reset, at 0.15 V, every corner | at least -1, at most 1 | 0 |  | tt wake=1 | 0 | 0 | met on the schematic |
+| First code after en rises less the code after a channel-change reset, at 0.01 V, every corner | at least -1, at most 1 | 0 |  | tt vin=0.01 wake=1 | 0 | 0 | met on the schematic |
+| Time from en rising to the done of the first code at 0.15 V: 500 clocks of wake-up, 16 of reset, 256 counted | at most 78 | 77.225 | us | ss_cold wake=1 | 77.225 | 77.225 | met on the schematic |
+| Time from en rising to the done of the first code at 0.01 V, every corner | at most 78 | 77.225 | us | ss_cold vin=0.01 wake=1 | 77.225 | 77.225 | met on the schematic |
+| Code of a 1024-clock conversion at 0.15 V, typical, within 4 codes of 512 | at least 508, at most 516 | 512 |  | tt resolution=2 | 512 | 512 | met on the schematic |
+| Code of the first conversion after reset at 0.075 V; catches an inverted reset gate or bit | at least 61, at most 67 | 65 |  | tt vin=0.075 | 65 | 65 | met on the schematic |
+| Code minus 256 vin/vref at 0.29 V, every corner | at least -1, at most 1 | 0.53333 |  | tt vin=0.29 | 0.53333 | 0.53333 | met on the schematic |
+| Code minus 247.47 at 0.29 V, every corner, the tolerance the corners have at 0.15 V | at least -3, at most 3 | 0.53333 |  | tt vin=0.29 | 0.53333 | 0.53333 | met on the schematic |
+| Code change from a 1.26 to 1.14 V supply step halfway through a conversion at 0.15 V, every corner | at least -1, at most 1 | 0 |  | tt supply_step=1 | 0 | 0 | met on the schematic |
+
 code_range reads 1.33 at 0.125 V and 1.27 at 0.07 V on the macro, against
 0.8 when only vi_core was drawn (design notes, rows that moved on the macro).
 The power-down rows (standby_current, wake_code, wake_time and their _low
-twins at 0.01 V) read the conversion bench's wake-up runs, which start with
-en low (design notes, power-down and waking). The comparator's two rows run
-in its own sign-off (below). The crossings, which CI does not run, are in
-doc/crossings.rst and were not run again on the macro.
+twins at 0.01 V) read the conversion bench's wake-up runs (wake 1), which
+start with en low (design notes, power-down and waking). The comparator's two
+rows run in its own sign-off (below). The crossings, which CI does not run,
+are in doc/crossings.rst and were not run again on the macro.
 
 The three planted faults of the models configuration were caught:
 decimator_early_load by decimator_bench (76 failed checks),
 startup_disconnected by startup (at tt and ss_cold; at ff_hot the core starts
-from its own leakage), and reversal_output_short by model_code_typical (123
-at tt, against at least 127).
+from its own leakage), and reversal_output_short by fullscale_static (-6.9 to
+-13.9 codes over the corners, -13.9 at ff_hot, against at most 1 either way).
 
 The leaves' and the macro's own sign-offs, in the same run:
 
@@ -195,21 +211,23 @@ user plus system time for CPU):
 
 | Configuration | Wall time | CPU time |
 |---|---|---|
-| signoff/vi_core.toml | 16 s | 26 s |
-| signoff/bias.toml | 16 s | 30 s |
-| signoff/integrator.toml | 4 min 22 s | 7.2 min |
-| signoff/comparator.toml | 1 min 40 s | 2.7 min |
-| signoff/adc_analog.toml | 45 s | 1.3 min |
-| signoff/iglootelemetry.toml | 93 min 39 s | 178.6 min |
+| signoff/vi_core.toml | 38 s | 1.0 min |
+| signoff/bias.toml | 58 s | 1.7 min |
+| signoff/integrator.toml | 11 min 7 s | 18.6 min |
+| signoff/comparator.toml | 4 min 55 s | 7.7 min |
+| signoff/adc_analog.toml | 2 min 18 s | 3.9 min |
+| signoff/iglootelemetry.toml | 70 min 6 s | 119.7 min |
 
-CI as a whole took 101 min 26 s of wall time on two cores and 191.2 min of
-CPU time (/usr/bin/time around .ci/run: 11410 s user, 59 s system). That is
-under the 110 minutes on two cores that the power-down's issue set and under
-CI's limit of 120 minutes, but over its 160 CPU-minutes and the 30 minutes
-that the specification aims at; signoff/pending lists both (ci_wall_time).
-The models configuration's table took 85.0 min and its planted faults
-8.7 min. The seven wake-up runs of the conversion bench, each 124 us of
-simulated time, took 68.7 CPU-minutes of it.
+CI as a whole took 91 min 6 s of wall time on two cores and 153.8 min of
+CPU time (/usr/bin/time around .ci/run: 9148 s user, 81 s system), under
+CI's limit of 120 minutes and over the 30 minutes that the specification
+aims at; signoff/pending lists it (ci_wall_time). From 09:11 UTC, for its
+last 22 minutes, the long runs ran beside it on five other cores of the
+same machine (above). The models configuration's table took 67.7 min and
+its planted faults 2.4 min. Its three model bench runs took 72.8
+CPU-minutes and its four conversions 36.9. At the 1.6 times slower pace that
+this machine showed an hour before, the same CI would take about 145 minutes
+(est.; design notes, CI past its 120 minutes).
 
 ## Using it
 
@@ -228,6 +246,7 @@ clone:
 | `make views` | Writes what a chip needs to place the macro into build/views/: adc_analog.gds, adc_analog.lef (Magic's abstract of that GDS), adc_analog.cdl (the macro's netlist with its leaves and kit cells, from the schematics) and adc_model.sv (the real-number model). `make all` builds them, and the macro's sign-off checks the LEF against the GDS. |
 | `make crossings` | Runs the shortest bench of each block at the crossings of doc/crossings.rst, outside CI (`make -j2 crossings` took 5 minutes on 2026-12-24). |
 | `make tian` | Checks the stability bench's loop gain against a Tian probe at the three corners, outside CI (design notes). |
+| `make long-runs` | Builds everything, then `signoff run signoff/long_runs.toml`: the project's transistor conversion rows, which CI leaves out. These are code_quarter, code_fullscale_error, code_fullscale, supply_step and the power-down rows at 0.15 and 0.01 V at every corner, and code_10bit, code_range and model_agreement_range at tt: 16 runs of the conversion bench, six of them wake-up runs of 124 us, and one run of the model bench with five channel changes. On five cores it took 84 min and 376 CPU-minutes (Results). |
 | `make model` | Runs the model bench at the typical corner: the transfer, comparator and integrator benches, one transistor conversion at 0.15 V, and the real-number model (rtl/adc_model.sv) built with the parameters that they give. It prints the model's and the transistors' codes, the model's INL over 64 inputs, and offset, gain error, DNL and INL from its code transition levels. |
 | `make logic-bench` | Runs the decimator's self-checking testbench (tb/decimator_tb.sv) around the model in Icarus and prints failures and the name of every failed check. |
 | `make logic-reset` | Runs the Icarus reset test (tb/reset_tb.sv) and prints the number of output bits that were ever unknown after reset. |
@@ -256,17 +275,22 @@ four threads, and its figure is wall time.
 
 | Configuration and bench | Runs (corners, samples) | CPU time |
 |---|---|---|
-| iglootelemetry, conversion | 17: 3 corners each with en low first at 0.15 and 0.01 V, then at 0.075 and 0.29 V and with the supply step; tt at 0.3 V with en low first and a 10-bit conversion | 120.4 min: 8.4 to 12.3 min a wake-up run, 2.6 to 3.7 min at 0.075 and 0.29 V, 6.3 to 8.7 min with the supply step, 12.1 min at 10 bits |
-| iglootelemetry, model | 4: 3 corners at 0.15 V, one run of the 5 range inputs at tt | 46.6 min, 7.7 to 9.3 min a run at 0.15 V, 21.8 min for the range |
-| integrator, integrator | 3 | 6.7 min |
-| comparator, comparator | 3 | 2.5 min |
-| adc_analog, macro | 3 | 0.9 min |
-| iglootelemetry, logic_flow | 1 | 1.3 min of wall time |
-| iglootelemetry, transfer | 33, 30 of them mismatch samples | 0.6 min |
-| bias, startup; iglootelemetry, startup, stability, noise | 3, 3, 6 and 3 | 1.0 min |
-| integrator, dump_driver | 30 mismatch samples | 0.3 min |
-| vi_core, transfer and layout_rules | 3 and 1 | 0.1 min |
-| planted faults of the models configuration | reversal_output_short (make all, then the model bench at tt), startup_disconnected (3 corners), decimator_early_load | 8.7 min of wall time in all |
+| iglootelemetry, model | 3 corners at 0.15 V | 72.8 min, 22.7 to 25.6 min a run |
+| iglootelemetry, conversion | 4: 3 corners at 0.15 V, tt at 0.3 V | 36.9 min, 8.4 to 10.2 min a run |
+| integrator, integrator | 3 | 17.2 min |
+| comparator, comparator | 3 | 7.5 min |
+| adc_analog, macro | 3 | 3.1 min |
+| iglootelemetry, logic_flow | 1 | 2.9 min of wall time |
+| iglootelemetry, transfer | 33, 30 of them mismatch samples | 1.8 min |
+| bias, startup; iglootelemetry, startup, stability, noise | 3, 3, 6 and 3 | 2.5 min |
+| integrator, dump_driver | 30 mismatch samples | under 1 min (40 s of wall time in all) |
+| vi_core, transfer and layout_rules | 3 and 1 | 0.6 min |
+| planted faults of the models configuration | reversal_output_short (make all, then the transfer bench at 3 corners), startup_disconnected (make all, then 3 corners), decimator_early_load | 2.4 min of wall time in all |
+
+The third model bench run (ff_hot) ran beside the long runs (Results).
+These figures are about 2.5 to 3 times those of the run of a988ddc for the same
+runs, and this machine's pace varied by 1.6 times within the hour before
+(design notes, CI past its 120 minutes).
 
 A conversion on the macro's extraction costs about 1.5 times what it cost
 with vi_core alone drawn (design notes, conversions slower on the macro).
