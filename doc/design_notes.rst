@@ -1693,7 +1693,7 @@ So CI now holds no transistor conversion beyond the locked rows':
   code_fullscale, supply_step and the power-down rows at 0.15 and 0.01 V
   (standby_current, wake_code, wake_time and their _low twins) at every
   corner, and code_10bit, code_range and model_agreement_range at tt.
-  signoff/pending names them (long_runs).
+  signoff/pending names them (rows_outside_ci).
 - The model bench moves to signoff/blocks.toml, which both configurations
   include.
 - The planted fault reversal_output_short is caught by fullscale_static in

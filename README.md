@@ -150,7 +150,7 @@ CI holds no transistor conversion beyond the specification's rows (one at
 ends within its 120 minutes on two cores (design notes, CI past its 120
 minutes). The conversion bench's default run is one conversion at 0.15 V
 with en high throughout. The project's other conversion rows are in
-signoff/long_runs.toml, and signoff/pending names them (long_runs). Its run
+signoff/long_runs.toml, and signoff/pending names them (rows_outside_ci). Its run
 by `make long-runs` on the sources of a5538ed, on five cores of the same
 machine (`taskset -c 3-7`), 2026-12-26 from 09:11 to 10:35 UTC, ended in
 SIGNOFF OPEN: every row was met but code_range, which stands on the pending
