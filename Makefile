@@ -127,9 +127,10 @@ model: all
 	signoff sim signoff/iglootelemetry.toml model --corner tt --samples 0 --at vin=0.15 \
 	    --out $(BUILD)/signoff/model
 
-# the project's conversion rows that CI leaves out (signoff/long_runs.toml),
-# outside CI: wake-up runs at 0.15 V, the other rows at ss_cold and ff_hot,
-# the 10-bit conversion and the range's channel changes
+# the project's transistor conversion rows, which CI leaves out
+# (signoff/long_runs.toml): the power-down rows and the rows at 0.075 and
+# 0.29 V and with a supply step at every corner, the 10-bit conversion and
+# the range's channel changes at tt
 long-runs: all
 	signoff run signoff/long_runs.toml
 

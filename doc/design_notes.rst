@@ -1696,6 +1696,9 @@ So CI now holds no transistor conversion beyond the locked rows':
   signoff/pending names them (rows_outside_ci).
 - The model bench moves to signoff/blocks.toml, which both configurations
   include.
+- CI keeps a check of the reset and decision polarity, which code_quarter
+  made: the project row code_top reads the code of the power row's run at
+  0.3 V at tt (255; design review, C1).
 - The planted fault reversal_output_short is caught by fullscale_static in
   the transfer bench, at every corner, instead of by model_code_typical,
   which took a whole model bench run at tt. With the patch, `signoff sim

@@ -25,18 +25,19 @@ Findings of the first review
      - Blocks
      - Overdrives sized at 105 C, long-channel switches and reset gate.
      - code_corners at ff_hot in CI, and code_fullscale at 0.29 V at every
-       corner (met; outside CI in signoff/long_runs.toml since ad5039f). The crossing runs, with ff at 1.14 V and 105 C, are in
-       doc/crossings.rst (`make crossings`, outside CI).
+       corner in signoff/long_runs.toml, outside CI since ad5039f (met in
+       its run of a5538ed). The crossing runs, with ff at 1.14 V and 105 C,
+       are in doc/crossings.rst (`make crossings`, outside CI).
    * - DR2
      - The reversal mirror's input cascode drops out hot.
      - Margin
      - The vcn replica could not serve at ff_hot (CR1). The input side is now
        two diodes in series and the output cascode takes its gate from the
        input node, so no bias is needed.
-     - Project rows fullscale_static (transfer) and code_fullscale
-       (conversion at 0.29 V, in signoff/long_runs.toml) at every corner
-       (met). transfer prints
-       mirror_error_pct.
+     - Project rows fullscale_static (transfer, in CI) and code_fullscale
+       (conversion at 0.29 V, in signoff/long_runs.toml) at every corner,
+       met in the CI run of ad5039f and the long runs of a5538ed. transfer
+       prints mirror_error_pct.
    * - DR3
      - dump tied to vdd makes the steering node jump, and the charge it dumps
        bows the transfer by up to a code.
@@ -77,7 +78,9 @@ Findings of the first review
        five range inputs at tt: 0 to 1 code apart (met, datasheet). The
        recorded run of the first against the second code (129 then 128,
        README, records) was made before the count from the release and not
-       run again.
+       run again. Since ad5039f code_fullscale_error runs in
+       signoff/long_runs.toml, outside CI (0.53 at 0.29 V in its run of
+       a5538ed, met); code_typical and code_midscale_error stay in CI.
    * - DR6
      - The start-up figure passes a bias that never starts.
      - Blocks
@@ -208,9 +211,13 @@ Cases of the second review
        still 128, so the code rows pass on a broken loop.
      - Blocks
      - Polarity of rstb and q is stated at each inverter (adc_analog and the
-       conversion bench). The conversion bench converts 0.075 V first and
-       prints no code unless that one is 64 plus or minus 3.
-     - Project row code_quarter at every corner, and the code rows.
+       conversion bench). Project rows that read codes away from mid-scale.
+     - Project row code_quarter at every corner, in signoff/long_runs.toml
+       since ad5039f (65 in its run of a5538ed, met), and in CI the project
+       row code_top, the code of the power row's run at 0.3 V at tt (255,
+       at least 253; `signoff sim signoff/iglootelemetry.toml conversion
+       --corner tt --at vin=0.3` on the sources after a13b9e0, 2026-12-26,
+       ended 10:48 UTC, met; added after the CI run of ad5039f).
    * - C2
      - Rows that the specification wants after extraction are judged on the
        schematic, so a layout that costs phase margin would ship.
@@ -259,8 +266,9 @@ except where its figure is marked as an estimate.
      - The vcn diode left the input cascode in triode at ff_hot. The input
        side is two diodes in series and the output cascode takes its gate
        from the input node (design notes, reversal mirror).
-     - Project rows fullscale_static and code_fullscale at every corner
-       (met).
+     - Project rows fullscale_static (in CI) and code_fullscale (in
+       signoff/long_runs.toml since ad5039f) at every corner, met in the CI
+       run of ad5039f and the long runs of a5538ed.
    * - CR2
      - The comparator kicks vth by 54 to 87 mV at each clock edge, so int is
        held below vth and codes read up to 1.6 high.
@@ -274,8 +282,8 @@ except where its figure is marked as an estimate.
        comparator's sign-off: 2.27 mV and 3.08 ns at their worst in the CI
        run of 87c75f9, 2.25 mV and 3.08 ns in the run of a988ddc (met).
        code_range at five inputs at tt: 1.33 on the drawn macro in the CI
-       runs of 46b7100, 87c75f9 and a988ddc (missed, pending; design notes,
-       rows that moved on the macro).
+       runs of 46b7100, 87c75f9 and a988ddc and in the long runs of a5538ed
+       (missed, pending; design notes, rows that moved on the macro).
    * - CR3
      - Every steering change swings irev by up to 212 mV, and its
        capacitance is recharged from int or dump.
@@ -298,7 +306,8 @@ except where its figure is marked as an estimate.
      - Two of the four C_int units return to vdd and two to vss (design
        notes, supply step).
      - Project row supply_step, a 1.26 to 1.14 V step within a conversion at
-       every corner, at most one code (met, AR1).
+       every corner, at most one code (met, AR1; in signoff/long_runs.toml
+       since ad5039f, 0 codes at every corner in its run of a5538ed).
    * - CR5
      - The phase margin at 0.29 V is 60.9 deg at ff_hot, little room for
        extraction.
@@ -348,8 +357,9 @@ charge errors of a hundredth of a count show.
      - None yet. A follower offset that does not depend on vdd, or a vth
        that takes int's split, would remove it.
      - Project row supply_step, now at every corner: 0 codes at each in
-       the CI run of 030b6cb, with the strengthened vth follower (met; the
-       cause itself is not removed).
+       the CI run of 030b6cb, with the strengthened vth follower, and in
+       the long runs of a5538ed, outside CI (met; the cause itself is not
+       removed).
    * - AR2
      - The pending entry for the charge per change said the bench was not
        built, while the bench runs and the row misses at tt and ss_cold.
@@ -512,9 +522,11 @@ Figures marked est. are hand estimates.
        a channel change at every corner and input (within one), and
        77.2 us from en to its done (at most 78), in the runs that the
        design notes name and again in the CI run of a988ddc (0.84 uA at
-       ff_hot, 0.14 uA at ss_cold). The decimator's testbench checks the 516-clock
-       wait after en (wake_up_length, power_down_pulse,
-       power_down_in_reset). Met.
+       ff_hot, 0.14 uA at ss_cold). Since ad5039f these rows run in
+       signoff/long_runs.toml, outside CI; its run of a5538ed read the same
+       figures. The decimator's testbench checks the 516-clock wait after
+       en (wake_up_length, power_down_pulse, power_down_in_reset), in CI.
+       Met.
    * - BR5
      - The model's input current was a straight line, but the converters'
        bow is 0.22 LSB at ss_cold.
@@ -595,8 +607,10 @@ transistors.
      - Margin
      - Add a start term to the model from a short reset run at 0.01 and
        0.29 V at each corner.
-     - model_agreement and model_agreement_range stay within their two
-       codes (see the README's results). Open.
+     - model_agreement (in CI) and model_agreement_range (in
+       signoff/long_runs.toml since ad5039f) stay within their two codes:
+       1 and -1 in the CI run of ad5039f and the long runs of a5538ed
+       (README, results). Open.
    * - SR4
      - The half period before the first counted edge is the clock's low
        phase less int_reset's delay, which the flow times only against

@@ -108,7 +108,14 @@ built with the parameters of the block benches at each corner, with the first
 transistor code after reset. The decimator's rows come from RTL and from the
 OpenROAD flow. The rows after the flow's are the project's own.
 
-signoff/iglootelemetry.toml ended in SIGNOFF PASS: every row was met.
+signoff/iglootelemetry.toml ended in SIGNOFF PASS: every row was met. The
+project row code_top, the code of the power row's run at 0.3 V at tt, was
+added after this run, in place of code_quarter's check of the reset and
+decision polarity in CI (design review, C1). It reads that same run, and
+`signoff sim signoff/iglootelemetry.toml conversion --corner tt --at vin=0.3`
+on the sources after a13b9e0 (2026-12-26, ended 10:48 UTC) read 255 (at
+least 253) and 75.724 uA, as the CI run did; the table below does not have
+it.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
